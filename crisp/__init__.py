@@ -1,0 +1,1 @@
+"""CRISP: sizing of nanowatt subthreshold amplifiers on IHP SG13G2."""

@@ -1,0 +1,43 @@
+import argparse
+import sys
+from pathlib import Path
+
+from crisp import benches, netlist, sizing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m crisp")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    emit_netlist = commands.add_parser("netlist", help="emit the block's subcircuit")
+    emit_netlist.add_argument("design", help="sizing file, designs/BLOCK.toml")
+    emit_netlist.add_argument("-o", "--out", help="default netlist/BLOCK.spice")
+
+    emit_benches = commands.add_parser("benches", help="emit the block's testbench decks")
+    emit_benches.add_argument("design")
+    emit_benches.add_argument("-o", "--out", help="default benches/BLOCK/")
+
+    check = commands.add_parser("check", help="read a sizing and report the first bad field")
+    check.add_argument("design")
+
+    args = parser.parse_args(argv)
+    try:
+        design = sizing.load(args.design)
+    except sizing.SizingError as error:
+        print(f"crisp: {error}", file=sys.stderr)
+        return 2
+
+    if args.command == "netlist":
+        path = netlist.write(design, args.out or Path("netlist") / f"{design.block}.spice")
+        print(f"wrote {path}")
+    elif args.command == "benches":
+        for path in benches.write(design.block, args.out or Path("benches") / design.block):
+            print(f"wrote {path}")
+    else:
+        print(f"{args.design}: {design.block} on {design.kit}, {len(design.devices)} devices, "
+              f"{design.capacitor.units} units of {design.capacitor.unit_pf:.3f} pF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

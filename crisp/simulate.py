@@ -1,0 +1,100 @@
+"""Run one ngspice deck in batch, in a folder of its own, and read the figures it prints."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+TROUBLE = re.compile(r"error|stepping failed|singular matrix|timestep too small|no convergence",
+                     re.IGNORECASE)
+
+# CORNERS
+# The seven corners of the specification: MOS process, MIM corner, temperature.
+CORNERS = {
+    "tt": ("tt", "typ", 27),
+    "ss_cold": ("ss", "wcs", -20),
+    "ss_hot": ("ss", "wcs", 85),
+    "ff_cold": ("ff", "bcs", -20),
+    "ff_hot": ("ff", "bcs", 85),
+    "sf_cold": ("sf", "typ", -20),
+    "fs_hot": ("fs", "typ", 85),
+}
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, warned of a failed solution, or left a figure out."""
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    folder = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not folder.is_dir():
+        raise SimulationError(f"{folder}: no such kit folder")
+    return folder
+
+
+def header(corner="tt", vdd=1.2):
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}")
+    process, cap, temp = CORNERS[corner]
+    models = kit_folder() / "models"
+    return "\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]) + "\n"
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck, folder, corner="tt", vdd=1.2, cells=(), expect=()):
+    """Run DECK (text with a title line) at CORNER in FOLDER; return its printed figures.
+
+    CELLS are files copied into the folder and included after the header. Every name in
+    EXPECT must be printed, or the run fails.
+    """
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    title, _, body = deck.partition("\n")
+    includes = []
+    for cell in cells:
+        target = folder / Path(cell).name
+        shutil.copyfile(cell, target)
+        includes.append(f".include {target.name}")
+    text = "\n".join([title, header(corner, vdd), *includes, body])
+    (folder / "run.sp").write_text(text)
+
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK=KIT, SPICE_USERINIT_DIR=str(kit_folder()), OMP_NUM_THREADS="1")
+    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited {result.returncode}")
+    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise SimulationError(f"{folder}: {trouble[0].strip()}")
+    figures = parse_figures(log)
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise SimulationError(f"{folder}: no figure {missing[0]!r} in the log")
+    return figures

@@ -1,0 +1,175 @@
+"""Read a block's sizing file and hold every value to the kit's grid and ranges."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GRID_UM = 0.005
+
+# KIT DEVICE RANGES
+# Ranges in um, from the kit's PCell technology file (SG13_dev) and the model cards.
+KITS = {
+    "ihp-sg13g2": {
+        "sg13_lv_nmos": {"w": (0.15, 10.0), "l": (0.13, 10.0)},
+        "sg13_lv_pmos": {"w": (0.15, 10.0), "l": (0.13, 10.0)},
+        "sg13_hv_nmos": {"w": (0.30, 10.0), "l": (0.45, 10.0)},
+        "sg13_hv_pmos": {"w": (0.30, 10.0), "l": (0.40, 10.0)},
+    },
+}
+MIM_SIDE_UM = (1.14, 1000.0)
+MIM_MAX_PF = 8.0
+MIM_PF_PER_UM2 = 1.5e-3
+
+DEVICES = (
+    "reference", "bias_sink", "bias_source", "bias_cascode",
+    "top_source", "top_cascode", "tail", "pair",
+    "bottom_source", "bottom_cascode",
+    "replica_sink", "replica", "pseudo_resistor",
+)
+
+
+class SizingError(ValueError):
+    """A sizing value the kit or the tool cannot take; the message names the field."""
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    ng: int = 1
+
+
+@dataclass
+class Capacitor:
+    units: int
+    w: float
+    l: float
+
+    @property
+    def unit_pf(self):
+        return self.w * self.l * MIM_PF_PER_UM2
+
+
+@dataclass
+class Sizing:
+    block: str
+    kit: str
+    capacitor: Capacitor
+    devices: dict = field(default_factory=dict)
+    source: str = ""
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise SizingError(f"{where}.{key}: missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}.{key}: {value!r} is not a number")
+    return float(value)
+
+
+def _on_grid(value, where):
+    steps = value / GRID_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizingError(f"{where}: {value} um is off the kit's {GRID_UM * 1000:.0f} nm grid")
+
+
+def _in_range(value, low, high, where):
+    if value < low - 1e-9:
+        raise SizingError(f"{where}: {value} um is under the kit's minimum of {low} um")
+    if value > high + 1e-9:
+        raise SizingError(f"{where}: {value} um is over the kit's maximum of {high} um")
+
+
+def _device(name, table, kit):
+    where = f"device.{name}"
+    if not isinstance(table, dict):
+        raise SizingError(f"{where}: not a table")
+    model = table.get("model")
+    if model is None:
+        raise SizingError(f"{where}.model: missing")
+    if model not in KITS[kit]:
+        raise SizingError(f"{where}.model: unknown device {model!r} for kit {kit}")
+    ranges = KITS[kit][model]
+
+    w = _number(table, "w", where)
+    l = _number(table, "l", where)
+    ng = table.get("ng", 1)
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        raise SizingError(f"{where}.ng: {ng!r} is not a whole number of fingers")
+    for key, value in (("w", w / ng), ("l", l)):
+        label = f"{where}.{key}" + (" per finger" if key == "w" and ng > 1 else "")
+        _on_grid(value, label)
+        _in_range(value, *ranges[key], label)
+
+    unknown = set(table) - {"model", "w", "l", "ng"}
+    if unknown:
+        raise SizingError(f"{where}: unknown field {sorted(unknown)[0]!r}")
+    return Device(name, model, w, l, ng)
+
+
+def _capacitor(table):
+    if not isinstance(table, dict):
+        raise SizingError("capacitor: missing")
+    units = table.get("units")
+    if units is None:
+        raise SizingError("capacitor.units: missing")
+    if isinstance(units, bool) or not isinstance(units, int) or units < 2:
+        raise SizingError(f"capacitor.units: {units!r} is not a whole number of at least 2")
+    w = _number(table, "w", "capacitor")
+    l = _number(table, "l", "capacitor")
+    for key, value in (("w", w), ("l", l)):
+        _on_grid(value, f"capacitor.{key}")
+        _in_range(value, *MIM_SIDE_UM, f"capacitor.{key}")
+    capacitor = Capacitor(units, w, l)
+    if capacitor.unit_pf > MIM_MAX_PF:
+        raise SizingError(f"capacitor: {capacitor.unit_pf:.2f} pF a unit is over the kit's {MIM_MAX_PF} pF")
+    return capacitor
+
+
+def parse(text, source="<text>"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{source}: not TOML ({error})") from None
+
+    block = data.get("block")
+    if not isinstance(block, str) or not block:
+        raise SizingError("block: missing")
+    kit = data.get("kit")
+    if kit is None:
+        raise SizingError("kit: missing")
+    if kit not in KITS:
+        raise SizingError(f"kit: unknown kit {kit!r}")
+
+    capacitor = _capacitor(data.get("capacitor"))
+    tables = data.get("device")
+    if not isinstance(tables, dict):
+        raise SizingError("device: missing")
+    for name in DEVICES:
+        if name not in tables:
+            raise SizingError(f"device.{name}: missing")
+    for name in tables:
+        if name not in DEVICES:
+            raise SizingError(f"device.{name}: unknown device role")
+    devices = {name: _device(name, tables[name], kit) for name in DEVICES}
+
+    unknown = set(data) - {"block", "kit", "capacitor", "device"}
+    if unknown:
+        raise SizingError(f"{sorted(unknown)[0]}: unknown field")
+    return Sizing(block, kit, capacitor, devices, source)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read ({error.strerror})") from None
+    return parse(text, str(path))

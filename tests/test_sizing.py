@@ -1,0 +1,120 @@
+from pathlib import Path
+
+import pytest
+
+from crisp import sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = (ROOT / "designs" / "stage4.toml").read_text()
+
+
+def edited(old, new):
+    assert old in DESIGN, old
+    return DESIGN.replace(old, new, 1)
+
+
+def refused(text, *words):
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.parse(text)
+    for word in words:
+        assert word in str(error.value)
+    return str(error.value)
+
+
+def test_design_reads():
+    design = sizing.parse(DESIGN)
+    assert design.block == "stage4"
+    assert design.capacitor.units == 4
+    assert design["tail"].model == "sg13_lv_pmos"
+    assert design["pair"].ng == 2
+
+
+# LIMITS, A CASE JUST EITHER SIDE
+@pytest.mark.parametrize("old, new, words", [
+    ('[device.reference]           # diode that sinks ibias\nmodel = "sg13_lv_nmos"\nw = 2.0',
+     '[device.reference]\nmodel = "sg13_lv_nmos"\nw = 0.145', ("device.reference.w", "minimum")),
+    ('[device.reference]           # diode that sinks ibias\nmodel = "sg13_lv_nmos"\nw = 2.0\nl = 10.0',
+     '[device.reference]\nmodel = "sg13_lv_nmos"\nw = 2.0\nl = 10.005', ("device.reference.l", "maximum")),
+    ('w = 2.0\nl = 1.0', 'w = 2.0\nl = 0.125', ("device.pair.l", "minimum")),
+    ('w = 2.0\nl = 1.0\nng = 2', 'w = 0.29\nl = 1.0\nng = 2', ("device.pair.w per finger", "minimum")),
+    ('w = 0.3\nl = 10.0', 'w = 0.295\nl = 10.0', ("device.pseudo_resistor.w", "minimum")),
+    ('w = 10.0\nl = 0.45', 'w = 10.0\nl = 0.395', ("device.replica.l", "minimum")),
+    ('w = 10.0\nl = 0.45', 'w = 10.005\nl = 0.45', ("device.replica.w", "maximum")),
+    ('w = 31.0                     # um, one unit', 'w = 1.135', ("capacitor.w", "minimum")),
+])
+def test_just_past_a_limit_is_refused(old, new, words):
+    refused(edited(old, new), *words)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('w = 2.0\nl = 1.0\nng = 2', 'w = 0.3\nl = 1.0\nng = 2'),
+    ('w = 0.3\nl = 10.0', 'w = 0.3\nl = 0.4'),
+    ('w = 10.0\nl = 0.45', 'w = 10.0\nl = 0.4'),
+    ('w = 31.0                     # um, one unit', 'w = 1.14'),
+])
+def test_just_inside_a_limit_is_taken(old, new):
+    sizing.parse(edited(old, new))
+
+
+def test_off_grid_is_refused():
+    refused(edited("w = 2.8", "w = 2.802"), "device.tail.w", "grid")
+
+
+def test_largest_unit_capacitor():
+    text = edited("w = 31.0                     # um, one unit\nl = 31.0", "w = 73.0\nl = 73.0")
+    assert sizing.parse(text).capacitor.unit_pf == pytest.approx(7.9935)
+    text = edited("w = 31.0                     # um, one unit\nl = 31.0", "w = 73.05\nl = 73.05")
+    refused(text, "capacitor", "8.0 pF")
+
+
+# BAD INPUT
+def test_wrong_kit_is_refused():
+    refused(edited('kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit", "nokit")
+
+
+def test_missing_kit_is_refused():
+    refused(edited('kit = "ihp-sg13g2"\n', ""), "kit: missing")
+
+
+def test_unknown_model_is_refused():
+    refused(edited('model = "sg13_lv_pmos"\nw = 2.8', 'model = "nokit_pmos"\nw = 2.8'),
+            "device.tail.model", "nokit_pmos")
+
+
+def test_missing_field_is_refused():
+    refused(edited("w = 2.8\n", ""), "device.tail.w: missing")
+
+
+def test_missing_device_is_refused():
+    start = DESIGN.index("[device.tail]")
+    end = DESIGN.index("[device.pair]")
+    refused(DESIGN[:start] + DESIGN[end:], "device.tail: missing")
+
+
+def test_text_for_a_number_is_refused():
+    refused(edited("w = 2.8", 'w = "2.8u"'), "device.tail.w", "not a number")
+
+
+def test_boolean_for_a_number_is_refused():
+    refused(edited("w = 2.8", "w = true"), "device.tail.w", "not a number")
+
+
+def test_fraction_of_a_finger_is_refused():
+    refused(edited("ng = 2", "ng = 1.5"), "device.pair.ng")
+
+
+def test_unknown_field_is_refused():
+    refused(edited("w = 2.8", "w = 2.8\nm = 2"), "device.tail", "'m'")
+
+
+def test_single_unit_is_refused():
+    refused(edited("units = 4", "units = 1"), "capacitor.units")
+
+
+def test_garbled_file_is_refused():
+    refused(DESIGN[: len(DESIGN) // 2] + "\nw = = 2\n", "not TOML")
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.load(tmp_path / "absent.toml")

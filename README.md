@@ -1,0 +1,34 @@
+# CRISP
+
+CRISP (Capacitive-Ratio Integrated Sizing Program) sizes nanowatt subthreshold amplifiers on IHP SG13G2 and emits what a chip team needs to sign one off: the netlist, the testbenches and the layout. Its first block is `stage4`, a gain-of-4 capacitive-feedback folded-cascode stage for a 1.2 V supply.
+
+## Setting up and running
+
+On a machine of the project's kind (ngspice 45, KLayout, Magic, netgen, the IHP SG13G2 kit under `PDK_ROOT`):
+
+```
+python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
+make          # emit the netlist and benches from designs/stage4.toml, draw the layout, run signoff
+make test     # the tests, then signoff run on every configuration, then signoff/pending
+```
+
+`.ci/run` does both steps from a fresh clone.
+
+The project needs the `signoff` command, which judges what the project builds: DRC, LVS, extraction and every row of the specification over corners and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| `crisp/` | the tool (`python -m crisp netlist|benches|check DESIGN`) and the layout generator |
+| `designs/` | sizings, one file a block |
+| `netlist/`, `benches/` | emitted netlists and decks, committed; `make update` renews them from `build/` |
+| `signoff/` | configurations, the locked limits, `pending` |
+| `doc/` | design notes |
+| `tests/` | tests, with `tests/cases/` for inputs written here |
+
+Everything built goes to `build/`, which is never committed.
+
+## Python packages
+
+`pyproject.toml` declares numpy, scipy, optuna and spicelib, with pytest for the tests. The ngspice runner in `crisp.simulate` calls ngspice directly in batch, one folder and one thread a run.
