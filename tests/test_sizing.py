@@ -41,6 +41,9 @@ def test_design_reads():
     ('w = 10.0\nl = 0.45', 'w = 10.0\nl = 0.395', ("device.replica.l", "minimum")),
     ('w = 10.0\nl = 0.45', 'w = 10.005\nl = 0.45', ("device.replica.w", "maximum")),
     ('w = 31.0                     # um, one unit', 'w = 1.135', ("capacitor.w", "minimum")),
+    ('w = 31.0                     # um, one unit\nl = 31.0', 'w = 31.0\nl = 1.135', ("capacitor.l", "minimum")),
+    ('w = 2.8\nl = 10.0', 'w = 10.005\nl = 10.0', ("device.tail.w", "maximum")),
+    ('w = 0.3\nl = 10.0', 'w = 0.3\nl = 10.005', ("device.pseudo_resistor.l", "maximum")),
 ])
 def test_just_past_a_limit_is_refused(old, new, words):
     refused(edited(old, new), *words)
@@ -51,6 +54,10 @@ def test_just_past_a_limit_is_refused(old, new, words):
     ('w = 0.3\nl = 10.0', 'w = 0.3\nl = 0.4'),
     ('w = 10.0\nl = 0.45', 'w = 10.0\nl = 0.4'),
     ('w = 31.0                     # um, one unit', 'w = 1.14'),
+    ('w = 2.8\nl = 10.0', 'w = 10.0\nl = 10.0'),
+    ('w = 2.0\nl = 1.0\nng = 2', 'w = 2.0\nl = 0.13\nng = 2'),
+    ('[device.reference]           # diode that sinks ibias\nmodel = "sg13_lv_nmos"\nw = 2.0',
+     '[device.reference]\nmodel = "sg13_lv_nmos"\nw = 0.15'),
 ])
 def test_just_inside_a_limit_is_taken(old, new):
     sizing.parse(edited(old, new))
