@@ -47,10 +47,12 @@ def op_deck(block, generator):
         "let offset = (v(out) - v(vref)) * 1e3",
         "let gp_drop = (v(xdut.gp) - v(vref)) * 1e3",
         "let gn_drop = (v(out) - v(xdut.gn)) * 1e3",
+        "let vref_current = -i(vref) * 1e9",
         'echo "supply_current = $&supply_current"',
         'echo "offset = $&offset"',
         'echo "gp_drop = $&gp_drop"',
         'echo "gn_drop = $&gn_drop"',
+        'echo "vref_current = $&vref_current"',
         ".endc",
         ".end",
     ]

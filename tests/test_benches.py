@@ -22,11 +22,12 @@ def test_decks_have_a_title_line():
 def test_op_figures_on_the_stand_in(tmp_path):
     deck = on_stand_in(benches.op_deck("stage4", "test"))
     figures = simulate.run(deck, tmp_path / "op", cells=[STAND_IN],
-                           expect=("supply_current", "offset", "gp_drop", "gn_drop"))
+                           expect=("supply_current", "offset", "gp_drop", "gn_drop", "vref_current"))
     assert figures["supply_current"] == pytest.approx(140, rel=1e-3)
     assert figures["offset"] == pytest.approx(5, rel=1e-3)
     assert figures["gp_drop"] == pytest.approx(1, rel=1e-3)
     assert figures["gn_drop"] == pytest.approx(2, rel=1e-3)
+    assert figures["vref_current"] == pytest.approx(3, rel=1e-3)
 
 
 def test_ac_figures_on_the_stand_in(tmp_path):
