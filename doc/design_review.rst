@@ -104,6 +104,7 @@ The plan writes the drop across a self-biased cascode's source device as
 ``UT ln(1 + k Icasc/Ics)``. For two subthreshold devices on one gate, with the cascode ``k``
 times wider in W/L, the drop is ``UT ln(1 + k Ics/Icasc)``, where ``Ics`` is the source
 device's current. Only this form gives the plan's own figure of about 3 UT for the bottom
-stack (k = 7, Ics = 3 Icasc). The first-pass schematic with 1 um bottom cascodes put 68 mV
-on the folding node at tt, against 79 mV from this form and 31 mV from the plan's. The hand
+stack (k = 7, Ics = 3 Icasc). An early schematic with 1 um bottom cascodes put 68 mV on the
+diode-side folding node at tt, against 79 mV from this form and 31 mV from the plan's (the
+deck and its output are in ``runs/cascode/``). The hand
 model must use this form when it is built.
