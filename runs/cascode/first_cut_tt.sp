@@ -1,4 +1,4 @@
-stage4 folding-node voltage with 1 um bottom cascodes at tt
+stage4 folding-node voltage and gain with 1 um bottom cascodes at tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -50,5 +50,12 @@ set num_threads=1
 op
 echo "fa = $&v(xdut.fa)"
 echo "fo = $&v(xdut.fo)"
+ac dec 20 100 1k
+meas ac gain find vm(out) at=200
+let gpn = v(xdut.gp) - v(xdut.gn)
+meas ac differential find vm(gpn) at=200
+meas ac feedback find vm(xdut.gn) at=200
+let loop_gain = feedback / differential
+echo "loop_gain = $&loop_gain"
 .endc
 .end
