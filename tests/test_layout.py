@@ -7,7 +7,7 @@ import pytest
 from crisp import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 READ_LABELS = """
 import pya
@@ -42,8 +42,9 @@ def drawn(tmp_path_factory):
     assert result.returncode == 0, result.stderr + result.stdout
     reader = folder / "labels.py"
     reader.write_text(READ_LABELS)
-    lines = klayout(reader, gds=gds).stdout.splitlines()
-    return gds, lines
+    labels = klayout(reader, gds=gds)
+    assert labels.returncode == 0, labels.stderr
+    return gds, labels.stdout.splitlines()
 
 
 def test_top_cell_is_the_block(drawn):
