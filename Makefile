@@ -1,16 +1,19 @@
 PYTHON ?= .venv/bin/python
 KIT := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 BLOCKS := stage4
 SOURCES := $(wildcard crisp/*.py)
 
 export PDK := $(KIT)
 
-.PHONY: all build netlist benches layout picture signoff test update clean
+.DELETE_ON_ERROR:
+
+.PHONY: all build netlist benches layout lef picture guard-ring quality signoff test update clean
 
 all: build signoff
 
-build: netlist benches layout
+build: netlist benches layout lef
 
 $(PYTHON):
 	python3 -m venv .venv
@@ -34,6 +37,21 @@ build/gds/%.gds: designs/%.toml $(SOURCES)
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r crisp/layout.py -rd sizing=$< -rd gds=$@
 
+# LEF abstract, written by Magic from the GDS and committed beside its generator
+lef: $(BLOCKS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/%.gds crisp/lef.tcl
+	@mkdir -p build/lef
+	GDS=$< CELL=$* LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) crisp/lef.tcl > build/lef/$*.log
+
+# OWN LAYOUT CHECKS
+guard-ring: build/gds/stage4.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rules/guard_ring.py -rd gds=$< -rd nets=gp,gn
+
+# Reads the netlist that the last signoff run extracted.
+quality:
+	$(PYTHON) -m crisp quality designs/stage4.toml build/signoff/stage4/netlists/stage4.spice
+
 # Picture of the layout for the documentation, committed beside its generator.
 picture: build/gds/stage4.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r crisp/picture.py -rd gds=$< -rd png=doc/stage4_layout.png \
@@ -45,15 +63,18 @@ signoff: build
 
 test: build
 	$(PYTHON) -m pytest -q
+	$(MAKE) guard-ring
 	signoff run signoff/stage4.toml
+	$(MAKE) quality
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Copy the freshly built netlists and benches over the committed ones.
-update: netlist benches
+# Copy the freshly built netlists, benches and LEF over the committed ones.
+update: netlist benches lef
 	for block in $(BLOCKS); do \
 		cp build/netlist/$$block.spice netlist/$$block.spice; \
 		mkdir -p benches/$$block; cp build/benches/$$block/*.sp benches/$$block/; \
+		mkdir -p lef; cp build/lef/$$block.lef lef/$$block.lef; \
 	done
 
 clean:

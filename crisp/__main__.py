@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, margins, netlist, simulate, sizing
+from crisp import benches, margins, netlist, parasitics, simulate, sizing
 
 
 def main(argv=None):
@@ -27,6 +27,10 @@ def main(argv=None):
     report_margins.add_argument("--csv", help="also write the figures to this CSV file")
     report_margins.add_argument("--build", default="build/margins", help="default build/margins/")
 
+    layout_quality = commands.add_parser("quality", help="gate-net wiring and couplings from an extracted netlist")
+    layout_quality.add_argument("design")
+    layout_quality.add_argument("extracted", help="the netlist signoff simulates, build/signoff/BLOCK/netlists/BLOCK.spice")
+
     args = parser.parse_args(argv)
     try:
         design = sizing.load(args.design)
@@ -46,6 +50,8 @@ def main(argv=None):
         except (margins.MarginError, simulate.SimulationError) as error:
             print(f"crisp: {error}", file=sys.stderr)
             return 2
+    elif args.command == "quality":
+        return parasitics.main(design, args.extracted)
     else:
         print(f"{args.design}: {design.block} on {design.kit}, {len(design.devices)} devices, "
               f"{design.capacitor.units} units of {design.capacitor.unit_pf:.3f} pF")

@@ -60,6 +60,11 @@ class Canvas:
         mark = self.layout.layer(number, LABEL)
         self.top.shapes(mark).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
 
+    def text(self, layer, text, x, y):
+        """A net name with no pin, for checks that look a net up in the GDS."""
+        mark = self.layout.layer(LAYERS[layer][0], LABEL)
+        self.top.shapes(mark).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+
     def pcell(self, name, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:

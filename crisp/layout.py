@@ -24,10 +24,12 @@ except ImportError as error:
 # SPACING
 DEVICE_GAP = 1.0
 THICK_GAP = 1.6              # beside a thick-oxide device, so that ThickGateOx keeps its own space
-ARRAY_GAP = 2.0
+ARRAY_GAP = 2.0              # between a dummy and its neighbour
+FENCED_GAP = 4.2             # between core units: room for a TopMetal1 fence with its space on each side
+FENCE = 1.64                 # TopMetal1 fence on vss between core units, at its least width
 ARRAY_MARGIN = 10.0          # array edge to the cell edge: supply trunks, in strap and dummy ties
 CORE_ROWS = 2                # one unit of each gate a column
-TOP_STRAP = 3.0              # TopMetal2 gate straps
+TOP_STRAP = 2.0              # TopMetal2 gate straps, at their least width
 BOTTOM_STRAP = 2.0           # Metal4 bottom plate straps
 WELL_MARGIN = 0.9            # n-well and ThickGateOx around an island of the gate bias
 WELL_SPACE = 2.0             # between n-wells on different nets
@@ -75,14 +77,22 @@ class Floorplan:
         return max(max(self.centre - one.x, one.x + one.width - self.centre) for one in devices)
 
     def unit_box(self, c, r):
-        x, y = self.x_array + c * self.pitch_x, self.y_array + r * self.pitch_y
+        x, y = self.x_array + self.column_x[c], self.y_array + self.row_y0[r]
         return (x, y, x + self.cap.w, y + self.cap.l)
 
     def unit_x(self, c):
-        return self.x_array + c * self.pitch_x + self.cap.w / 2
+        return self.x_array + self.column_x[c] + self.cap.w / 2
 
     def row_y(self, r):
-        return self.y_array + r * self.pitch_y + self.cap.l / 2
+        return self.y_array + self.row_y0[r] + self.cap.l / 2
+
+    def gap_x(self, c):
+        """Centre of the gap right of column c."""
+        return self.unit_box(c, 0)[2] + (self.column_x[c + 1] - self.column_x[c] - self.cap.w) / 2
+
+    def gap_y(self, r):
+        """Centre of the gap above row r."""
+        return self.unit_box(0, r)[3] + (self.row_y0[r + 1] - self.row_y0[r] - self.cap.l) / 2
 
 
 def hook(device, left, right, gate):
@@ -144,9 +154,9 @@ def place_array(plan):
     cap = plan.cap
     if cap.w < 16.0 or cap.l < 16.0:
         fail(f"capacitor: {cap.w:g} x {cap.l:g} um units leave no room for the gate straps and dummy ties; draw 16 um or more")
-    plan.pitch_x, plan.pitch_y = cap.w + ARRAY_GAP, cap.l + ARRAY_GAP
     plan.columns, plan.rows = cap.units + 2, CORE_ROWS + 2
-    plan.array_width = plan.columns * plan.pitch_x - ARRAY_GAP
+    plan.column_x, plan.row_y0 = offsets(cap.w, plan.columns), offsets(cap.l, plan.rows)
+    plan.array_width = plan.column_x[-1] + cap.w
     plan.x_array = 0.0
     plan.centre = plan.x_array + plan.array_width / 2
     plan.x_gp = plan.x_array + plan.cap.w / 2 + 6.5
@@ -177,6 +187,16 @@ def place_array(plan):
     for key in plan.gate_units[gn]:
         plan.bottoms[key] = plan.vss
     plan.bottoms[gn_keys[0]] = plan.fb_net
+
+
+def offsets(size, count):
+    """Unit offsets along one axis: plain gaps beside the dummies, fenced gaps between core units."""
+    at, out = 0.0, []
+    for k in range(count):
+        out.append(at)
+        inner = 1 <= k < count - 2
+        at += size + (FENCED_GAP if inner else ARRAY_GAP)
+    return out
 
 
 # MIRRORS
@@ -435,7 +455,7 @@ def stack_rows(plan):
         one.y = side_y + 0.8 + (0.36 if one.gate_pins("down") else 0)
     side_top = max(one.y + one.activ.top for one in plan.gate_bias) + WELL_MARGIN
     plan.y_array = max(side_y + 4.0, side_top + 1.0)
-    array_top = plan.y_array + plan.rows * plan.pitch_y - ARRAY_GAP
+    array_top = plan.y_array + plan.row_y0[-1] + plan.cap.l
     plan.top_edge = array_top + 5.0
     plan.rail_top, plan.nmos_y, plan.pmos_y, plan.pmos_top = rail_top, nmos_y, pmos_y, pmos_top
     plan.pair_y, plan.side_y = pair_y, side_y
@@ -625,6 +645,33 @@ def draw_units(plan):
         else:
             direction = (1, 0)
         dummy_tie(canvas, a, direction)
+    draw_fences(plan)
+
+
+def draw_fences(plan):
+    """TopMetal1 fences on vss in the gaps between core units, joined to the dummy ring at both ends.
+
+    A gate plate's edge then faces the fence and its own bottom plate, not the bottom plate of a unit of the
+    other gate: Magic's fringe from a TopMetal1 edge reaches Metal5 up to the facing TopMetal1 edge.
+    """
+    canvas = plan.canvas
+    last_c, last_r = plan.columns - 1, plan.rows - 1
+    for c in range(1, plan.columns - 2):
+        x, y0, y1 = plan.gap_x(c), plan.row_y(0), plan.row_y(last_r)
+        canvas.box("TopMetal1", x - FENCE / 2, y0 - FENCE / 2, x + FENCE / 2, y1 + FENCE / 2)
+        for y in (y0, y1):
+            fence_via(canvas, x, y)
+    for r in range(1, plan.rows - 2):
+        y, x0, x1 = plan.gap_y(r), plan.unit_x(0), plan.unit_x(last_c)
+        canvas.box("TopMetal1", x0 - FENCE / 2, y - FENCE / 2, x1 + FENCE / 2, y + FENCE / 2)
+        for x in (x0, x1):
+            fence_via(canvas, x, y)
+
+
+def fence_via(canvas, x, y):
+    """A TopVia1 from a fence down to the dummy ring's Metal5; the fence is its TopMetal1 pad."""
+    canvas.centred("TopVia1", x, y, 0.42)
+    canvas.centred("Metal5", x, y, 0.7)
 
 
 def draw_top_plates(plan):
@@ -649,6 +696,7 @@ def draw_top_plates(plan):
         y_low = cht.track_y(net)
         canvas.box("TopMetal2", x_side - strap / 2, y_low - 1.0, x_side + strap / 2, y_high + strap / 2)
         stack(canvas, x_side, y_low, "Metal2", "TopMetal2")
+        canvas.text("Metal2", net, x_side, y_low)
 
 
 def draw_bottom_plates(plan):
