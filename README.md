@@ -8,8 +8,8 @@ On a machine of the project's kind (ngspice 45, KLayout, Magic, netgen, the IHP 
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
-make          # emit the netlist and benches from designs/stage4.toml, draw the layout, run signoff
-make test     # the tests, then signoff run on every configuration, then signoff/pending
+make          # emit the netlist and benches from designs/stage4.toml, draw the layout and its LEF, run signoff
+make test     # the tests, the guard-ring check, signoff run, the gate-net quality from its extraction, then signoff/pending
 ```
 
 `.ci/run` does both steps from a fresh clone.
@@ -20,13 +20,14 @@ The project needs the `signoff` command, which judges what the project builds: D
 
 | Path | Holds |
 |---|---|
-| `crisp/` | the tool (`python -m crisp netlist|benches|check|margins DESIGN`) and the layout generator |
+| `crisp/` | the tool (`python -m crisp netlist|benches|check|margins|quality DESIGN`), the layout generator and the LEF script |
 | `designs/` | sizings, one file a block |
-| `netlist/`, `benches/` | emitted netlists and decks, committed; `make update` renews them from `build/` |
+| `netlist/`, `benches/`, `lef/` | emitted netlists, decks and LEF, committed; `make update` renews them from `build/` |
+| `rules/` | own layout checks in KLayout Python (`make guard-ring`) |
 | `signoff/` | configurations, the locked limits, `pending` |
-| `doc/` | design notes: stage4, its gate-bias study, the design review table, CI timing |
+| `doc/` | design notes: stage4, its layout, its gate-bias study, the design review table, CI timing |
 | `runs/` | small records of runs outside CI, each with the script that made it: the gate-bias study, mismatch draws, the crossing study, the review probes, the bench mutation study |
-| `tests/` | tests, with `tests/cases/` for inputs written here |
+| `tests/` | tests, with `tests/cases/` for inputs written here and `tests/faults/` for the planted faults |
 
 Everything built goes to `build/`, which is never committed.
 
