@@ -41,39 +41,27 @@ def with_device(name, **fields):
 
 
 # LIMITS, A CASE JUST EITHER SIDE
-@pytest.mark.parametrize("name, fields, words", [
-    ("follower", {"w": 0.145}, ("device.follower.w", "minimum")),
-    ("follower", {"l": 10.005}, ("device.follower.l", "maximum")),
-    ("pair", {"l": 0.125}, ("device.pair.l", "minimum")),
-    ("pair", {"w": 0.29}, ("device.pair.w per finger", "minimum")),
-    ("tail", {"w": 10.005}, ("device.tail.w", "maximum")),
-    ("pseudo_resistor", {"w": 0.295}, ("device.pseudo_resistor.w", "minimum")),
-    ("pseudo_resistor", {"l": 0.395}, ("device.pseudo_resistor.l", "minimum")),
-    ("pseudo_resistor", {"l": 10.005}, ("device.pseudo_resistor.l", "maximum")),
-    ("replica", {"w": 100.05}, ("device.replica.w per finger", "maximum")),
-    ("replica_sink", {"w": 0.295}, ("device.replica_sink.w", "minimum")),
-    ("replica_sink", {"l": 0.445}, ("device.replica_sink.l", "minimum")),
-    ("reference", {"l": 10.005}, ("device.reference.l", "maximum")),
-])
-def test_just_past_a_limit_is_refused(name, fields, words):
-    refused(with_device(name, **fields), *words)
+# (device, field, just past, just inside, words of the refusal)
+EDGES = [
+    ("follower", "w", 0.145, 0.15, ("device.follower.w", "minimum")),
+    ("follower", "l", 10.005, 10.0, ("device.follower.l", "maximum")),
+    ("pair", "l", 0.125, 0.13, ("device.pair.l", "minimum")),
+    ("pair", "w", 0.29, 0.3, ("device.pair.w per finger", "minimum")),
+    ("tail", "w", 10.005, 10.0, ("device.tail.w", "maximum")),
+    ("pseudo_resistor", "w", 0.295, 0.3, ("device.pseudo_resistor.w", "minimum")),
+    ("pseudo_resistor", "l", 0.395, 0.4, ("device.pseudo_resistor.l", "minimum")),
+    ("pseudo_resistor", "l", 10.005, 10.0, ("device.pseudo_resistor.l", "maximum")),
+    ("replica", "w", 100.05, 100.0, ("device.replica.w per finger", "maximum")),
+    ("replica_sink", "w", 0.295, 0.3, ("device.replica_sink.w", "minimum")),
+    ("replica_sink", "l", 0.445, 0.45, ("device.replica_sink.l", "minimum")),
+    ("reference", "l", 10.005, 10.0, ("device.reference.l", "maximum")),
+]
 
 
-@pytest.mark.parametrize("name, fields", [
-    ("follower", {"w": 0.15}),
-    ("follower", {"l": 10.0}),
-    ("pair", {"l": 0.13}),
-    ("pair", {"w": 0.3}),
-    ("tail", {"w": 10.0}),
-    ("pseudo_resistor", {"w": 0.3}),
-    ("pseudo_resistor", {"l": 0.4}),
-    ("replica", {"w": 100.0}),
-    ("replica_sink", {"w": 0.3}),
-    ("replica_sink", {"l": 0.45}),
-    ("reference", {"l": 10.0}),
-])
-def test_just_inside_a_limit_is_taken(name, fields):
-    sizing.parse(with_device(name, **fields))
+@pytest.mark.parametrize("name, field, past, inside, words", EDGES)
+def test_a_limit_refuses_just_past_and_takes_just_inside(name, field, past, inside, words):
+    refused(with_device(name, **{field: past}), *words)
+    sizing.parse(with_device(name, **{field: inside}))
 
 
 @pytest.mark.parametrize("old, new, words", [
