@@ -57,8 +57,7 @@ class Canvas:
         number = LAYERS[layer][0]
         pin = self.layout.layer(number, PIN)
         self.top.shapes(pin).insert(pya.DBox(*(snap(v) for v in box)))
-        mark = self.layout.layer(number, LABEL)
-        self.top.shapes(mark).insert(pya.DText(text, pya.DTrans(snap(x), snap(y))))
+        self.text(layer, text, x, y)
 
     def text(self, layer, text, x, y):
         """A net name with no pin, for checks that look a net up in the GDS."""
@@ -403,7 +402,7 @@ def free_x(target, taken, mirror=None):
             clear = all(abs(one - t) > 0.8 for one in wanted for t in taken)
             if clear and (mirror is None or abs(wanted[0] - wanted[1]) > 0.8):
                 return x
-    return snap(target)
+    raise LayoutError(f"no trunk x clear of the others within 120 um of {target:.2f} um")
 
 
 def check_stubs(*channels):

@@ -131,7 +131,7 @@ def closed_loop_gain(unit_ff, units, wiring_p, wiring_n, in_p, in_n, out_p, out_
 
 
 def quality(wiring, design):
-    gp, gn = _gate(design, "xpair_p"), _gate(design, "xpair_n")
+    gp, gn = _gate("xpair_p"), _gate("xpair_n")
     cap = design.capacitor
     unit_ff = cap.unit_pf * 1e3
     apart = wiring.between(gp, gn)
@@ -143,7 +143,7 @@ def quality(wiring, design):
     return Quality(gate_p, gate_n, out_p, in_n, in_p, out_n, gain, float(cap.units))
 
 
-def _gate(design, instance):
+def _gate(instance):
     for name, _, _, gate, _, _ in netlist.TRANSISTORS:
         if name == instance:
             return gate
