@@ -48,9 +48,11 @@ build/lef/%.lef: build/gds/%.gds crisp/lef.tcl
 guard-ring: build/gds/stage4.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rules/guard_ring.py -rd gds=$< -rd nets=gp,gn
 
-# Reads the netlist that the last signoff run extracted.
-quality:
-	$(PYTHON) -m crisp quality designs/stage4.toml build/signoff/stage4/netlists/stage4.spice
+# signoff extract writes the netlist that signoff simulates, and nothing where the layout does not match
+quality: build/gds/stage4.gds build/netlist/stage4.spice
+	rm -f build/extracted/stage4.spice
+	signoff extract signoff/stage4.toml
+	$(PYTHON) -m crisp quality designs/stage4.toml build/extracted/stage4.spice
 
 # Picture of the layout for the documentation, committed beside its generator.
 picture: build/gds/stage4.gds
@@ -63,9 +65,8 @@ signoff: build
 
 test: build
 	$(PYTHON) -m pytest -q
-	$(MAKE) guard-ring
+	$(MAKE) guard-ring quality
 	signoff run signoff/stage4.toml
-	$(MAKE) quality
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -29,7 +29,7 @@ def main(argv=None):
 
     layout_quality = commands.add_parser("quality", help="gate-net wiring and couplings from an extracted netlist")
     layout_quality.add_argument("design")
-    layout_quality.add_argument("extracted", help="the netlist signoff simulates, build/signoff/BLOCK/netlists/BLOCK.spice")
+    layout_quality.add_argument("extracted", help="the netlist of signoff extract, build/extracted/BLOCK.spice")
 
     args = parser.parse_args(argv)
     try:

@@ -2,9 +2,9 @@ CI timing
 =========
 
 ``.ci/run`` makes a virtual environment, installs the package with its test extra, and runs
-``make test``. That builds the netlist, the benches, the layout and its LEF, runs the tests and
-the guard-ring check, runs ``signoff run signoff/stage4.toml``, reads the gate-net wiring from
-its extraction and prints ``signoff/pending``.
+``make test``. That builds the netlist, the benches, the layout and its LEF, runs the tests,
+the guard-ring check and the gate-net quality, runs ``signoff run signoff/stage4.toml`` and
+prints ``signoff/pending``.
 
 The figures below come from one run of ``CI=true bash .ci/run`` on a fresh clone of 50063eb
 with an empty HOME, on two cores of this machine (``taskset -c 0,1``). It ended with SIGNOFF

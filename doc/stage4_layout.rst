@@ -22,9 +22,9 @@ within 5 fF of each other and the couplings from ``out`` to ``gp`` and from ``in
 under 0.5 fF each. Every closed-loop bench joins ``fb`` to ``out``, so the coupling from ``fb``
 to ``gp`` is counted with that from ``out``.
 
-``make quality`` (``python -m crisp quality``) reads the netlist that signoff simulates
-(``build/signoff/stage4/netlists/stage4.spice``), sums its capacitors by the nets they join,
-and fails on a miss. It also predicts the closed-loop gain with an ideal amplifier from the
+``make quality`` runs ``signoff extract``, which writes the netlist that signoff simulates
+(``build/extracted/stage4.spice``). ``python -m crisp quality`` then sums its capacitors by
+the nets they join, and fails on a miss. It also predicts the closed-loop gain with an ideal amplifier from the
 charge balance on the two gates, with the units at 1.4415 pF (the kit's 1.5 fF/um2 over
 31 um by 31 um).
 
@@ -68,7 +68,8 @@ charge balance on the two gates, with the units at 1.4415 pF (the kit's 1.5 fF/u
      - +0.037%
      - +0.029%
 
-Both columns come from ``make quality`` on the signoff run of that commit. The two largest
+Both columns come from ``python -m crisp quality`` on the extraction of the signoff run of
+that commit. ``make quality`` on ``signoff extract`` gives the same figures at ae23000. The two largest
 terms are the wiring beside the input units, which raises the gain by 0.15%, and the wiring
 beside the feedback unit, which lowers it by 0.14%. They nearly cancel. The imbalance and the
 two cross couplings move the gain by less than 0.03% each, far inside their 0.5% and 0.3%

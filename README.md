@@ -9,7 +9,7 @@ On a machine of the project's kind (ngspice 45, KLayout, Magic, netgen, the IHP 
 ```
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
 make          # emit the netlist and benches from designs/stage4.toml, draw the layout and its LEF, run signoff
-make test     # the tests, the guard-ring check, signoff run, the gate-net quality from its extraction, then signoff/pending
+make test     # the tests, the guard-ring check, the gate-net quality, signoff run, then signoff/pending
 ```
 
 `.ci/run` does both steps from a fresh clone.
