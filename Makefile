@@ -9,7 +9,7 @@ export PDK := $(KIT)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlist benches layout lef picture guard-ring quality signoff test update clean
+.PHONY: all build netlist benches layout lef picture guard-ring latchup wide-metal quality signoff test update clean
 
 all: build signoff
 
@@ -48,6 +48,12 @@ build/lef/%.lef: build/gds/%.gds crisp/lef.tcl
 guard-ring: build/gds/stage4.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rules/guard_ring.py -rd gds=$< -rd nets=gp,gn
 
+latchup: build/gds/stage4.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rules/latchup.py -rd gds=$<
+
+wide-metal: build/gds/stage4.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rules/wide_metal.py -rd gds=$<
+
 # signoff extract writes the netlist that signoff simulates, and nothing where the layout does not match
 quality: build/gds/stage4.gds build/netlist/stage4.spice
 	rm -f build/extracted/stage4.spice
@@ -65,7 +71,7 @@ signoff: build
 
 test: build
 	$(PYTHON) -m pytest -q
-	$(MAKE) guard-ring quality
+	$(MAKE) guard-ring latchup wide-metal quality
 	signoff run signoff/stage4.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
