@@ -56,7 +56,8 @@ First review
        ngspice fails instead of the gain row.
      - serious
      - The planted fault drops the MIM device and keeps both plates' wires.
-     - The faults ``feedback_unit_open_lvs`` and ``feedback_unit_open_gain``, not built yet.
+     - The faults ``feedback_unit_open_lvs`` and ``feedback_unit_open_gain``, caught by LVS and
+       by the gain row (stage4 layout note, Planted faults).
    * - 6
      - A doubled UT can pass the hand model's comparison, because UT cancels in a mirror and
        a refit absorbs it into kappa.

@@ -174,6 +174,115 @@ tail node, and the n-tap ring is that well's only tie. Nothing confirms the net 
 ring, because the extraction takes the substrate as ``vss``. The planted fault ``guard_ring_open`` draws the
 n-tap ring without its right side, and signoff confirms that the check then fails.
 
+Latch-up and wide-metal spacing
+-------------------------------
+
+Two of the kit's rules are measured by own scripts as well as by the kit's deck. Both run in CI
+on the built GDS, print the place of the worst case and fail on a miss or on a file they cannot
+read.
+
+``rules/latchup.py`` (``make latchup``) gives the greatest distance from any point of an N+ area
+outside an n-well to a substrate tie, against 20 um (LU.b). The kit's deck flags an N+ area only
+when no part of it lies within 20 um of a tie, so a long area tied at one end passes there and
+fails here. On the layout of this issue it gives 11.200 um at (64.250, 12.300) um, on the top
+edge of a bottom-mirror device straight above the substrate rail (1.1 um high), which is 12.3 um
+minus 1.1 um.
+
+``rules/wide_metal.py`` (``make wide-metal``) gives the least space beside wide lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Width over
+     - Run over
+     - Least space
+     - stage4
+   * - M1.e
+     - Metal1
+     - 0.3 um
+     - 1 um
+     - 0.22 um
+     - 17 wide parts, nothing within 0.44 um
+   * - M1.f, Mn.f
+     - Metal1 to Metal5
+     - 10 um
+     - 10 um
+     - 0.6 um
+     - Metal5 0.800 um, no wide line on the others
+   * - Mn.e
+     - Metal2 to Metal5
+     - 0.39 um
+     - 1 um
+     - 0.24 um
+     - nothing within 0.48 um
+   * - TM2.bR
+     - TopMetal2
+     - 5 um
+     - 50 um
+     - 5 um
+     - no wide line
+
+The Metal5 figure is the space between a dummy unit's bottom plate and its neighbour's, 2.0 um
+apart with the plates 0.6 um beyond the MIM on each side. The kit's deck does not see two wide
+lines that face each other, because a wide part shields its own line, so this space is
+measured only here. The typed rule values are compared with the kit's in the tests. Each
+script's cases just inside and just past its limits are run through the kit's deck as well,
+which flags exactly the cases the script fails, apart from the long N+ area above.
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults`` that signoff applies to a copy of the project,
+rebuilds and judges. In the sign-off run of this issue all but the THD entry were caught. The
+figures with each fault are from ``signoff sim`` on a patched copy, and the clean ones from the
+sign-off run at ae23000.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Seen with the fault
+   * - ``tail_width_doubled``
+     - tail 5.6 um wide in the sizing
+     - supply current
+     - 306.5 to 379.0 nA (ss_hot worst) against 218.5 to 257.9 nA clean
+   * - ``feedback_unit_open_lvs``
+     - MIM of the feedback unit left out of the layout, plates kept
+     - LVS
+     - 2 MIM groups in the layout, 3 in the schematic
+   * - ``feedback_unit_open_gain``
+     - the same, and the unit left out of the netlist
+     - gain
+     - 48.3 to 66.3 V/V
+   * - ``pseudoresistor_shorted_gain``
+     - both devices of the feedback pseudo-resistor shorted in layout and netlist
+     - gain
+     - 0.985 to 0.988 V/V
+   * - ``pseudoresistor_shorted_thd``
+     - the same
+     - THD
+     - not caught: the bench probes ``gn``, which the short removes, so ngspice stops
+   * - ``metal_space_cut``
+     - fb edge wire 0.15 um from the out track
+     - DRC
+     - M2.b at (220.401, 15.025) um
+   * - ``guard_ring_open``
+     - n-tap ring without its right side
+     - ``make guard-ring``
+     - gp and gn gates outside every closed n-tap ring
+
+The plates of the opened feedback unit are drawn 29 um wide, under the 30 um width at which
+the kit asks for a slit, so that the fault leaves DRC clean. With the feedback
+pseudo-resistor shorted the stage is a follower, and its gate node ``gn`` merges into ``fb``.
+The THD bench reads ``gn`` to judge whether the gates have settled, so with the fault it stops
+at every corner and signoff counts no catch. With that probe moved to ``out`` by hand in a copy
+of the deck, THD is 0.127% at tt, 1.434% at ss_cold and 0.116% at ff_hot, each marked
+unsettled, so the row would miss only at ss_cold. This entry stands in the pending list.
+
 Views
 -----
 
