@@ -3,6 +3,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import kit_env
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -28,7 +29,7 @@ def start(script, **values):
     for key, value in values.items():
         words += ["-rd", f"{key}={value}"]
     return subprocess.Popen(words, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                            env=os.environ | {"KLAYOUT_PATH": str(KIT)})
+                            env=kit_env(KIT))
 
 
 def finish(process):

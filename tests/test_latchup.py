@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import kit_env
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -40,7 +41,7 @@ def klayout(mode, script, **values):
     for key, value in values.items():
         words += ["-rd", f"{key}={value}"]
     return subprocess.run(words, capture_output=True, text=True, timeout=120,
-                          env=os.environ | {"KLAYOUT_PATH": str(KIT)})
+                          env=kit_env(KIT))
 
 
 def check(gds, **values):

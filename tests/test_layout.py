@@ -3,6 +3,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import kit_env
 
 from crisp import netlist, sizing
 
@@ -55,7 +56,7 @@ def klayout(script, **values):
     words = ["klayout", "-zz", "-r", str(script)]
     for key, value in values.items():
         words += ["-rd", f"{key}={value}"]
-    return subprocess.run(words, capture_output=True, text=True, env=os.environ | {"KLAYOUT_PATH": str(KIT)})
+    return subprocess.run(words, capture_output=True, text=True, env=kit_env(KIT))
 
 
 def draw(sizing, gds):

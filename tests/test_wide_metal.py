@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+from conftest import kit_env
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -42,7 +43,7 @@ def klayout(script, mode="-zz", **values):
     for key, value in values.items():
         words += ["-rd", f"{key}={value}"]
     done = subprocess.run(words, capture_output=True, text=True, timeout=300,
-                          env=os.environ | {"KLAYOUT_PATH": str(KIT)})
+                          env=kit_env(KIT))
     return done.returncode, done.stdout.splitlines(), done.stderr
 
 
