@@ -21,6 +21,12 @@ GATE_BIAS_ROLES = {"feed_sink", "feed_reference", "feed", "follower", "follower_
                    "replica", "replica_sink", "pseudo_resistor"}
 FIGURES = ("supply_current", "gp_drop", "gn_drop", "fhp", "conductance", "feedback_factor",
            "thd", "unsettled_thd", "out_mean", "drift", "input_noise")
+BENCHES = {
+    "op": ("supply_current", "gp_drop", "gn_drop"),
+    "gate_bias": ("gp_drop", "gn_drop", "fhp", "conductance", "feedback_factor"),
+    "tran": ("out_mean", "drift"),
+    "noise": ("input_noise",),
+}
 
 
 # CANDIDATES
@@ -84,19 +90,33 @@ def candidates():
 
 
 # RUNS
-def one(job):
+def thd_of(figures):
+    """The tran bench prints THD under one of two names, by whether the cycle means settled."""
+    names = [name for name in ("thd", "unsettled_thd") if name in figures]
+    if len(names) != 1:
+        raise simulate.SimulationError(f"tran printed {' and '.join(names) or 'no THD'}, not one of "
+                                       "thd and unsettled_thd")
+    return {names[0]: figures[names[0]]}
+
+
+def one(job, build=ROOT / "build" / "study"):
+    """Figures of one candidate at one corner; a bench that fails or leaves a figure out gives
+    an error column in place of its figures."""
     name, corner, cell = job
     design = sizing.load(ROOT / "designs" / "stage4.toml")
     row = {"candidate": name, "corner": corner}
-    for bench in ("op", "gate_bias", "tran", "noise"):
+    for bench, expect in BENCHES.items():
         deck = benches.DECKS[bench](design, "runs/gate_bias/study.py")
-        folder = ROOT / "build" / "study" / name / corner / bench
+        folder = Path(build) / name / corner / bench
         try:
-            figures = simulate.run(deck, folder, corner=corner, cells=[cell])
+            figures = simulate.run(deck, folder, corner=corner, cells=[cell], expect=expect)
+            kept = {key: figures[key] for key in expect}
+            if bench == "tran":
+                kept.update(thd_of(figures))
         except simulate.SimulationError as error:
             row[f"{bench}_error"] = str(error).replace(f"{folder}: ", "")
             continue
-        row.update({key: value for key, value in figures.items() if key in FIGURES})
+        row.update(kept)
     return row
 
 
@@ -116,7 +136,7 @@ def main():
             rows.append(row)
     columns = ["candidate", "corner", *FIGURES, "op_error", "gate_bias_error", "tran_error", "noise_error"]
     with open(ROOT / "runs" / "gate_bias" / "study.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
         writer.writerows(rows)
     print("study: wrote runs/gate_bias/study.csv")
