@@ -15,13 +15,14 @@ NOISE_BAND_HZ = (1, 10e3)
 PSRR_HZ = 1e3
 
 # TRANSIENT
-# The run is a fixed number of periods. THD is printed only when the cycle means of out, gp
-# and gn over the last period lie within SETTLED_MV of their means SETTLE_PERIODS earlier,
-# which spans more than one time constant of the gate bias at every corner.
+# The run is a fixed number of periods. The cycle mean of a node over the last period is
+# compared with its mean SETTLE_PERIODS earlier, which spans more than one time constant of
+# the gate bias at every corner. The tran bench prints THD and the drift of out, and the
+# gate_bias bench the drifts of gp and gn under the same drive, so that THD never depends on
+# a gate node, which a short across a pseudo-resistor removes. Project rows hold each drift.
 STEP_US = 20
 PERIODS = 240
 SETTLE_PERIODS = 40
-SETTLED_MV = 1.0
 
 # OPERATING POINT FALLBACK
 # Where gmin and source stepping fail, ngspice falls back to a transient of 10 us, which
@@ -83,6 +84,38 @@ def _deck(lines):
     return "\n".join(lines) + "\n"
 
 
+def _driven_transient(nodes):
+    """Drive for 0.7 Vpp at out, run PERIODS periods, and leave NAME_last (V) and NAME_drift
+    (mV) of the cycle means for each of NODES, named by its last part (out, gp, gn)."""
+    period_points = round(1e6 / FIGURE_HZ / STEP_US)
+    last = PERIODS * period_points
+    lines = [
+        "* DRIVE FOR 0.7 VPP AT THE OUTPUT",
+        "op",
+        f"ac lin 1 {FIGURE_HZ} {FIGURE_HZ}",
+        "let small_signal_gain = vm(out)",
+        *_echo("small_signal_gain"),
+        f"let amplitude = {OUTPUT_VPP / 2} / small_signal_gain",
+        f"alter @vin[sin] [ {VREF} $&amplitude {FIGURE_HZ} ]",
+        "",
+        "* RUN FROM THE OPERATING POINT",
+        f"tran {STEP_US}u {PERIODS / FIGURE_HZ:g} 0 {STEP_US}u",
+        f"linearize {' '.join(nodes)}",
+        "",
+        "* CYCLE MEANS",
+        f"let final = {last - period_points}",
+        f"let earlier = {last - (SETTLE_PERIODS + 1) * period_points}",
+        f"let span = {period_points - 1}",
+    ]
+    for node in nodes:
+        name = node.rsplit(".", 1)[-1]
+        lines += [
+            f"let {name}_last = mean({node}[final, final + span])",
+            f"let {name}_drift = abs({name}_last - mean({node}[earlier, earlier + span])) * 1e3",
+        ]
+    return lines
+
+
 def op_deck(sizing, generator):
     lines = _fixture(sizing.block, generator, "operating point", f"dc {VREF}")
     lines += [
@@ -125,57 +158,23 @@ def ac_deck(sizing, generator):
 
 
 def tran_deck(sizing, generator):
-    period_points = round(1e6 / FIGURE_HZ / STEP_US)
-    last = PERIODS * period_points
     lines = _fixture(sizing.block, generator, "THD at 0.7 Vpp output",
                      f"dc {VREF} ac 1 sin({VREF} 0 {FIGURE_HZ})")
     lines += [
         "",
         *CONTROL,
         "",
-        "* DRIVE FOR 0.7 VPP AT THE OUTPUT",
-        "op",
-        f"ac lin 1 {FIGURE_HZ} {FIGURE_HZ}",
-        "let small_signal_gain = vm(out)",
-        *_echo("small_signal_gain"),
-        f"let amplitude = {OUTPUT_VPP / 2} / small_signal_gain",
-        f"alter @vin[sin] [ {VREF} $&amplitude {FIGURE_HZ} ]",
-        "",
-        "* RUN FROM THE OPERATING POINT",
-        f"tran {STEP_US}u {PERIODS / FIGURE_HZ:g} 0 {STEP_US}u",
-        "linearize out xdut.gp xdut.gn",
-        "",
-        "* CYCLE MEANS",
-        f"let final = {last - period_points}",
-        f"let earlier = {last - (SETTLE_PERIODS + 1) * period_points}",
-        f"let span = {period_points - 1}",
-        "let out_last = mean(out[final, final + span])",
-        "let gp_last = mean(xdut.gp[final, final + span])",
-        "let gn_last = mean(xdut.gn[final, final + span])",
-        "let out_drift = abs(out_last - mean(out[earlier, earlier + span])) * 1e3",
-        "let gp_drift = abs(gp_last - mean(xdut.gp[earlier, earlier + span])) * 1e3",
-        "let gn_drift = abs(gn_last - mean(xdut.gn[earlier, earlier + span])) * 1e3",
-        "let drift = out_drift",
-        "if gp_drift > drift",
-        "  let drift = gp_drift",
-        "end",
-        "if gn_drift > drift",
-        "  let drift = gn_drift",
-        "end",
+        *_driven_transient(["out"]),
         "let out_mean = out_last * 1e3",
         "let output_vpp = vecmax(out[final, final + span]) - vecmin(out[final, final + span])",
-        *_echo("out_mean", "drift", "output_vpp"),
+        *_echo("out_mean", "out_drift", "output_vpp"),
         "",
         "* THD OVER THE LAST PERIOD, NINE HARMONICS",
         "set nfreqs=10",
         "set fourgridsize=1000",
         f"fourier {FIGURE_HZ} out",
         "let thd = thd11",
-        f"if drift < {SETTLED_MV}",
-        '  echo "thd = $&thd"',
-        "else",
-        '  echo "unsettled_thd = $&thd"',
-        "end",
+        *_echo("thd"),
         ".endc",
         ".end",
     ]
@@ -223,7 +222,7 @@ def psrr_deck(sizing, generator):
 
 def gate_bias_deck(sizing, generator):
     cap = sizing.capacitor
-    lines = _fixture(sizing.block, generator, "gate bias", f"dc {VREF} ac 1")
+    lines = _fixture(sizing.block, generator, "gate bias", f"dc {VREF} ac 1 sin({VREF} 0 {FIGURE_HZ})")
     lines += [
         "",
         "* ONE FEEDBACK UNIT, TO MEASURE ITS CAPACITANCE AT THE CORNER",
@@ -250,6 +249,9 @@ def gate_bias_deck(sizing, generator):
         f"let unit_pf = unit_current / (2 * pi * {FIGURE_HZ}) * 1e12",
         "let conductance = 2 * pi * fhp * unit_pf",
         *_echo("fhp", "feedback_factor", "unit_pf", "conductance"),
+        "",
+        *_driven_transient(["xdut.gp", "xdut.gn"]),
+        *_echo("gp_drift", "gn_drift"),
         ".endc",
         ".end",
     ]

@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -32,17 +33,20 @@ def write_stand_in(folder, name, body):
     return path
 
 
-def behavioural(folder, output, settle_ohms=1.0, settle_farads=1e-12, charge=0.0, slow_in="out"):
+def behavioural(folder, output, settle_ohms=1.0, settle_farads=1e-12, charge=0.0, slow_in="out",
+                high_pass=False):
     """A stand-in whose output is OUTPUT, a B-source expression of x = 4 (in - vref) and vdd.
 
     A node slow is charged by CHARGE * x**2 through SETTLE_OHMS and SETTLE_FARADS and added to
-    the node SLOW_IN (out, gp or gn), like a gate bias that rectifies the swing.
+    the node SLOW_IN (out, gp or gn), like a gate bias that rectifies the swing. HIGH_PASS puts
+    a 20 Hz high-pass before x, which the gate_bias bench needs for its corner.
     """
     slow = {name: " + v(slow)" if name == slow_in else "" for name in ("out", "gp", "gn")}
     if slow_in not in slow:
         raise ValueError(f"slow_in is out, gp or gn, not {slow_in}")
+    entry = ["chigh in nx 1u", "rhigh nx vref 7957.747"] if high_pass else ["rin in nx 1meg"]
     return write_stand_in(folder, "behavioural.spice", [
-        "rin in nx 1meg",
+        *entry,
         "bcharge vss slow i = {charge} * (4 * (v(nx) - v(vref)))**2".format(charge=charge),
         f"rslow slow vss {settle_ohms}",
         f"cslow slow vss {settle_farads}",
@@ -128,15 +132,17 @@ def test_noise_of_a_known_resistor(tmp_path):
 
 
 # THD
-# ngspice takes ** of a negative base as of its magnitude, so the cube is written out
-@pytest.mark.parametrize("output, expected", [
-    ("x + 0.1 * x**2", 0.1 * 0.35 / 2 * 100),
-    ("x + 0.4 * x * x * x", 0.4 * 0.35**2 / 4 / (1 + 0.75 * 0.4 * 0.35**2) * 100),
+# ngspice takes ** of a negative base as of its magnitude, so the cube is written out. The
+# square lifts the cycle mean of out by 0.1 * 0.35**2 / 2.
+@pytest.mark.parametrize("output, expected, mean_mv", [
+    ("x + 0.1 * x**2", 0.1 * 0.35 / 2 * 100, 600 + 0.1 * 0.35**2 / 2 * 1e3),
+    ("x + 0.4 * x * x * x", 0.4 * 0.35**2 / 4 / (1 + 0.75 * 0.4 * 0.35**2) * 100, 600),
 ])
-def test_thd_of_a_known_nonlinearity(tmp_path, output, expected):
+def test_thd_of_a_known_nonlinearity(tmp_path, output, expected, mean_mv):
     cell = behavioural(tmp_path, output)
-    figures = run("tran", tmp_path / "tran", cell=cell, expect=("thd", "output_vpp"))
+    figures = run("tran", tmp_path / "tran", cell=cell, expect=("thd", "output_vpp", "out_mean"))
     assert figures["thd"] == pytest.approx(expected, rel=0.01)
+    assert figures["out_mean"] == pytest.approx(mean_mv, abs=0.05)
 
 
 def waveform_thd(path):
@@ -156,34 +162,80 @@ def waveform_thd(path):
 def test_thd_against_the_waveform(tmp_path):
     cell = behavioural(tmp_path, "x + 0.1 * x**2 + 0.4 * x * x * x")
     deck = benches.tran_deck(DESIGN, "test")
-    marker = "linearize out xdut.gp xdut.gn\n"
+    marker = "linearize out\n"
     assert marker in deck
     deck = deck.replace(marker, marker + "wrdata out_wave.txt out\n")
     figures = simulate.run(deck, tmp_path / "tran", cells=[cell], expect=("thd",))
     assert figures["thd"] == pytest.approx(waveform_thd(tmp_path / "tran" / "out_wave.txt"), rel=0.02)
 
 
-def _drift(charge, ohms, farads):
-    """Drift of the cycle mean of slow between the two periods that the bench compares."""
-    tau = ohms * farads
+# SETTLING
+# A node slow, charged through 1 Gohm and 0.5 nF by the square of the swing, is added to one
+# node. Its cycle mean moves by 0.9 mV or 1.1 mV between the two periods that the benches
+# compare, either side of the 1 mV of the settling rows.
+SLOW_OHMS, SLOW_FARADS = 1e9, 0.5e-9
+SETTLING = {"out": ("tran", "out_drift"), "gp": ("gate_bias", "gp_drift"), "gn": ("gate_bias", "gn_drift")}
+
+
+def settling_limits():
+    with open(ROOT / "signoff" / "stage4.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return {row["figure"]: row["max"] for row in rows if row["name"].endswith("_settling")}
+
+
+def _slow_mean(charge, start):
+    """Cycle mean in mV of slow over the period from START, charged from zero at time 0."""
+    tau = SLOW_OHMS * SLOW_FARADS
+    period = 1 / benches.FIGURE_HZ
+    settled = charge * 0.35**2 / 2 * SLOW_OHMS
+    return (settled - settled * tau / period * (1 - math.exp(-period / tau)) * math.exp(-start / tau)) * 1e3
+
+
+def _slow_drift(charge):
     period = 1 / benches.FIGURE_HZ
     final = (benches.PERIODS - 1) * period
-    earlier = final - benches.SETTLE_PERIODS * period
-    settled = charge * 0.35**2 / 2 * ohms
-    scale = settled * tau / period * (1 - math.exp(-period / tau))
-    return scale * (math.exp(-earlier / tau) - math.exp(-final / tau)) * 1e3
+    return _slow_mean(charge, final) - _slow_mean(charge, final - benches.SETTLE_PERIODS * period)
 
 
-@pytest.mark.parametrize("target_mv, settled, slow_in", [
-    (0.9, True, "out"), (1.1, False, "out"), (1.1, False, "gp"), (1.1, False, "gn")])
-def test_thd_waits_for_the_cycle_means(tmp_path, target_mv, settled, slow_in):
-    ohms, farads = 1e9, 0.5e-9
-    charge = 1e-9 * target_mv / _drift(1e-9, ohms, farads)
-    cell = behavioural(tmp_path, "x", ohms, farads, charge, slow_in)
-    figures = run("tran", tmp_path / "tran", cell=cell, expect=("drift",))
-    assert figures["drift"] == pytest.approx(target_mv, rel=0.03)
-    assert ("thd" in figures) is settled
-    assert ("unsettled_thd" in figures) is not settled
+def test_settling_rows_sit_between_the_cases():
+    limits = settling_limits()
+    assert sorted(limits) == sorted(f"{bench}.{figure}" for bench, figure in SETTLING.values())
+    assert all(0.9 < limit < 1.1 for limit in limits.values())
+
+
+@pytest.mark.parametrize("target_mv", [0.9, 1.1])
+@pytest.mark.parametrize("slow_in", ["out", "gp", "gn"])
+def test_settling_of_each_node(tmp_path, target_mv, slow_in):
+    charge = 1e-9 * target_mv / _slow_drift(1e-9)
+    cell = behavioural(tmp_path, "x", SLOW_OHMS, SLOW_FARADS, charge, slow_in, high_pass=True)
+    bench, figure = SETTLING[slow_in]
+    others = [name for node, (where, name) in SETTLING.items() if where == bench and node != slow_in]
+    figures = run(bench, tmp_path / bench, cell=cell, expect=(figure, *others))
+    assert figures[figure] == pytest.approx(target_mv, rel=0.03)
+    assert (figures[figure] > settling_limits()[f"{bench}.{figure}"]) is (target_mv > 1)
+    assert all(figures[name] < 0.01 for name in others)
+
+
+def test_thd_is_printed_while_out_drifts(tmp_path):
+    charge = 1e-9 * 1.1 / _slow_drift(1e-9)
+    cell = behavioural(tmp_path, "x", SLOW_OHMS, SLOW_FARADS, charge, "out")
+    figures = run("tran", tmp_path / "tran", cell=cell, expect=("thd", "out_drift", "out_mean"))
+    assert figures["thd"] == pytest.approx(0, abs=0.01)
+    final = (benches.PERIODS - 1) / benches.FIGURE_HZ
+    assert figures["out_mean"] == pytest.approx(600 + _slow_mean(charge, final), abs=0.05)
+
+
+# A short across the feedback pseudo-resistor merges gn into fb. THD must still be printed,
+# and the bench that probes the gates must stop.
+def test_a_missing_gate_node(tmp_path):
+    cell = behavioural(tmp_path, "x + 0.1 * x**2", high_pass=True)
+    text = cell.read_text()
+    assert "\nbgn " in text
+    cell.write_text("\n".join(line for line in text.splitlines() if not line.startswith("bgn ")) + "\n")
+    figures = run("tran", tmp_path / "tran", cell=cell, expect=("thd", "out_drift"))
+    assert figures["thd"] == pytest.approx(0.1 * 0.35 / 2 * 100, rel=0.01)
+    with pytest.raises(simulate.SimulationError):
+        run("gate_bias", tmp_path / "gate_bias", cell=cell)
 
 
 # LOOP GAIN

@@ -1,4 +1,5 @@
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -73,7 +74,9 @@ def test_study_row_on_the_stand_in(tmp_path):
     assert not [key for key in row if key.endswith("_error")]
     assert row["gp_drop"] == pytest.approx(1, rel=1e-3)
     assert row["gn_drop"] == pytest.approx(2, rel=1e-3)
-    assert set(row) == {"candidate", "corner", "thd", *[name for names in study.BENCHES.values() for name in names]}
+    assert row["drift"] < 0.01
+    figures = {name for names in study.BENCHES.values() for name in names}
+    assert set(row) == {"candidate", "corner", "drift", *figures}
 
 
 @pytest.mark.parametrize("new", ["", 'echo "input_noise = garbled"\n'])
@@ -85,15 +88,38 @@ def test_study_row_with_a_missing_or_garbled_figure(tmp_path, monkeypatch, new):
     assert row["fhp"] > 0
 
 
-@pytest.mark.parametrize("printed, kept", [
-    ({"thd": 0.1}, {"thd": 0.1}),
-    ({"unsettled_thd": 0.2}, {"unsettled_thd": 0.2}),
+def test_study_thd_without_the_gate_drifts(tmp_path, monkeypatch):
+    edited(monkeypatch, study, "gate_bias", 'echo "gn_drift = $&gn_drift"\n', "")
+    row = study.one(("stand_in", "tt", STAND_IN), build=tmp_path)
+    assert "gn_drift" in row["gate_bias_error"]
+    assert "thd" not in row and row["unsettled_thd"] >= 0
+
+
+LIMITS = {"out_drift": 1.0, "gp_drift": 1.0, "gn_drift": 1.0}
+
+
+@pytest.mark.parametrize("drifts, settled, greatest", [
+    ({"out_drift": 0.1, "gp_drift": 0.5, "gn_drift": 1.0}, True, 1.0),
+    ({"out_drift": 0.1, "gp_drift": 0.5, "gn_drift": 1.001}, False, 1.001),
+    ({"out_drift": 0.1, "gp_drift": 1.001, "gn_drift": 0.5}, False, 1.001),
+    ({"out_drift": 1.001, "gp_drift": 0.1, "gn_drift": 0.5}, False, 1.001),
+    ({"out_drift": 0.1, "gp_drift": 0.5}, False, 0.5),
 ])
-def test_study_keeps_the_thd_under_its_printed_name(printed, kept):
-    assert study.thd_of(dict(printed, out_mean=600.0)) == kept
+def test_study_labels_the_thd_by_its_drifts(drifts, settled, greatest):
+    row = study.label_thd(dict(drifts, thd=0.13), LIMITS)
+    assert row["drift"] == greatest
+    assert ("thd" in row) is settled
+    assert ("unsettled_thd" in row) is not settled
+    assert row.get("thd", row.get("unsettled_thd")) == 0.13
 
 
-@pytest.mark.parametrize("printed", [{}, {"thd": 0.1, "unsettled_thd": 0.1}])
-def test_study_refuses_no_thd_or_both(printed):
-    with pytest.raises(simulate.SimulationError):
-        study.thd_of(printed)
+def test_study_reads_the_settling_rows(tmp_path):
+    assert study.settling_limits() == LIMITS
+    configuration = tmp_path / "stage4.toml"
+    text = (ROOT / "signoff" / "stage4.toml").read_text()
+    configuration.write_text(text.replace('name = "gn_settling"', 'name = "gn_drift_row"'))
+    with pytest.raises(SystemExit, match="settling rows"):
+        study.settling_limits(configuration)
+    configuration.write_text("spec = [\n")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        study.settling_limits(configuration)

@@ -8,6 +8,7 @@ ngspice thread; five run at once.
 import csv
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -20,13 +21,14 @@ FIRST_PASS = "22b120b"
 GATE_BIAS_ROLES = {"feed_sink", "feed_reference", "feed", "follower", "follower_sink",
                    "replica", "replica_sink", "pseudo_resistor"}
 FIGURES = ("supply_current", "gp_drop", "gn_drop", "fhp", "conductance", "feedback_factor",
-           "thd", "unsettled_thd", "out_mean", "drift", "input_noise")
+           "thd", "unsettled_thd", "out_mean", "drift", "out_drift", "gp_drift", "gn_drift", "input_noise")
 BENCHES = {
     "op": ("supply_current", "gp_drop", "gn_drop"),
-    "gate_bias": ("gp_drop", "gn_drop", "fhp", "conductance", "feedback_factor"),
-    "tran": ("out_mean", "drift"),
+    "gate_bias": ("gp_drop", "gn_drop", "fhp", "conductance", "feedback_factor", "gp_drift", "gn_drift"),
+    "tran": ("out_mean", "out_drift", "thd"),
     "noise": ("input_noise",),
 }
+CONFIGURATION = ROOT / "signoff" / "stage4.toml"
 
 
 # CANDIDATES
@@ -89,16 +91,31 @@ def candidates():
     }
 
 
+# SETTLING
+def settling_limits(path=CONFIGURATION):
+    """Greatest drift in mV of each node, from the settling rows of the sign-off configuration."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    limits = {row["figure"].split(".", 1)[1]: row["max"] for row in rows if row["name"].endswith("_settling")}
+    wanted = {"out_drift", "gp_drift", "gn_drift"}
+    if set(limits) != wanted:
+        raise SystemExit(f"study: {path} holds settling rows for {sorted(limits)}, not {sorted(wanted)}")
+    return limits
+
+
+def label_thd(row, limits):
+    """Keep THD as thd where every drift is known and within its row, else as unsettled_thd.
+    The greatest known drift goes to the column drift."""
+    known = [row[name] for name in limits if name in row]
+    if known:
+        row["drift"] = max(known)
+    settled = len(known) == len(limits) and all(row[name] <= limits[name] for name in limits)
+    if "thd" in row and not settled:
+        row["unsettled_thd"] = row.pop("thd")
+    return row
+
+
 # RUNS
-def thd_of(figures):
-    """The tran bench prints THD under one of two names, by whether the cycle means settled."""
-    names = [name for name in ("thd", "unsettled_thd") if name in figures]
-    if len(names) != 1:
-        raise simulate.SimulationError(f"tran printed {' and '.join(names) or 'no THD'}, not one of "
-                                       "thd and unsettled_thd")
-    return {names[0]: figures[names[0]]}
-
-
 def one(job, build=ROOT / "build" / "study"):
     """Figures of one candidate at one corner; a bench that fails or leaves a figure out gives
     an error column in place of its figures."""
@@ -110,17 +127,15 @@ def one(job, build=ROOT / "build" / "study"):
         folder = Path(build) / name / corner / bench
         try:
             figures = simulate.run(deck, folder, corner=corner, cells=[cell], expect=expect)
-            kept = {key: figures[key] for key in expect}
-            if bench == "tran":
-                kept.update(thd_of(figures))
         except simulate.SimulationError as error:
             row[f"{bench}_error"] = str(error).replace(f"{folder}: ", "")
             continue
-        row.update(kept)
-    return row
+        row.update({key: figures[key] for key in expect})
+    return label_thd(row, settling_limits())
 
 
 def main():
+    settling_limits()
     cells = ROOT / "build" / "study" / "cells"
     cells.mkdir(parents=True, exist_ok=True)
     jobs = []
