@@ -1,8 +1,11 @@
-import gzip
 import os
 import sys
 
 import pya
+
+# KLayout runs the script without its own folder on the module path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from check_input import CheckError, arguments, open_cell, region, run  # noqa: E402
 
 # LAYERS
 ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
@@ -12,20 +15,14 @@ MIM_LINK = [(36, 0), (129, 0), (126, 0)]    # the MIM top plate, which never tou
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1", 134: "TopMetal2"}
 LABEL = 25
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-GZIP_MAGIC = b"\x1f\x8b"
-
-
-class CheckError(Exception):
-    """A file, cell or argument the check cannot work on."""
-
 
 # INPUT
-def arguments():
-    path = globals().get("gds")
-    names = globals().get("nets")
-    if not path or not names:
-        raise CheckError("give -rd gds=FILE.gds -rd nets=NET,NET")
+def net_arguments(values):
+    usage = "give -rd gds=FILE.gds -rd nets=NET,NET"
+    path, cell_name = arguments(values, usage)
+    names = values.get("nets")
+    if not names:
+        raise CheckError(usage)
     wanted = []
     for name in names.split(","):
         name = name.strip()
@@ -33,50 +30,10 @@ def arguments():
             wanted.append(name)
     if not wanted:
         raise CheckError(f"no net names in nets={names!r}")
-    return path, wanted, globals().get("cell")
-
-
-def load(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    with open(path, "rb") as stream:
-        head = stream.read(4)
-    if head.startswith(GZIP_MAGIC):
-        with gzip.open(path, "rb") as stream:
-            head = stream.read(4)
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file")
-    layout = pya.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read ({error})")
-    return layout
-
-
-def pick_cell(layout, path, name):
-    if name:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"{path}: no cell {name}")
-        return cell
-    tops = list(layout.each_top_cell())
-    if not tops:
-        raise CheckError(f"{path}: no cells")
-    if len(tops) > 1:
-        names = ", ".join(layout.cell(index).name for index in tops)
-        raise CheckError(f"{path}: several top cells ({names}); give -rd cell=NAME")
-    return layout.cell(tops[0])
+    return path, wanted, cell_name
 
 
 # GEOMETRY
-def region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return pya.Region()
-    return pya.Region(cell.begin_shapes_rec(index))
-
-
 def place(box, dbu):
     box = box.to_dtype(dbu)
     return f"({box.left:.3f}, {box.bottom:.3f})-({box.right:.3f}, {box.top:.3f}) um"
@@ -195,25 +152,13 @@ def check(layout, cell, names, problems):
 
 
 # MAIN
-def main():
+def main(values):
+    path, names, cell_name = net_arguments(values)
+    layout, cell = open_cell(path, cell_name)
+    print(f"guard ring: cell {cell.name} of {path}, nets {', '.join(names)}")
     problems = []
-    checked = 0
-    try:
-        path, names, cell_name = arguments()
-        layout = load(path)
-        cell = pick_cell(layout, path, cell_name)
-        print(f"guard ring: cell {cell.name} of {path}, nets {', '.join(names)}")
-        checked = check(layout, cell, names, problems)
-    except CheckError as error:
-        problems.append(str(error))
-        print(f"FAIL {error}")
-    except Exception as error:
-        problems.append(str(error))
-        print(f"FAIL check stopped: {type(error).__name__}: {error}")
-    passed = not problems and checked > 0
-    print("GUARD RING PASS" if passed else "GUARD RING FAIL")
-    sys.stdout.flush()
-    sys.exit(0 if passed else 1)
+    checked = check(layout, cell, names, problems)
+    return not problems and checked > 0
 
 
-main()
+run("GUARD RING", lambda: main(globals()))

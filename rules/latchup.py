@@ -1,9 +1,12 @@
-import gzip
 import math
 import os
 import sys
 
 import pya
+
+# KLayout runs the script without its own folder on the module path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from check_input import arguments, open_cell, region, run  # noqa: E402
 
 # LAYERS
 ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK = (1, 0), (7, 21), (14, 0), (31, 0), (46, 21)
@@ -18,63 +21,8 @@ LIMIT = 20.0    # um
 SIDES = 1024
 WORST = 5       # N+ areas listed
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-GZIP_MAGIC = b"\x1f\x8b"
-
-
-class CheckError(Exception):
-    """A file, cell or argument the check cannot work on."""
-
-
-# INPUT
-def arguments():
-    path = globals().get("gds")
-    if not path:
-        raise CheckError("give -rd gds=FILE.gds")
-    return path, globals().get("cell")
-
-
-def load(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    with open(path, "rb") as stream:
-        head = stream.read(4)
-    if head.startswith(GZIP_MAGIC):
-        with gzip.open(path, "rb") as stream:
-            head = stream.read(4)
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file")
-    layout = pya.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read ({error})")
-    return layout
-
-
-def pick_cell(layout, path, name):
-    if name:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"{path}: no cell {name}")
-        return cell
-    tops = list(layout.each_top_cell())
-    if not tops:
-        raise CheckError(f"{path}: no cells")
-    if len(tops) > 1:
-        names = ", ".join(layout.cell(index).name for index in tops)
-        raise CheckError(f"{path}: several top cells ({names}); give -rd cell=NAME")
-    return layout.cell(tops[0])
-
 
 # GEOMETRY
-def region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return pya.Region()
-    return pya.Region(cell.begin_shapes_rec(index))
-
-
 def disk(radius):
     step = 2 * math.pi / SIDES
     return pya.Polygon([pya.Point(round(radius * math.cos(k * step)), round(radius * math.sin(k * step)))
@@ -203,26 +151,13 @@ def check(layout, cell, problems):
 
 
 # MAIN
-def main():
+def main(values):
+    path, cell_name = arguments(values)
+    layout, cell = open_cell(path, cell_name)
+    print(f"latchup: cell {cell.name} of {path}")
     problems = []
-    measured = False
-    try:
-        path, cell_name = arguments()
-        layout = load(path)
-        cell = pick_cell(layout, path, cell_name)
-        print(f"latchup: cell {cell.name} of {path}")
-        check(layout, cell, problems)
-        measured = True
-    except CheckError as error:
-        problems.append(str(error))
-        print(f"FAIL {error}")
-    except Exception as error:
-        problems.append(str(error))
-        print(f"FAIL check stopped: {type(error).__name__}: {error}")
-    passed = measured and not problems
-    print("LATCHUP PASS" if passed else "LATCHUP FAIL")
-    sys.stdout.flush()
-    sys.exit(0 if passed else 1)
+    check(layout, cell, problems)
+    return not problems
 
 
-main()
+run("LATCHUP", lambda: main(globals()))

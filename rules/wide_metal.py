@@ -1,8 +1,11 @@
-import gzip
 import os
 import sys
 
 import pya
+
+# KLayout runs the script without its own folder on the module path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from check_input import arguments, open_cell, region, run  # noqa: E402
 
 # LAYERS
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
@@ -20,63 +23,8 @@ RULES = [
 ]
 SEARCH = 2.0    # spaces are looked for up to this multiple of the rule's least space
 
-GDS_HEADER = b"\x00\x06\x00\x02"
-GZIP_MAGIC = b"\x1f\x8b"
-
-
-class CheckError(Exception):
-    """A file, cell or argument the check cannot work on."""
-
-
-# INPUT
-def arguments():
-    path = globals().get("gds")
-    if not path:
-        raise CheckError("give -rd gds=FILE.gds")
-    return path, globals().get("cell")
-
-
-def load(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    with open(path, "rb") as stream:
-        head = stream.read(4)
-    if head.startswith(GZIP_MAGIC):
-        with gzip.open(path, "rb") as stream:
-            head = stream.read(4)
-    if head != GDS_HEADER:
-        raise CheckError(f"{path}: not a GDS file")
-    layout = pya.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read ({error})")
-    return layout
-
-
-def pick_cell(layout, path, name):
-    if name:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"{path}: no cell {name}")
-        return cell
-    tops = list(layout.each_top_cell())
-    if not tops:
-        raise CheckError(f"{path}: no cells")
-    if len(tops) > 1:
-        names = ", ".join(layout.cell(index).name for index in tops)
-        raise CheckError(f"{path}: several top cells ({names}); give -rd cell=NAME")
-    return layout.cell(tops[0])
-
 
 # GEOMETRY
-def region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return pya.Region()
-    return pya.Region(cell.begin_shapes_rec(index)).merged()
-
-
 def kit_name(rule, layer):
     """The kit's name of a rule on one layer (M3.e for Mn.e on Metal3)."""
     if rule.startswith("Mn."):
@@ -141,8 +89,8 @@ def check(layout, cell, problems):
 
     # flatten, since the capacitor units and devices sit in PCell instances
     layout.flatten(cell.cell_index(), -1, True)
-    metals = {name: region(layout, cell, spec) for name, spec in METALS.items()}
-    inductor = region(layout, cell, INDUCTOR)
+    metals = {name: region(layout, cell, spec).merged() for name, spec in METALS.items()}
+    inductor = region(layout, cell, INDUCTOR).merged()
     counts = ", ".join(f"{name} {metal.count()}" for name, metal in metals.items())
     print(f"shapes: {counts}")
     if all(metal.is_empty() for metal in metals.values()):
@@ -179,27 +127,15 @@ def check(layout, cell, problems):
 
 
 # MAIN
-def main():
+def main(values):
+    path, cell_name = arguments(values)
+    layout, cell = open_cell(path, cell_name)
+    print(f"wide metal: cell {cell.name} of {path}")
     problems = []
-    measured = 0
-    try:
-        path, cell_name = arguments()
-        layout = load(path)
-        cell = pick_cell(layout, path, cell_name)
-        print(f"wide metal: cell {cell.name} of {path}")
-        measured = check(layout, cell, problems)
-        for problem in problems:
-            print(f"FAIL {problem}")
-    except CheckError as error:
-        problems.append(str(error))
-        print(f"FAIL {error}")
-    except Exception as error:
-        problems.append(str(error))
-        print(f"FAIL check stopped: {type(error).__name__}: {error}")
-    passed = not problems and measured > 0
-    print("WIDE METAL PASS" if passed else "WIDE METAL FAIL")
-    sys.stdout.flush()
-    sys.exit(0 if passed else 1)
+    measured = check(layout, cell, problems)
+    for problem in problems:
+        print(f"FAIL {problem}")
+    return not problems and measured > 0
 
 
-main()
+run("WIDE METAL", lambda: main(globals()))

@@ -23,7 +23,7 @@ The project needs the `signoff` command, which judges what the project builds: D
 | `crisp/` | the tool (`python -m crisp netlist|benches|check|margins|quality DESIGN`), the layout generator and the LEF script |
 | `designs/` | sizings, one file a block |
 | `netlist/`, `benches/`, `lef/` | emitted netlists, decks and LEF, committed; `make update` renews them from `build/` |
-| `rules/` | own layout checks in KLayout Python (`make guard-ring`, `make latchup`, `make wide-metal`) |
+| `rules/` | own layout checks in KLayout Python (`make guard-ring`, `make latchup`, `make wide-metal`), which read their GDS through `rules/check_input.py` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `doc/` | design notes: stage4, its layout, its gate-bias study, the design review table, CI timing |
 | `runs/` | small records of runs outside CI, each with the script that made it: the gate-bias study, mismatch draws, the crossing study, the review probes, the bench mutation study |
