@@ -1,27 +1,13 @@
 import os
+import sys
 
-import pya
+# KLayout runs the script without its own folder on the module path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from case_writer import Case, write_cases  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal1.label": (8, 25), "pSD": (14, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Metal2.label": (10, 25), "NWell": (31, 0)}
 TIE = 0.5
-
-
-class Case:
-    def __init__(self, name):
-        self.name = name
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("block")
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(pya.DBox(x0, y0, x1, y1))
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*LAYERS[f"{layer}.label"])).insert(pya.DText(text, pya.DTrans(x, y)))
-
-    def write(self, folder):
-        self.layout.write(os.path.join(folder, f"{self.name}.gds"))
 
 
 # DRAWING
@@ -63,38 +49,35 @@ def guarded(case, x, y, net, metal="Metal1", ntap_gap=False, ptap_gap=False):
 def cases():
     made = []
 
-    case = Case("closed")
+    case = Case("closed", LAYERS)
     guarded(case, 0, 0, "gp", "Metal2")
     case.box("Metal1", 10.0, 0.0, 12.0, 0.3)
     case.label("Metal1", "idle", 11.0, 0.15)
     case.label("Metal2", "loose", 11.0, 3.0)
     made.append(case)
 
-    case = Case("ntap_gap")
+    case = Case("ntap_gap", LAYERS)
     guarded(case, 0, 0, "gp", ntap_gap=True)
     made.append(case)
 
-    case = Case("ptap_gap")
+    case = Case("ptap_gap", LAYERS)
     guarded(case, 0, 0, "gp", ptap_gap=True)
     made.append(case)
 
-    case = Case("no_ring")
+    case = Case("no_ring", LAYERS)
     gate(case, 0, 0, "gp")
     made.append(case)
 
-    case = Case("gn_outside")
+    case = Case("gn_outside", LAYERS)
     guarded(case, 0, 0, "gp", "Metal2")
     gate(case, 12.0, 0, "gn")
     made.append(case)
 
-    case = Case("gp_outside")
+    case = Case("gp_outside", LAYERS)
     guarded(case, 0, 0, "gn")
     gate(case, 12.0, 0, "gp", "Metal2")
     made.append(case)
     return made
 
 
-folder = globals().get("out") or "."
-os.makedirs(folder, exist_ok=True)
-for case in cases():
-    case.write(folder)
+write_cases(globals(), cases())

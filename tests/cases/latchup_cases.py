@@ -1,23 +1,11 @@
 import os
+import sys
 
-import pya
+# KLayout runs the script without its own folder on the module path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from case_writer import Case, write_cases  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "PWell:block": (46, 21)}
-
-
-class Case:
-    def __init__(self, name):
-        self.name = name
-        self.layout = pya.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("block")
-
-    def box(self, layer, x0, y0, x1, y1, cell=None):
-        cell = cell or self.top
-        cell.shapes(self.layout.layer(*LAYERS[layer])).insert(pya.DBox(x0, y0, x1, y1))
-
-    def write(self, folder):
-        self.layout.write(os.path.join(folder, f"{self.name}.gds"))
 
 
 # DRAWING
@@ -37,39 +25,39 @@ def cases():
 
     # The area is 5 nm wide, so its near and far edges lie on the same side of 20 um. There the kit's rule,
     # which passes an area when any part of it is within reach, agrees with the farthest point.
-    case = Case("inside")
+    case = Case("inside", LAYERS)
     tie(case)
     nplus(case, 21.985, 21.99)
     made.append(case)
 
-    case = Case("past")
+    case = Case("past", LAYERS)
     tie(case)
     nplus(case, 22.005, 22.01)
     made.append(case)
 
-    case = Case("near_first")
+    case = Case("near_first", LAYERS)
     tie(case)
     nplus(case, -12.0, -11.0)
     nplus(case, 16.0, 17.0)
     made.append(case)
 
-    case = Case("far_first")
+    case = Case("far_first", LAYERS)
     tie(case)
     nplus(case, -15.0, -14.0)
     nplus(case, 13.0, 14.0)
     made.append(case)
 
-    case = Case("strip")
+    case = Case("strip", LAYERS)
     tie(case)
     nplus(case, 3.0, 33.0, 1.0, 2.0)
     made.append(case)
 
-    case = Case("diagonal")
+    case = Case("diagonal", LAYERS)
     tie(case)
     case.box("Activ", 13.0, 14.0, 14.0, 16.0)
     made.append(case)
 
-    case = Case("outside_pwell")
+    case = Case("outside_pwell", LAYERS)
     tie(case)
     nplus(case, 20.99, 21.99)
     nplus(case, 40.0, 41.0)
@@ -78,7 +66,7 @@ def cases():
     case.box("PWell:block", -43.0, -1.0, -38.0, 5.0)
     made.append(case)
 
-    case = Case("pplus_in_nwell")
+    case = Case("pplus_in_nwell", LAYERS)
     tie(case)
     nplus(case, 31.0, 32.0)
     case.box("Activ", 33.0, 1.0, 35.0, 3.0)
@@ -86,15 +74,15 @@ def cases():
     case.box("NWell", 32.5, 0.0, 36.0, 4.0)
     made.append(case)
 
-    case = Case("no_tie")
+    case = Case("no_tie", LAYERS)
     nplus(case, 0.0, 1.0)
     made.append(case)
 
-    case = Case("no_nplus")
+    case = Case("no_nplus", LAYERS)
     tie(case)
     made.append(case)
 
-    case = Case("two_tops")
+    case = Case("two_tops", LAYERS)
     tie(case)
     nplus(case, 10.0, 11.0)
     other = case.layout.create_cell("spare")
@@ -103,7 +91,4 @@ def cases():
     return made
 
 
-folder = globals().get("out") or "."
-os.makedirs(folder, exist_ok=True)
-for case in cases():
-    case.write(folder)
+write_cases(globals(), cases())

@@ -1,6 +1,11 @@
 import os
+import sys
 
 import pya
+
+# KLayout runs the script without its own folder on the module path.
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from case_writer import output_folder  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
           "Metal5": (67, 0), "TopMetal2": (134, 0), "IND": (27, 0)}
@@ -86,8 +91,7 @@ def write(layout, cell, path):
     layout.write(path, options)
 
 
-folder = globals().get("out") or "."
-os.makedirs(folder, exist_ok=True)
+folder = output_folder(globals())
 layout = pya.Layout()
 layout.dbu = 0.001
 made = cases(layout)
