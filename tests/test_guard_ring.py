@@ -1,13 +1,11 @@
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
-from conftest import kit_env
+from conftest import case_folder, draw_stage4, failed, finish, klayout, output, passed, start
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 CHECK = ROOT / "rules" / "guard_ring.py"
+VERDICT = "GUARD RING"
 
 # case: (file, nets, other values)
 RUNS = {
@@ -24,43 +22,16 @@ RUNS = {
 }
 
 
-def start(script, **values):
-    words = ["klayout", "-zz", "-r", str(script)]
-    for key, value in values.items():
-        words += ["-rd", f"{key}={value}"]
-    return subprocess.Popen(words, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                            env=kit_env(KIT))
-
-
-def finish(process):
-    out, err = process.communicate(timeout=120)
-    assert out.strip(), err
-    return process.returncode, out.splitlines()
-
-
 # The check runs are started together, because most of each run is KLayout's own start-up.
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("guard_ring")
-    writer = start(ROOT / "tests" / "cases" / "guard_ring_cases.py", out=folder)
-    _, err = writer.communicate(timeout=120)
-    assert writer.returncode == 0, err
-    (folder / "garbled.gds").write_text("not a layout\n")
+    folder = case_folder(tmp_path_factory, "guard_ring")
     started = {case: start(CHECK, gds=folder / name, nets=nets, **values) for case, (name, nets, values) in RUNS.items()}
-    return {case: finish(process) for case, process in started.items()}
-
-
-def failed(runs, case):
-    code, lines = runs[case]
-    assert code != 0
-    assert lines[-1] == "GUARD RING FAIL"
-    return [line.strip() for line in lines if line.lstrip().startswith("FAIL")]
+    return {case: output(finish(process)) for case, process in started.items()}
 
 
 def test_closed_rings_pass(runs):
-    code, lines = runs["closed"]
-    assert code == 0
-    assert lines[-1] == "GUARD RING PASS"
+    lines = passed(runs["closed"], VERDICT)
     assert "gp: 1 gate" in lines
     assert "  ntap ring (-2.000, -2.000)-(4.000, 4.000) um encloses 1 of 1" in lines
     assert "  ptap ring (-4.000, -4.000)-(6.000, 6.000) um encloses 1 of 1" in lines
@@ -68,24 +39,25 @@ def test_closed_rings_pass(runs):
 
 @pytest.mark.parametrize("case, kind", [("ntap_gap", "ntap"), ("ptap_gap", "ptap")])
 def test_ring_with_gap_fails(runs, case, kind):
-    assert failed(runs, case) == [f"FAIL gp: gate (0.750, 0.000)-(1.250, 1.000) um is outside every closed {kind} ring"]
+    reason = f"FAIL gp: gate (0.750, 0.000)-(1.250, 1.000) um is outside every closed {kind} ring"
+    assert failed(runs[case], VERDICT) == [reason]
 
 
 def test_no_ring_fails(runs):
-    assert len(failed(runs, "no_ring")) == 2
+    assert len(failed(runs["no_ring"], VERDICT)) == 2
     assert "closed rings: 0 ntap, 0 ptap" in runs["no_ring"][1]
 
 
 @pytest.mark.parametrize("case, outside, inside", [("gn_outside", "gn", "gp"), ("gp_outside", "gp", "gn")])
 def test_gate_outside_the_rings_fails(runs, case, outside, inside):
-    failures = failed(runs, case)
+    failures = failed(runs[case], VERDICT)
     assert len(failures) == 2
     assert all(line.startswith(f"FAIL {outside}: gate (12.750, 0.000)-(13.250, 1.000) um") for line in failures)
     assert f"{inside}: 1 gate" in runs[case][1]
 
 
 def test_net_without_label_or_gate_fails(runs):
-    failures = failed(runs, "unnamed")
+    failures = failed(runs["unnamed"], VERDICT)
     assert failures == ["FAIL gn: no label in cell block", "FAIL loose: label on no metal shape at Metal2 (11.000, 3.000)",
                         "FAIL idle: no gate on the net"]
 
@@ -93,16 +65,12 @@ def test_net_without_label_or_gate_fails(runs):
 @pytest.mark.parametrize("case, reason", [("missing", "none.gds: no such file"), ("garbled", "garbled.gds: not a GDS file"),
                                           ("no_cell", "closed.gds: no cell absent")])
 def test_unreadable_input_fails(runs, case, reason):
-    failures = failed(runs, case)
+    failures = failed(runs[case], VERDICT)
     assert len(failures) == 1 and failures[0].endswith(reason)
 
 
 def test_generated_layout_passes(tmp_path):
     gds = tmp_path / "stage4.gds"
-    drawn = start(ROOT / "crisp" / "layout.py", sizing=ROOT / "designs" / "stage4.toml", gds=gds)
-    _, err = drawn.communicate(timeout=120)
-    assert drawn.returncode == 0, err
-    code, lines = finish(start(CHECK, gds=gds, nets="gp,gn"))
-    assert code == 0, "\n".join(lines)
-    assert lines[-1] == "GUARD RING PASS"
+    draw_stage4(gds)
+    lines = passed(output(klayout(CHECK, gds=gds, nets="gp,gn")), VERDICT)
     assert "gp: 2 gates" in lines and "gn: 2 gates" in lines

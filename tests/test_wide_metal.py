@@ -1,20 +1,20 @@
 import json
-import os
 import re
-import subprocess
 import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
-from conftest import kit_env
+from conftest import case_folder, draw_stage4, failed, kit_folder, klayout, output
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+KIT = kit_folder()
 DECK = KIT / "tech" / "drc" / "ihp-sg13g2.drc"
 VALUES = KIT / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
 CHECK = ROOT / "rules" / "wide_metal.py"
+VERDICT = "WIDE METAL"
 RUNNING = 4    # KLayout processes at once
+TIMEOUT = 300  # s
 
 # RULE COLUMNS
 # kit name, layer, kit key, neighbour width and plain space of the cases (um)
@@ -38,54 +38,35 @@ RUNS |= {"no_metal": ("no_metal.gds", {}), "missing": ("none.gds", {}), "garbled
 
 
 # RUNS
-def klayout(script, mode="-zz", **values):
-    words = ["klayout", mode, "-r", str(script)]
-    for key, value in values.items():
-        words += ["-rd", f"{key}={value}"]
-    done = subprocess.run(words, capture_output=True, text=True, timeout=300,
-                          env=kit_env(KIT))
-    return done.returncode, done.stdout.splitlines(), done.stderr
-
-
 def kit_run(folder):
-    code, _, err = klayout(DECK, "-b", input=folder / "cases.gds", report=folder / "cases.lyrdb", topcell="cases",
-                           run_mode="flat", thr=1, no_feol="true", no_beol="true", tables="metal1 metaln topmetal2",
-                           log=folder / "kit.log")
+    code, _, err = klayout(DECK, "-b", TIMEOUT, input=folder / "cases.gds", report=folder / "cases.lyrdb",
+                           topcell="cases", run_mode="flat", thr=1, no_feol="true", no_beol="true",
+                           tables="metal1 metaln topmetal2", log=folder / "kit.log")
     assert code == 0, err
     return folder / "cases.lyrdb"
 
 
 def generated_run(folder):
     gds = folder / "stage4.gds"
-    code, _, err = klayout(ROOT / "crisp" / "layout.py", sizing=ROOT / "designs" / "stage4.toml", gds=gds)
-    assert code == 0, err
-    return klayout(CHECK, gds=gds)
+    draw_stage4(gds, TIMEOUT)
+    return klayout(CHECK, timeout=TIMEOUT, gds=gds)
 
 
 # Every KLayout run of the module is started here, at most RUNNING at once, because most of each run is KLayout's
 # own start-up.
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("wide_metal")
-    code, _, err = klayout(ROOT / "tests" / "cases" / "wide_metal_cases.py", out=folder)
-    assert code == 0, err
-    (folder / "garbled.gds").write_text("not a layout\n")
+    folder = case_folder(tmp_path_factory, "wide_metal", TIMEOUT)
     with ThreadPoolExecutor(RUNNING) as pool:
         kit = pool.submit(kit_run, folder)
         generated = pool.submit(generated_run, folder)
-        started = {case: pool.submit(klayout, CHECK, gds=folder / name, **values)
+        started = {case: pool.submit(klayout, CHECK, timeout=TIMEOUT, gds=folder / name, **values)
                    for case, (name, values) in RUNS.items()}
         done = {case: future.result() for case, future in started.items()}
         done["kit"] = kit.result()
         done["generated"] = generated.result()
     done["bands"] = (folder / "bands.txt").read_text().split()
     return done
-
-
-def output(runs, case):
-    code, lines, err = runs[case]
-    assert lines, err
-    return code, lines
 
 
 # EXPECTED
@@ -144,7 +125,7 @@ def rule_lines(lines):
 
 # CHECK RESULTS
 def test_rule_values_match_kit(runs):
-    _, lines = output(runs, "width_at")
+    _, lines = output(runs["width_at"])
     typed = {}
     for line in lines:
         match = re.match(r"rule (\S+): width over ([\d.]+) um, run over ([\d.]+) um, least space ([\d.]+) um", line)
@@ -158,7 +139,7 @@ def test_rule_values_match_kit(runs):
 
 @pytest.mark.parametrize("kind", KINDS)
 def test_case(runs, kind):
-    code, lines = output(runs, kind)
+    code, lines = output(runs[kind])
     printed = rule_lines(lines)
     assert sorted(printed) == sorted(NAMES)
     fails = []
@@ -176,9 +157,7 @@ def test_case(runs, kind):
     ("no_cell", "width_at.gds: no cell absent"),
     ("no_metal", "no shape on Metal1, Metal2, Metal3, Metal4, Metal5, TopMetal2 in cell no_metal")])
 def test_unreadable_or_empty_input_fails(runs, case, reason):
-    code, lines = output(runs, case)
-    assert code != 0 and lines[-1] == "WIDE METAL FAIL"
-    failures = [line for line in lines if line.startswith("FAIL")]
+    failures = failed(output(runs[case]), VERDICT)
     assert len(failures) == 1 and failures[0].endswith(reason)
 
 
@@ -209,12 +188,12 @@ def test_kit_flags_exactly_the_cases_past_the_limit(runs):
     past = {(kind, name) for kind in PAST - {"pair_under"} for name in NAMES}
     assert {(case, category) for case, category, _ in flagged} == past
 
-    failed = set()
+    failing = set()
     for case in bands:
-        for line in output(runs, case)[1]:
+        for line in output(runs[case])[1]:
             if line.startswith("FAIL"):
-                failed.add((case, line.split()[1]))
-    assert failed == past
+                failing.add((case, line.split()[1]))
+    assert failing == past
 
 
 def test_generated_layout_passes(runs):
