@@ -3,9 +3,10 @@ Design review of stage4
 
 The plan was reviewed twice before the first pass. The first review had eight findings, the
 second two cases. The tracking gate bias that replaced the plan's element had a third review of
-its own, with ten findings. Each row below gives the failing case, how serious it is, what the design
-does about it, and what covers it now. Where the covering bench or run does not exist yet, the
-row says so and the item stands in ``signoff/pending``.
+its own, with ten findings, and the planted faults found one more case. Each row below gives
+the failing case, how serious it is, what the design does about it, and what covers it now.
+Where the covering bench or run does not exist yet, the row says so and the item stands in
+``signoff/pending``.
 
 First review
 ------------
@@ -92,11 +93,12 @@ Second review
        output passes. The first-cut element shows a worse form of it: at ff_hot with 0.7 Vpp
        at the output, the cycle mean of ``out`` falls from 0.60 V to 0.43 V within ten
        periods and the output swings down to 0.11 V (a transient of 600 ms outside CI).
-     - The tran bench takes THD only after the cycle means of ``out``, ``gp`` and ``gn``
-       have settled within 1 mV over 40 periods, and prints ``unsettled_thd`` otherwise, which
-       no row accepts. The element now follows its own common node.
-     - The tran bench at every corner, and its stand-in tests at 0.9 mV and 1.1 mV of
-       drift in ``out`` and 1.1 mV in ``gp`` and in ``gn``.
+     - Under the THD drive the cycle means of ``out``, ``gp`` and ``gn`` over the last
+       period must lie within 1 mV of their means 40 periods earlier. The tran bench prints
+       the drift of ``out`` and the gate_bias bench those of ``gp`` and ``gn``, and a project
+       row holds each. The element now follows its own common node.
+     - The rows ``out_settling``, ``gp_settling`` and ``gn_settling`` at every corner, and the
+       benches' stand-in tests at 0.9 mV and 1.1 mV of drift in each of the three nodes.
    * - 2
      - Gain and THD are judged without mismatch, so a block at 4.075 with 0.3% of unit
        mismatch passes the gain row and misses in a sample.
@@ -201,6 +203,30 @@ The review also tried what held. A 10 mV step on ``vdd`` at tt moves ``out`` by 
 settled (small-signal), and THD stays at or under 0.14% up to 0.8 Vpp at all three corners
 probed. Neither the review nor the probes tried the extracted netlist, other values of
 ``ibias`` or ``vref``, noise or loop gain over mismatch, or latch-up.
+
+Found by the planted faults
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A planted fault crashed a bench instead of failing its row. The shorted feedback
+       pseudo-resistor merges ``gn`` into ``fb``, and the tran bench probed ``xdut.gn`` for its
+       settling check, so ngspice stopped at every corner and signoff counted no catch,
+       although the patched stage gives 1.43% THD at ss_cold. The bench also printed THD
+       only when settled, so a drift hid the figure.
+     - The tran bench probes ``out`` alone and always prints ``thd``. The settling of ``out``
+       is a figure of the tran bench, and that of ``gp`` and ``gn`` a figure of the gate_bias
+       bench under the same drive, each held by its own row.
+     - The fault ``pseudoresistor_shorted_thd`` (fails ``spec:thd``), the rows
+       ``out_settling``, ``gp_settling`` and ``gn_settling`` in every signoff run, and the
+       bench test of a stand-in without ``gn``.
 
 Found while building
 --------------------

@@ -135,7 +135,9 @@ Study
 
 The study runs the op, gate_bias, tran and noise benches on each candidate at the seven
 corners (``.venv/bin/python runs/gate_bias/study.py``, results in
-``runs/gate_bias/study.csv``, at 3b34dfb). The candidates are:
+``runs/gate_bias/study.csv``, rerun at 94021bd). It lists a THD as settled only where the
+drifts of ``out``, ``gp`` and ``gn`` are all known and each is within the limit of its
+settling row in ``signoff/stage4.toml`` (1 mV), and as unsettled otherwise. The candidates are:
 
 - ``first_pass``, the netlist at 22b120b: one ``sg13_hv_pmos`` 0.3 / 10 whose gate sits on a
   replica diode fed from ``vref``, the bias-controlled pseudo-resistor of the architecture.
@@ -207,9 +209,10 @@ Notes on the table:
 - The diode stack has no operating point by gmin or source stepping at ss_cold, ff_cold,
   ff_hot and sf_cold, and the study's runner refuses a point found otherwise. Where it ran,
   its conductance was 0.07 pS to 0.5 pS, the drop on ``gp`` was about 80 mV and the output
-  drifted by 1.2 mV to 2.5 mV over the last 40 periods, so its THD was never taken.
+  drifted by 1.2 mV to 2.5 mV over the last 40 periods, so none of its THD counts as settled.
 - The stacked first pass has no operating point at sf_cold, and its gate_bias bench none at
-  ff_hot.
+  ff_hot. The settling of its gates at ff_hot is therefore not known, and its THD there
+  (7.12%) is listed as unsettled, outside the range in the table.
 - The stacked first pass is worse than the first pass. Each device of the stack still has its
   gate on a fixed voltage, and the devices near the swinging end see the most of it.
 - The resistors' 10 pS is below the gate slope at ff_hot, so the feedback factor falls to 0.70

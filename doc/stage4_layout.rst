@@ -174,6 +174,44 @@ tail node, and the n-tap ring is that well's only tie. Nothing confirms the net 
 ring, because the extraction takes the substrate as ``vss``. The planted fault ``guard_ring_open`` draws the
 n-tap ring without its right side, and signoff confirms that the check then fails.
 
+Design rules
+------------
+
+Signoff's DRC runs the kit's KLayout decks on the cell in three passes, one thread each. The
+groups below are those that the logs of the sign-off run list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Deck
+     - Rule tables
+   * - front end
+     - ``ihp-sg13g2.drc``, deep mode
+     - NWell, PWell:block, nBuLay, Activ, ThickGateOx, GatPoly, pSD, Cont, ContBar and the
+       fillers of Activ and GatPoly, the NPN substrate tie, the Schottky diode, latch-up
+   * - back end
+     - ``ihp-sg13g2.drc``, flat
+     - Metal1 to Metal5, the vias, TopMetal1 and TopMetal2, their fillers, Passiv, MIM, pad,
+       solder bump, copper pillar, seal ring, metal slits, LBE, pins, off-grid, angle and
+       forbidden layers
+   * - extra
+     - ``sg13g2_maximal.drc``, flat
+     - the extra rules of NWell, PWell:block, nBuLay, nBuLay:block, Activ, Activ:filler and LBE
+
+Two groups of the kit are left out, and every run says so in its own words:
+
+- "density rules run only on cells with density = true". The configuration does not set it
+  for stage4. Density belongs to the finished tile, where fill is added around and over the
+  block. Run once outside signoff with the kit's ``run_drc.py --density_only`` on the GDS of
+  this issue, the block alone fails the minimum of every layer it barely uses (Metal1 1.17%
+  against 35%), and also the maximum of Metal5, at 62.47% against 60% (M5.k), because the MIM
+  plates cover most of the cell. Fill cannot lower that figure, so the tile around the block
+  must carry less Metal5.
+- "antenna rules are not run". Antenna ratios follow the wiring of the whole tile, which
+  reaches the block's pins. Run once outside signoff with ``run_drc.py --antenna_only`` on the
+  same GDS, the block alone gave no violation.
+
 Latch-up and wide-metal spacing
 -------------------------------
 
@@ -235,9 +273,9 @@ Planted faults
 --------------
 
 Each fault is a patch under ``tests/faults`` that signoff applies to a copy of the project,
-rebuilds and judges. In the sign-off run of this issue all but the THD entry were caught. The
-figures with each fault are from ``signoff sim`` on a patched copy, and the clean ones from the
-sign-off run at ae23000.
+rebuilds and judges. In the sign-off run at 94021bd every entry was caught. The figures with
+each fault are from ``signoff sim`` on a patched copy, apart from the THD entry, whose figures
+are from that sign-off run, and the clean ones from the sign-off run at ae23000.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +303,7 @@ sign-off run at ae23000.
    * - ``pseudoresistor_shorted_thd``
      - the same
      - THD
-     - not caught: the bench probes ``gn``, which the short removes, so ngspice stops
+     - 1.434% at ss_cold, 0.050% to 0.206% at the other corners
    * - ``metal_space_cut``
      - fb edge wire 0.15 um from the out track
      - DRC
@@ -278,10 +316,9 @@ sign-off run at ae23000.
 The plates of the opened feedback unit are drawn 29 um wide, under the 30 um width at which
 the kit asks for a slit, so that the fault leaves DRC clean. With the feedback
 pseudo-resistor shorted the stage is a follower, and its gate node ``gn`` merges into ``fb``.
-The THD bench reads ``gn`` to judge whether the gates have settled, so with the fault it stops
-at every corner and signoff counts no catch. With that probe moved to ``out`` by hand in a copy
-of the deck, THD is 0.127% at tt, 1.434% at ss_cold and 0.116% at ff_hot, each marked
-unsettled, so the row would miss only at ss_cold. This entry stands in the pending list.
+The THD bench probes only ``out`` and always prints THD, so the THD row misses at ss_cold. The
+output also drifts by 1.80 mV to 3.11 mV over the last 40 periods at every corner, which the
+settling row of ``out`` would fail as well.
 
 Views
 -----
