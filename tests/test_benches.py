@@ -174,6 +174,7 @@ def test_thd_against_the_waveform(tmp_path):
 # node. Its cycle mean moves by 0.9 mV or 1.1 mV between the two periods that the benches
 # compare, either side of the 1 mV of the settling rows.
 SLOW_OHMS, SLOW_FARADS = 1e9, 0.5e-9
+RUN_PERIODS, WINDOW_PERIODS = 240, 40   # the settling rule, kept apart from the benches' own constants
 SETTLING = {"out": ("tran", "out_drift"), "gp": ("gate_bias", "gp_drift"), "gn": ("gate_bias", "gn_drift")}
 
 
@@ -193,8 +194,8 @@ def _slow_mean(charge, start):
 
 def _slow_drift(charge):
     period = 1 / benches.FIGURE_HZ
-    final = (benches.PERIODS - 1) * period
-    return _slow_mean(charge, final) - _slow_mean(charge, final - benches.SETTLE_PERIODS * period)
+    final = (RUN_PERIODS - 1) * period
+    return _slow_mean(charge, final) - _slow_mean(charge, final - WINDOW_PERIODS * period)
 
 
 def test_settling_rows_sit_between_the_cases():
@@ -221,7 +222,7 @@ def test_thd_is_printed_while_out_drifts(tmp_path):
     cell = behavioural(tmp_path, "x", SLOW_OHMS, SLOW_FARADS, charge, "out")
     figures = run("tran", tmp_path / "tran", cell=cell, expect=("thd", "out_drift", "out_mean"))
     assert figures["thd"] == pytest.approx(0, abs=0.01)
-    final = (benches.PERIODS - 1) / benches.FIGURE_HZ
+    final = (RUN_PERIODS - 1) / benches.FIGURE_HZ
     assert figures["out_mean"] == pytest.approx(600 + _slow_mean(charge, final), abs=0.05)
 
 
