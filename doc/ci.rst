@@ -3,12 +3,12 @@ CI timing
 
 ``.ci/run`` makes a virtual environment, installs the package with its test extra, and runs
 ``make test``. That builds the netlist, the benches, the layout and its LEF, runs the tests,
-the guard-ring check and the gate-net quality, runs ``signoff run signoff/stage4.toml`` and
-prints ``signoff/pending``.
+the guard-ring, latch-up and wide-metal checks and the gate-net quality, runs ``signoff run
+signoff/stage4.toml`` and prints ``signoff/pending``.
 
-The figures below come from one run of ``CI=true bash .ci/run`` on a fresh clone of 50063eb
-with an empty HOME, on two cores of this machine (``taskset -c 0,1``). It ended with SIGNOFF
-PASS, GUARD RING PASS and LAYOUT QUALITY PASS.
+The figures below come from one run of ``CI=true bash .ci/run`` on a fresh clone of 25b7ee2
+with an empty HOME, on two cores of this machine (``taskset -c 0,1``). It ended with exit code
+0 and SIGNOFF PASS, with the seven planted faults caught.
 
 .. list-table::
    :header-rows: 1
@@ -17,23 +17,25 @@ PASS, GUARD RING PASS and LAYOUT QUALITY PASS.
      - 2 cores (s)
      - Target on 2 cores (s)
    * - whole run
-     - 679
+     - 1865
      - 3600
    * - ``make test``, from the build to the pending list
-     - 654
+     - 1833
      -
-   * - tests (pytest, 183 tests)
-     - 59
+   * - tests (pytest, 227 tests)
+     - 128
      - 360
    * - signoff spec check
-     - 578
+     - 991
      -
-   * - signoff faults check (one planted fault)
-     - 10
+   * - signoff faults check (seven planted faults)
+     - 699
      -
 
-Almost all of the sign-off time is the spec check, which runs seven benches at seven corners on
-the extracted netlist and the op and ac benches over 40 mismatch samples at every corner. DRC
-took 9 s, extraction 4 s and LVS 1 s. The install time depends on the package index and varies
-from run to run. The run has one planted fault and no stage16 configuration yet, so its time
-will grow with the later issues.
+The spec check runs seven benches at seven corners on the extracted netlist and the op and ac
+benches over 40 mismatch samples at every corner. Two of the benches run a transient of 240
+periods (tran, and gate_bias for the settling of the gates), about 72 s each at tt on one
+core. Most of the faults check is the THD entry of the shorted pseudo-resistor, which runs the
+tran bench at the seven corners on the patched layout. DRC took 12 s, extraction 5 s and LVS
+1 s. The install time depends on the package index and varies from run to run. The run has no
+stage16 configuration yet, so its time will grow with the later issues.
