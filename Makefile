@@ -1,6 +1,10 @@
 PYTHON ?= .venv/bin/python
 KIT := ihp-sg13g2
 KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
+# The kit's PCell library writes a file of a fixed name into the temporary folder as KLayout
+# starts, and removes it, so two KLayout runs at once (signoff builds its faults side by side)
+# must not share that folder: each run gets its own TMPDIR.
+KLAYOUT = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 BLOCKS := stage4
 SOURCES := $(wildcard crisp/*.py)
@@ -35,7 +39,7 @@ layout: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/%.gds: designs/%.toml $(SOURCES)
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r crisp/layout.py -rd sizing=$< -rd gds=$@
+	$(KLAYOUT) -zz -r crisp/layout.py -rd sizing=$< -rd gds=$@
 
 # LEF abstract, written by Magic from the GDS and committed beside its generator
 lef: $(BLOCKS:%=build/lef/%.lef)
@@ -46,13 +50,13 @@ build/lef/%.lef: build/gds/%.gds crisp/lef.tcl
 
 # OWN LAYOUT CHECKS
 guard-ring: build/gds/stage4.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rules/guard_ring.py -rd gds=$< -rd nets=gp,gn
+	$(KLAYOUT) -zz -r rules/guard_ring.py -rd gds=$< -rd nets=gp,gn
 
 latchup: build/gds/stage4.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rules/latchup.py -rd gds=$<
+	$(KLAYOUT) -zz -r rules/latchup.py -rd gds=$<
 
 wide-metal: build/gds/stage4.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r rules/wide_metal.py -rd gds=$<
+	$(KLAYOUT) -zz -r rules/wide_metal.py -rd gds=$<
 
 # signoff extract writes the netlist that signoff simulates, and nothing where the layout does not match
 quality: build/gds/stage4.gds build/netlist/stage4.spice
@@ -62,7 +66,7 @@ quality: build/gds/stage4.gds build/netlist/stage4.spice
 
 # Picture of the layout for the documentation, committed beside its generator.
 picture: build/gds/stage4.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r crisp/picture.py -rd gds=$< -rd png=doc/stage4_layout.png \
+	$(KLAYOUT) -zz -r crisp/picture.py -rd gds=$< -rd png=doc/stage4_layout.png \
 		-rd layers=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # SIGN-OFF

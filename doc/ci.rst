@@ -39,3 +39,16 @@ core. Most of the faults check is the THD entry of the shorted pseudo-resistor, 
 tran bench at the seven corners on the patched layout. DRC took 12 s, extraction 5 s and LVS
 1 s. The install time depends on the package index and varies from run to run. The run has no
 stage16 configuration yet, so its time will grow with the later issues.
+
+Failures on record
+------------------
+
+The project's CI on d9a0144 ended with exit code 2 after 1064 s: signoff's faults check gave 6
+of 7, because the build of ``tail_width_doubled`` failed in the kit's PCell library with
+``FileNotFoundError: '/tmp/via_stack_code_pre.py'``. As KLayout starts, that library writes a
+preprocessed module into the temporary folder under a fixed name, loads it and removes it, and
+signoff builds its faults side by side, so one build removed the file another was loading. The
+runs on this machine had passed by their timing. Each KLayout run of the Makefile now gets an
+empty temporary folder of its own (the ``KLAYOUT`` variable), as the tests' KLayout runs
+already did, and ``tests/test_makefile.py`` runs each of those lines with a stand-in for
+KLayout and checks that no two share a folder.

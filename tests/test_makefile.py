@@ -1,0 +1,53 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGETS = ["layout", "guard-ring", "latchup", "wide-metal", "picture"]
+
+# A stand-in for KLayout that logs its temporary folder, how many files were in it, and exits
+# with the code in STUB_CODE.
+STUB = """#!/bin/sh
+echo "$TMPDIR $(ls -A "$TMPDIR" | wc -l)" >> "$STUB_LOG"
+exit "${STUB_CODE:-0}"
+"""
+
+
+def klayout_lines():
+    """The shell lines of the Makefile's KLayout runs, as make would run them."""
+    printed = subprocess.run(["make", "-n", "-B", *TARGETS], cwd=ROOT, capture_output=True, text=True, check=True)
+    text = printed.stdout.replace("\\\n", " ")
+    return [line for line in text.splitlines() if " klayout -" in line]
+
+
+def run_stubbed(tmp_path, line, code=0):
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    stub = folder / "klayout"
+    stub.write_text(STUB)
+    stub.chmod(0o755)
+    env = os.environ | {"PATH": f"{folder}:{os.environ['PATH']}", "STUB_LOG": str(tmp_path / "log"),
+                        "STUB_CODE": str(code)}
+    return subprocess.run(["sh", "-c", line], env=env, capture_output=True, text=True).returncode
+
+
+# The kit's PCell library writes and removes a file of a fixed name in the temporary folder as
+# KLayout starts; a shared folder let one fault build of signoff remove another's file.
+def test_every_klayout_run_has_an_empty_temporary_folder_of_its_own(tmp_path):
+    lines = klayout_lines()
+    assert len(lines) == len(TARGETS)
+    for line in lines:
+        assert run_stubbed(tmp_path, line) == 0
+    logged = [entry.split() for entry in (tmp_path / "log").read_text().splitlines()]
+    folders = [folder for folder, _ in logged]
+    assert len(set(folders)) == len(TARGETS)
+    assert [count for _, count in logged] == ["0"] * len(TARGETS)
+    assert not any(Path(folder).exists() for folder in folders)
+
+
+@pytest.mark.parametrize("code", [1, 3])
+def test_a_failed_klayout_run_fails_its_line(tmp_path, code):
+    line = klayout_lines()[0]
+    assert run_stubbed(tmp_path, line, code) == code
