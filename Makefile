@@ -13,7 +13,7 @@ export PDK := $(KIT)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlist benches layout lef picture guard-ring latchup wide-metal quality signoff test update clean
+.PHONY: all build netlist benches layout lef picture guard-ring latchup wide-metal quality fits model-check signoff test update clean
 
 all: build signoff
 
@@ -69,13 +69,22 @@ picture: build/gds/stage4.gds
 	$(KLAYOUT) -zz -r crisp/picture.py -rd gds=$< -rd png=doc/stage4_layout.png \
 		-rd layers=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
+# HAND MODEL
+# The fits are stored data: model-check reads them and never refits, so a change in the model
+# cannot be absorbed into the fits.
+fits: | $(PYTHON)
+	$(PYTHON) -m crisp fits -o model/fits.json
+
+model-check: | $(PYTHON)
+	$(PYTHON) -m crisp compare --csv build/model/comparison.csv
+
 # SIGN-OFF
 signoff: build
 	signoff run signoff/stage4.toml
 
 test: build
 	$(PYTHON) -m pytest -q
-	$(MAKE) guard-ring latchup wide-metal quality
+	$(MAKE) guard-ring latchup wide-metal quality model-check
 	signoff run signoff/stage4.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

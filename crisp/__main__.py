@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, margins, netlist, parasitics, simulate, sizing
+from crisp import benches, compare, fits, margins, netlist, parasitics, simulate, sizing
 
 
 def main(argv=None):
@@ -31,7 +31,22 @@ def main(argv=None):
     layout_quality.add_argument("design")
     layout_quality.add_argument("extracted", help="the netlist of signoff extract, build/extracted/BLOCK.spice")
 
+    fit_devices = commands.add_parser("fits", help="fit the low-voltage devices for the hand model at every corner")
+    fit_devices.add_argument("-o", "--out", default="model/fits.json", help="default model/fits.json")
+    fit_devices.add_argument("--build", default="build/fits", help="default build/fits/")
+
+    model_check = commands.add_parser("compare", help="the hand model against ngspice at tt")
+    model_check.add_argument("designs", nargs="*", default=list(compare.SIZINGS),
+                             help="sizing files; default the three of the comparison")
+    model_check.add_argument("--csv", help="also write the rows to this CSV file")
+    model_check.add_argument("--build", default="build/model", help="default build/model/")
+
     args = parser.parse_args(argv)
+    if args.command == "fits":
+        return fits.main(args.out, args.build)
+    if args.command == "compare":
+        return compare.main(args.designs, args.build, args.csv)
+
     try:
         design = sizing.load(args.design)
     except sizing.SizingError as error:

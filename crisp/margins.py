@@ -9,10 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from crisp import benches, netlist, simulate
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
-KELVIN = 273.15
+from crisp.model import thermal_voltage
 
 # A subthreshold device counts as saturated from |V_DS| = 4 UT up, where its drain term
 # exp(-V_DS/UT) takes less than 2% off the current.
@@ -74,10 +71,6 @@ class Corner:
 
 
 # FORMULAS
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + KELVIN) / CHARGE
-
-
 def corner_thermal_voltage(corner):
     if corner not in simulate.CORNERS:
         raise MarginError(f"unknown corner {corner!r}")

@@ -64,7 +64,8 @@ First review
        a refit absorbs it into kappa.
      - serious
      - Stored fits, gm as kappa I over UT, and the cascode voltage as a figure that carries UT.
-     - The fault ``thermal_voltage_doubled``, not built yet.
+     - The fault ``thermal_voltage_doubled``, planted by signoff with ``make model-check`` as
+       its command (hand model note, Comparison with ngspice).
    * - 7
      - Wildcard pending rows hide a met row that misses again.
      - serious
@@ -238,4 +239,6 @@ device's current. Only this form gives the plan's own figure of about 3 UT for t
 stack (k = 7, Ics = 3 Icasc). An early schematic with 1 um bottom cascodes put 68 mV on the
 diode-side folding node at tt, against 79 mV from this form and 31 mV from the plan's (the
 deck and its output are in ``runs/cascode/``). The hand
-model must use this form when it is built.
+model solves each stack with the EKV form of its fitted devices, which comes to this form far
+in weak inversion (a test holds it there), and its stack voltages are within 9.1% of ngspice on
+three sizings (hand model note).

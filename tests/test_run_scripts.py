@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from crisp import benches, simulate
+from crisp import benches, simulate, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 STAND_IN = ROOT / "tests" / "cases" / "stand_in_stage4.spice"
@@ -123,3 +123,30 @@ def test_study_reads_the_settling_rows(tmp_path):
     configuration.write_text("spec = [\n")
     with pytest.raises(tomllib.TOMLDecodeError):
         study.settling_limits(configuration)
+
+
+# FOLD PROBE
+fold_probe = script("fold_probe", "runs/model/fold_probe.py")
+CELL_TEXT = (ROOT / "netlist" / "stage4.spice").read_text()
+
+
+def test_fold_probe_moves_every_sensed_drain():
+    text = fold_probe.sensed_cell(CELL_TEXT)
+    lines = text.splitlines()
+    for instance, drain, sensed in fold_probe.SENSED:
+        line = next(line for line in lines if line.split()[0] == instance)
+        assert line.split()[1] == sensed
+        assert f"v{sensed} {drain} {sensed} 0" in lines
+    assert lines[-1] == ".ends stage4"
+
+
+def test_fold_probe_refuses_a_cell_with_another_drain():
+    garbled = CELL_TEXT.replace("xpair_n fo gn", "xpair_n fa gn")
+    with pytest.raises(simulate.SimulationError, match="xpair_n drains into fa"):
+        fold_probe.sensed_cell(garbled)
+
+
+def test_fold_probe_deck_measures_at_30_khz():
+    deck = fold_probe.deck(sizing.load(ROOT / "designs" / "stage4.toml"))
+    assert "meas ac fold_factor find delivered at=30000" in deck
+    assert deck.index("meas ac fold_factor") < deck.index("* CURRENT INJECTION")

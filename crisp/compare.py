@@ -1,0 +1,232 @@
+"""The hand model against ngspice at tt, on the schematic of several sizings."""
+
+import csv
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from crisp import benches, margins, model, netlist, simulate, sizing
+
+CORNER = "tt"
+HELD = 0.15
+GENERATOR = "python -m crisp compare"
+SIZINGS = ("designs/stage4.toml", "runs/model/stage4_low.toml", "runs/model/stage4_high.toml")
+
+# (figure, unit, scale from SI, held to HELD)
+FIGURES = (
+    ("supply_current", "nA", 1e9, True),
+    ("gm", "uS", 1e6, True),
+    ("crossover", "kHz", 1e-3, True),
+    ("bias_drop", "mV", 1e3, True),
+    ("top_a_drop", "mV", 1e3, True),
+    ("top_b_drop", "mV", 1e3, True),
+    ("bottom_a_drop", "mV", 1e3, True),
+    ("bottom_b_drop", "mV", 1e3, True),
+    ("tail_current", "nA", 1e9, False),
+    ("top_current", "nA", 1e9, False),
+    ("unit_capacitance", "pF", 1e12, False),
+    ("loop_gain_200", "", 1.0, False),
+    ("element_conductance", "pS", 1e12, False),
+    ("fhp", "Hz", 1.0, False),
+    ("dc_feedback_factor", "", 1.0, False),
+)
+
+# Where each simulated figure comes from: the op deck with the margins probes, the loop
+# bench, and the gate_bias bench without its transient.
+SOURCES = {
+    "supply_current": "op", "gm": "op", "tail_current": "op", "top_current": "op",
+    "bias_drop": "op", "top_a_drop": "op", "top_b_drop": "op", "bottom_a_drop": "op", "bottom_b_drop": "op",
+    "crossover": "loop", "loop_gain_200": "loop",
+    "unit_capacitance": "gate_bias", "element_conductance": "gate_bias", "fhp": "gate_bias",
+    "dc_feedback_factor": "gate_bias",
+}
+
+
+class CompareError(RuntimeError):
+    """A run or figure the comparison cannot use; the message names it."""
+
+
+@dataclass
+class Row:
+    sizing: str
+    figure: str
+    unit: str
+    predicted: float
+    simulated: float
+    held: bool
+    run: str
+
+    @property
+    def difference(self):
+        return (self.predicted - self.simulated) / self.simulated
+
+    @property
+    def passed(self):
+        return abs(self.difference) <= HELD
+
+
+# DECKS
+def op_deck(design):
+    deck = margins.op_deck(design, GENERATOR)
+    probes = []
+    for instance in ("xpair_n", "xtail", "xtop_source_b"):
+        item = margins.device(design, instance)
+        for name in ("gm", "ids"):
+            probes += [f"let {name}_{instance} = @n.xdut.{instance}.n{item.model}[{name}]",
+                       f'echo "{name}_{instance} = $&{name}_{instance}"']
+    probes += ['echo "supply_current = $&supply_current"']
+    marker = "\n.endc\n"
+    if marker not in deck:
+        raise CompareError("the op deck has no .endc line")
+    return deck.replace(marker, "\n" + "\n".join(probes) + marker, 1)
+
+
+def gate_bias_deck(design):
+    """The gate_bias bench up to its driven transient, which this comparison does not need."""
+    lines = benches.gate_bias_deck(design, GENERATOR).splitlines()
+    start = lines.index("* DRIVE FOR 0.7 VPP AT THE OUTPUT")
+    end = lines.index(".endc")
+    return "\n".join(lines[:start] + lines[end:]) + "\n"
+
+
+# RUNS
+def run_one(design, bench, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / f"{design.block}.spice"
+    cell.write_text(netlist.emit(design, GENERATOR))
+    if bench == "op":
+        deck, expect = op_deck(design), ("supply_current", "gm_xpair_n", "ids_xtail", "ids_xtop_source_b")
+    elif bench == "loop":
+        deck, expect = benches.loop_deck(design, GENERATOR), ("crossover", "loop_gain_200")
+    else:
+        deck, expect = gate_bias_deck(design), ("fhp", "feedback_factor", "unit_pf", "conductance")
+    figures = simulate.run(deck, folder / CORNER, corner=CORNER, cells=[cell], expect=expect)
+    if bench == "op":
+        log = (folder / CORNER / "run.log").read_text()
+        nodes, currents = margins.parse_op(log)
+        for net in margins.grounded_nets(deck):
+            nodes[net] = 0.0
+        figures["stacks"] = margins.corner_report(design, CORNER, nodes, currents)
+    return figures
+
+
+def simulated(bench_figures):
+    try:
+        return _simulated(bench_figures)
+    except KeyError as error:
+        raise CompareError(f"no simulated figure {error.args[0]}") from None
+
+
+def _simulated(bench_figures):
+    op, loop, gate = bench_figures["op"], bench_figures["loop"], bench_figures["gate_bias"]
+    figures = {
+        "supply_current": op["supply_current"] * 1e-9,
+        "gm": abs(op["gm_xpair_n"]),
+        "tail_current": abs(op["ids_xtail"]),
+        "top_current": abs(op["ids_xtop_source_b"]),
+        "crossover": loop["crossover"] * 1e3,
+        "loop_gain_200": 10 ** (loop["loop_gain_200"] / 20),
+        "unit_capacitance": gate["unit_pf"] * 1e-12,
+        "element_conductance": gate["conductance"] * 1e-12,
+        "fhp": gate["fhp"],
+        "dc_feedback_factor": gate["feedback_factor"],
+    }
+    for stack in op["stacks"].stacks:
+        figures[f"{stack.name}_drop"] = stack.simulated
+    return figures
+
+
+def predicted(figures):
+    figures = dict(figures)
+    for side in ("a", "b"):
+        figures[f"top_{side}_drop"] = figures["top_drop"]
+        figures[f"bottom_{side}_drop"] = figures["bottom_drop"]
+    return figures
+
+
+def compare(paths, build, data=None, workers=None, progress=None):
+    """Rows of predicted against simulated figures for each sizing in PATHS."""
+    data = data or model.load_fits()
+    designs = {Path(path).stem: sizing.load(path) for path in paths}
+    jobs = [(name, bench) for name in designs for bench in ("op", "loop", "gate_bias")]
+    workers = workers or min(len(jobs), os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {job: pool.submit(run_one, designs[job[0]], job[1], Path(build) / job[0] / job[1])
+                   for job in jobs}
+        results = {}
+        for number, job in enumerate(jobs, 1):
+            results[job] = futures[job].result()
+            if progress:
+                progress(f"compare: {job[0]} {job[1]} ({number} of {len(jobs)})")
+
+    rows = []
+    for name, design in designs.items():
+        expected = predicted(model.predict(design, CORNER, data))
+        measured = simulated({bench: results[(name, bench)] for bench in ("op", "loop", "gate_bias")})
+        for figure, unit, scale, held in FIGURES:
+            if figure not in expected or figure not in measured:
+                raise CompareError(f"{name}: no figure {figure}")
+            if measured[figure] == 0:
+                raise CompareError(f"{name}: simulated {figure} is zero")
+            run = f"{SOURCES[figure]} at {CORNER}, {Path(build) / name / SOURCES[figure]}"
+            rows.append(Row(name, figure, unit, expected[figure] * scale, measured[figure] * scale, held, run))
+    return rows
+
+
+# REPORT
+def format_rows(rows):
+    lines = [f"{'sizing':14s}{'figure':22s}{'unit':>5s}{'model':>11s}{'ngspice':>11s}{'diff %':>9s}  verdict"]
+    for row in rows:
+        verdict = ("pass" if row.passed else "miss") if row.held else "reported"
+        lines.append(f"{row.sizing:14s}{row.figure:22s}{row.unit:>5s}{row.predicted:11.4g}{row.simulated:11.4g}"
+                     f"{row.difference * 100:+9.1f}  {verdict}")
+    return "\n".join(lines)
+
+
+def write_csv(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["sizing", "figure", "unit", "predicted", "simulated", "difference_pct", "held", "run"])
+        for row in rows:
+            writer.writerow([row.sizing, row.figure, row.unit, f"{row.predicted:.5g}", f"{row.simulated:.5g}",
+                             f"{row.difference * 100:.2f}", "yes" if row.held else "no", row.run])
+    return path
+
+
+def verdict(rows):
+    held = [row for row in rows if row.held]
+    if not held:
+        return 1, "MODEL CHECK FAIL: no held figure"
+    missed = [row for row in held if not row.passed]
+    if missed:
+        worst = max(missed, key=lambda row: abs(row.difference))
+        return 1, (f"MODEL CHECK FAIL: {len(missed)} of {len(held)} held figures outside {HELD:.0%}, worst "
+                   f"{worst.figure} of {worst.sizing} at {worst.difference * 100:+.1f}%")
+    worst = max(held, key=lambda row: abs(row.difference))
+    return 0, (f"MODEL CHECK PASS: {len(held)} held figures within {HELD:.0%}, worst {worst.figure} of "
+               f"{worst.sizing} at {worst.difference * 100:+.1f}%")
+
+
+def main(paths, build="build/model", csv_path=None, stream=None):
+    stream = stream or sys.stdout
+    start = time.monotonic()
+    try:
+        rows = compare(paths, build, progress=lambda line: print(line, file=sys.stderr, flush=True))
+    except (CompareError, model.ModelError, simulate.SimulationError, margins.MarginError,
+            sizing.SizingError) as error:
+        print(f"crisp compare: {error}", file=sys.stderr)
+        print("MODEL CHECK FAIL: the comparison did not run", file=stream)
+        return 2
+    print(format_rows(rows), file=stream)
+    if csv_path:
+        write_csv(rows, csv_path)
+    code, line = verdict(rows)
+    print(f"compare: {len(rows)} rows in {time.monotonic() - start:.0f} s", file=sys.stderr)
+    print(line, file=stream)
+    return code

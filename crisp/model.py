@@ -1,0 +1,319 @@
+"""Hand model of the capacitive-feedback stage, from the stored device fits."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy import optimize
+
+from crisp import benches, fits, simulate
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+FITS = Path(__file__).resolve().parent.parent / "model" / "fits.json"
+STAGES = 4
+
+
+class ModelError(ValueError):
+    """A sizing, corner or fit the model cannot use; the message names it."""
+
+
+def thermal_voltage(celsius):
+    """UT = kT/q."""
+    return BOLTZMANN * (celsius + KELVIN) / CHARGE
+
+
+# DEVICE FITS
+def load_fits(path=FITS):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("models"), dict):
+        raise ModelError(f"{path}: no models in the fits")
+    return data
+
+
+@dataclass
+class Device:
+    """One device at one corner: EKV figures and tables against the inversion level."""
+    kappa: float
+    vt0: float                   # V, from the bulk
+    i_spec: float                # A, the whole device
+    area: float                  # um2, all fingers
+    levels: dict                 # name: values at fits.LEVELS, per um2 for capacitances and gate current
+
+    def current(self, gate, source=0.0, drain=None):
+        """Drain current (A) with every voltage from the bulk, the pMOS ones as magnitudes."""
+        pinch = self.kappa * (gate - self.vt0)
+        forward = self.i_spec * float(fits.ekv((pinch - source) / self.thermal))
+        if drain is None:
+            return forward
+        return forward - self.i_spec * float(fits.ekv((pinch - drain) / self.thermal))
+
+    def table(self, name, level):
+        """A stored figure at inversion level LEVEL, interpolated in log(IC) and clamped."""
+        logs = [math.log(value) for value in fits.LEVELS]
+        return _interpolate(logs, self.levels[name], math.log(level))
+
+    thermal: float = 0.0
+
+
+def _interpolate(xs, ys, x):
+    if x <= xs[0]:
+        return ys[0]
+    if x >= xs[-1]:
+        return ys[-1]
+    for index in range(1, len(xs)):
+        if x <= xs[index]:
+            part = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+            return ys[index - 1] + part * (ys[index] - ys[index - 1])
+    raise ModelError(f"cannot interpolate at {x}")
+
+
+def _bracket(values, value):
+    """Indices and weight of VALUE between the sorted VALUES, clamped at the ends."""
+    logs = [math.log(item) for item in values]
+    target = min(max(math.log(value), logs[0]), logs[-1])
+    for index in range(1, len(logs)):
+        if target <= logs[index]:
+            return index - 1, index, (target - logs[index - 1]) / (logs[index] - logs[index - 1])
+    return len(logs) - 2, len(logs) - 1, 1.0
+
+
+def device(data, model, corner, w, l, ng=1):
+    """Fit of a device of total width W (um), length L and NG fingers, interpolated over the
+    stored geometries in log W and log L: kappa and Vt0 as they are, Ispec per square, and
+    capacitances and gate currents per um2."""
+    if model not in data["models"]:
+        raise ModelError(f"no fits of {model}")
+    if corner not in data["models"][model]:
+        raise ModelError(f"no fits of {model} at {corner}")
+    rows = {(row["w"], row["l"]): row for row in data["models"][model][corner]}
+    widths = sorted({w for w, _ in rows})
+    lengths = sorted({l for _, l in rows})
+    if len(rows) != len(widths) * len(lengths):
+        raise ModelError(f"the fits of {model} at {corner} are not a full grid")
+
+    finger = w / ng
+    w0, w1, wpart = _bracket(widths, finger)
+    l0, l1, lpart = _bracket(lengths, l)
+    corners = [(widths[a], lengths[b], (wpart if a == w1 else 1 - wpart) * (lpart if b == l1 else 1 - lpart))
+               for a in (w0, w1) for b in (l0, l1)]
+
+    def blend(figure):
+        return sum(weight * figure(rows[(gw, gl)], gw, gl) for gw, gl, weight in corners)
+
+    kappa = blend(lambda row, gw, gl: row["kappa"])
+    vt0 = blend(lambda row, gw, gl: row["vt0"])
+    spec_square = math.exp(blend(lambda row, gw, gl: math.log(row["i_spec"] * gl / gw)))
+    levels = {}
+    for name in data["models"][model][corner][0]["levels"]:
+        scale = (lambda gw, gl: gw * gl) if name in ("cgg", "ig", "ig_slope") else (lambda gw, gl: 1.0)
+        levels[name] = [blend(lambda row, gw, gl, index=index: row["levels"][name][index] / scale(gw, gl))
+                        for index in range(len(fits.LEVELS))]
+    thermal = thermal_voltage(simulate.CORNERS[corner][2])
+    return Device(kappa, vt0, spec_square * w / l, w * l, levels, thermal)
+
+
+# BIAS POINTS
+def gate_for(item, current):
+    """Gate voltage (V from the bulk) at which a saturated device carries CURRENT."""
+    level = current / item.i_spec
+    return item.vt0 + item.thermal * fits.ekv_inverse(level) / item.kappa
+
+
+# SELF-BIASED STACKS
+def stack_with_currents(source, cascode, ics, icasc):
+    """Gate (V from the bulk) and source-device V_DS of a self-biased stack whose source device
+    carries ICS and whose cascode carries ICASC, the cascode saturated."""
+    thermal = source.thermal
+
+    def drop(gate):
+        level = icasc / cascode.i_spec
+        return cascode.kappa * (gate - cascode.vt0) - thermal * fits.ekv_inverse(level)
+
+    def mismatch(gate):
+        return source.current(gate, 0.0, drop(gate)) - ics
+
+    low = max(source.vt0, cascode.vt0) - 1.0
+    gates = [low + step * 0.005 for step in range(600)]
+    for first, second in zip(gates, gates[1:]):
+        if drop(first) > 0 and drop(second) > 0 and mismatch(first) * mismatch(second) <= 0:
+            gate = optimize.brentq(mismatch, first, second, xtol=1e-9)
+            return gate, drop(gate)
+    raise ModelError(f"no operating point for a stack of {ics * 1e9:.2f} nA and {icasc * 1e9:.2f} nA")
+
+
+def stack_at_gate(source, cascode, gate):
+    """Current and source-device V_DS of a self-biased stack whose gate sits at GATE."""
+    thermal = source.thermal
+
+    def mismatch(drop):
+        return source.current(gate, 0.0, drop) - cascode.current(gate, drop)
+
+    top = gate * 2 + 1.0
+    drop = optimize.brentq(mismatch, 1e-9, top, xtol=1e-12)
+    return cascode.current(gate, drop), drop
+
+
+def conductances(source, cascode, gate, drop):
+    """Small-signal figures (S) of a self-biased stack at its operating point: the source
+    device's gate transconductance and drain conductance, and the cascode's gate and source
+    transconductances."""
+    thermal = source.thermal
+    forward = (source.kappa * (gate - source.vt0)) / thermal
+    cascode_forward = (cascode.kappa * (gate - cascode.vt0) - drop) / thermal
+    reverse = forward - drop / thermal
+    drain = source.i_spec * fits.ekv_slope(reverse) / thermal
+    gate_gm = source.kappa * source.i_spec * (fits.ekv_slope(forward) - fits.ekv_slope(reverse)) / thermal
+    cascode_source = cascode.i_spec * fits.ekv_slope(cascode_forward) / thermal
+    return gate_gm, drain, cascode.kappa * cascode_source, cascode_source
+
+
+def fold_factor(source, cascode, gate, drop):
+    """Output current of the folded mirror over the pair's differential current, with out held.
+
+    The diode side sets the mirror gate, and the drain conductance of the output side's source
+    device takes part of the current that the folding node's swing asks of the cascode. With no
+    drain conductance the factor is 1.
+    """
+    gm, gd, gmc, gsc = conductances(source, cascode, gate, drop)
+    mirror = gm + gd * gmc / gsc
+    return (gmc / mirror + gsc * (1 - (gmc - gm) / mirror) / (gsc + gd)) / 2
+
+
+# AMPLIFIER
+def _ratio(first, second):
+    """W/L of FIRST over W/L of SECOND."""
+    return (first.w / first.l) / (second.w / second.l)
+
+
+def mim_pf(sizing, corner):
+    """Unit capacitance from the kit's area figure and the MIM corner."""
+    factor = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}[simulate.CORNERS[corner][1]]
+    return sizing.capacitor.unit_pf * factor
+
+
+def input_noise(density, unit, units, band=benches.NOISE_BAND_HZ):
+    """rms input-referred voltage (V) over BAND of a white current DENSITY (A2/Hz) into one gate.
+
+    The closed loop refers a current into either gate to the input as i / (2 pi f units Cu) at
+    every frequency, above and below the gate-bias corner alike, because the signal gain falls
+    below the corner as the noise gain does.
+    """
+    return math.sqrt(density / (2 * math.pi * units * unit) ** 2 * (1 / band[0] - 1 / band[1]))
+
+
+def first_stage_share(stages=STAGES, gain=4.0):
+    """First stage's share of the output rms noise of a chain of equal stages with equal input noise."""
+    powers = [gain ** (2 * (stages - index)) for index in range(stages)]
+    return math.sqrt(powers[0] / sum(powers))
+
+
+def first_stage_share_closed(stages=STAGES, gain=4.0):
+    ratio = gain ** -2
+    return math.sqrt((1 - ratio) / (1 - ratio ** stages))
+
+
+def predict(sizing, corner="tt", data=None, reference_na=benches.REFERENCE_NA, load_pf=benches.LOAD_PF,
+            vdd=1.2):
+    """Every figure of the hand model for SIZING at CORNER, in SI units, as a dict."""
+    data = data or load_fits()
+    if corner not in simulate.CORNERS:
+        raise ModelError(f"unknown corner {corner!r}")
+    devices = sizing.devices
+    thermal = thermal_voltage(simulate.CORNERS[corner][2])
+
+    def fit(name):
+        item = devices[name]
+        if item.model not in fits.MODELS:
+            raise ModelError(f"device.{name}: {item.model} has no fits")
+        return device(data, item.model, corner, item.w, item.l, item.ng)
+
+    # MIRRORS OF THE REFERENCE
+    reference = reference_na * 1e-9
+    gate_n = gate_for(fit("reference"), reference)
+    bias = fit("bias_sink").current(gate_n)
+    feed = fit("feed_sink").current(gate_n)
+    follower_sink = fit("follower_sink").current(gate_n)
+    replica = fit("replica_sink").current(gate_n)
+
+    # PMOS BIAS, TOP SOURCES AND TAIL
+    gate_p, bias_drop = stack_with_currents(fit("bias_source"), fit("bias_cascode"), bias, bias)
+    top, top_drop = stack_at_gate(fit("top_source"), fit("top_cascode"), gate_p)
+    tail = fit("tail").current(gate_p)
+
+    # INPUT PAIR
+    pair = fit("pair")
+    pair_current = tail / 2
+    level = pair_current / pair.i_spec
+    gm = pair.kappa * pair_current / thermal * fits.moderation(level) * pair.table("gm_ratio", level)
+
+    # BOTTOM MIRROR
+    bottom_source, bottom_cascode = fit("bottom_source"), fit("bottom_cascode")
+    bottom_gate, bottom_drop = stack_with_currents(bottom_source, bottom_cascode, pair_current + top, top)
+    fold = fold_factor(bottom_source, bottom_cascode, bottom_gate, bottom_drop)
+
+    supply = reference + bias + 2 * top + tail + feed + 2 * (follower_sink + replica)
+
+    # GATE DIVIDER AND LOOP
+    unit = mim_pf(sizing, corner) * 1e-12
+    units = sizing.capacitor.units
+    gate_cap = pair.table("cgg", level) * pair.area
+    total = units * unit + gate_cap
+    feedback = unit / total
+    load = load_pf * 1e-12 + unit * (total - unit) / total
+    crossover = feedback * gm * fold / (2 * math.pi * load)
+    loop_200 = crossover / benches.FIGURE_HZ
+    gain_error = 1 - 1 / math.sqrt(1 + loop_200 ** -2)
+
+    # GATE BIAS
+    # The replica's source is the level shifter's drain, which sits above the common node of the
+    # pseudo-resistors by the difference of the two matched devices' gate voltages. Each
+    # pseudo-resistor sits at V_DS = 0 with its bulk on the common node, and the two are in series.
+    feed_gate = gate_for(fit("feed_reference"), feed)
+    level_current = fit("feed").current(feed_gate) - replica
+    follower_current = follower_sink - level_current
+    if level_current <= 0 or follower_current <= 0:
+        raise ModelError(f"the gate-bias follower has no operating point ({level_current * 1e9:.2f} nA in the "
+                         f"level shifter, {follower_current * 1e9:.2f} nA in the follower)")
+    follower = fit("follower")
+    shift = thermal / follower.kappa * (fits.ekv_inverse(level_current / follower.i_spec)
+                                        - fits.ekv_inverse(follower_current / follower.i_spec))
+    pseudo = fit("pseudo_resistor")
+    gate_pseudo = gate_for(fit("replica"), replica) - shift
+    conductance = pseudo.i_spec * fits.ekv_slope(pseudo.kappa * (gate_pseudo - pseudo.vt0) / thermal) / thermal / 2
+    fhp = conductance / (2 * math.pi * unit)
+    gate_current = abs(pair.table("ig", level) * pair.area)
+    gate_slope = abs(pair.table("ig_slope", level) * pair.area)
+    dc_feedback = conductance / (conductance + gate_slope)
+
+    # NOISE ON BOTH GATES, INPUT-REFERRED
+    celsius = simulate.CORNERS[corner][2]
+    element_noise = math.sqrt(2) * input_noise(4 * BOLTZMANN * (celsius + KELVIN) * conductance, unit, units)
+    gate_noise = math.sqrt(2) * input_noise(2 * CHARGE * gate_current, unit, units)
+
+    return {
+        "thermal_voltage": thermal, "reference_current": reference, "bias_current": bias,
+        "top_current": top, "tail_current": tail, "pair_current": pair_current,
+        "supply_current": supply, "pair_level": level, "pair_kappa": pair.kappa, "gm": gm,
+        "bias_drop": bias_drop, "top_drop": top_drop, "bottom_drop": bottom_drop,
+        "bias_gate": gate_p, "bottom_gate": bottom_gate, "fold_factor": fold,
+        "unit_capacitance": unit, "gate_capacitance": gate_cap, "gate_total": total,
+        "feedback_factor": feedback, "ideal_gain": units * unit / total / feedback,
+        "output_load": load, "crossover": crossover, "loop_gain_200": loop_200, "gain_error": gain_error,
+        "level_shift": shift, "element_conductance": conductance, "fhp": fhp, "gate_current": gate_current,
+        "gate_slope": gate_slope, "dc_feedback_factor": dc_feedback,
+        "element_noise": element_noise, "gate_current_noise": gate_noise,
+    }
+
+
+def imbalance_error(total, difference):
+    """Gain error of a gate capacitance DIFFERENCE (F) more on gn than on gp, TOTAL on gp."""
+    return difference / total
