@@ -49,7 +49,7 @@ with Ispec taken per square and capacitances and gate currents per um2.
      - 0.041
      - 0.051 (ff_cold)
 
-The figures are from ``model/fits.json`` as written by ``make fits`` at COMMIT. The long
+The figures are from ``model/fits.json`` as written by ``make fits`` at 447836a. The long
 thin-oxide PMOS devices show a strong narrow-width effect: the tail (2.8 um by 10 um) carries
 5.96 times the bias stack's current, where W/L gives 7 (119.36 nA against 20.04 nA at tt in
 ``runs/currents/``). The stored Ispec per square carries it, and the model finds the tail
@@ -111,7 +111,7 @@ The other figures are reported beside them and hold nothing. The last line is
 ``MODEL CHECK PASS`` or ``MODEL CHECK FAIL``, and ``make test`` runs it.
 
 The table is the run recorded in ``runs/model/comparison.csv`` and ``runs/model/comparison.txt``
-(``python -m crisp compare --csv runs/model/comparison.csv`` at COMMIT, the build folders
+(``python -m crisp compare --csv runs/model/comparison.csv`` at 447836a, the build folders
 named in its last column).
 
 .. list-table:: Held figures at tt, model against ngspice
@@ -177,7 +177,7 @@ side's is the diode.
    * - low-frequency corner (Hz)
      - 9.68
      - 9.68
-     - +0.1%
+     - +0.05%
    * - DC feedback factor of the gate bias
      - 0.959
      - 0.986
@@ -197,10 +197,12 @@ low by 1% to 5% because the stored gate slope, taken with the drain 0.6 V from t
 about three times the slope the gate_bias bench implies at the pair's own bias.
 
 The planted fault ``thermal_voltage_doubled`` doubles the model's ``UT``. Run in a patched copy
-at COMMIT, ``make model-check`` printed ``MODEL CHECK FAIL: 21 of 24 held
+at 447836a, ``make model-check`` printed ``MODEL CHECK FAIL: 21 of 24 held
 figures outside 15%``. gm falls to about half and every stack voltage grows to about twice, while
 the three supply currents stay within 15%, because the mirrors take their gate voltages from
-the same fits. signoff plants it as a fault with ``make model-check`` as its command.
+the same fits. signoff plants it as a fault with ``make model-check`` as its command, and
+``signoff run signoff/stage4.toml`` on the working tree of 447836a caught it, with SIGNOFF PASS
+and 8 of 8 faults.
 
 Other figures
 -------------
