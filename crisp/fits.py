@@ -93,6 +93,8 @@ def sweep(model, corner, folder):
     folder.mkdir(parents=True)
     netlist = folder / "sweep.sp"
     netlist.write_text(deck(model, corner))
+    # spicelib starts ngspice in this process's environment. Its default compatibility mode
+    # (-D ngbehavior) is meant for netlists of other simulators, so it is switched off.
     os.environ.update(PDK=simulate.KIT, SPICE_USERINIT_DIR=str(simulate.kit_folder()), OMP_NUM_THREADS="1")
     NGspiceSimulator.set_compatibility_mode("")
     code = NGspiceSimulator.run(netlist, cwd=folder, exe_log=True)

@@ -47,6 +47,7 @@ class Device:
     i_spec: float                # A, the whole device
     area: float                  # um2, all fingers
     levels: dict                 # name: values at fits.LEVELS, per um2 for capacitances and gate current
+    thermal: float               # UT at the corner, V
 
     def current(self, gate, source=0.0, drain=None):
         """Drain current (A) with every voltage from the bulk, the pMOS ones as magnitudes."""
@@ -60,8 +61,6 @@ class Device:
         """A stored figure at inversion level LEVEL, interpolated in log(IC) and clamped."""
         logs = [math.log(value) for value in fits.LEVELS]
         return _interpolate(logs, self.levels[name], math.log(level))
-
-    thermal: float = 0.0
 
 
 def _interpolate(xs, ys, x):
