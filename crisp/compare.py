@@ -32,12 +32,13 @@ FIGURES = (
     ("element_conductance", "pS", 1e12, False),
     ("fhp", "Hz", 1.0, False),
     ("dc_feedback_factor", "", 1.0, False),
+    ("gate_current", "pA", 1e12, False),
 )
 
 # Where each simulated figure comes from: the op deck with the margins probes, the loop
 # bench, and the gate_bias bench without its transient.
 SOURCES = {
-    "supply_current": "op", "gm": "op", "tail_current": "op", "top_current": "op",
+    "supply_current": "op", "gm": "op", "tail_current": "op", "top_current": "op", "gate_current": "op",
     "bias_drop": "op", "top_a_drop": "op", "top_b_drop": "op", "bottom_a_drop": "op", "bottom_b_drop": "op",
     "crossover": "loop", "loop_gain_200": "loop",
     "unit_capacitance": "gate_bias", "element_conductance": "gate_bias", "fhp": "gate_bias",
@@ -77,7 +78,9 @@ def op_deck(design):
         for name in ("gm", "ids"):
             probes += [f"let {name}_{instance} = @n.xdut.{instance}.n{item.model}[{name}]",
                        f'echo "{name}_{instance} = $&{name}_{instance}"']
-    probes += ['echo "supply_current = $&supply_current"']
+    probes += ["let ige_xpair_n = @n.xdut.xpair_n.nsg13_lv_pmos[ige]",
+               'echo "ige_xpair_n = $&ige_xpair_n"',
+               'echo "supply_current = $&supply_current"']
     marker = "\n.endc\n"
     if marker not in deck:
         raise CompareError("the op deck has no .endc line")
@@ -99,7 +102,8 @@ def run_one(design, bench, folder):
     cell = folder / f"{design.block}.spice"
     cell.write_text(netlist.emit(design, GENERATOR))
     if bench == "op":
-        deck, expect = op_deck(design), ("supply_current", "gm_xpair_n", "ids_xtail", "ids_xtop_source_b")
+        deck, expect = op_deck(design), ("supply_current", "gm_xpair_n", "ids_xtail", "ids_xtop_source_b",
+                                          "ige_xpair_n")
     elif bench == "loop":
         deck, expect = benches.loop_deck(design, GENERATOR), ("crossover", "loop_gain_200")
     else:
@@ -128,6 +132,7 @@ def _simulated(bench_figures):
         "gm": abs(op["gm_xpair_n"]),
         "tail_current": abs(op["ids_xtail"]),
         "top_current": abs(op["ids_xtop_source_b"]),
+        "gate_current": abs(op["ige_xpair_n"]),
         "crossover": loop["crossover"] * 1e3,
         "loop_gain_200": 10 ** (loop["loop_gain_200"] / 20),
         "unit_capacitance": gate["unit_pf"] * 1e-12,
