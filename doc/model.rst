@@ -111,7 +111,7 @@ The other figures are reported beside them and hold nothing. The last line is
 ``MODEL CHECK PASS`` or ``MODEL CHECK FAIL``, and ``make test`` runs it.
 
 The table is the run recorded in ``runs/model/comparison.csv`` and ``runs/model/comparison.txt``
-(``python -m crisp compare --csv runs/model/comparison.csv`` at 447836a, the build folders
+(``python -m crisp compare --csv runs/model/comparison.csv`` at dd5f978, the build folders
 named in its last column).
 
 .. list-table:: Held figures at tt, model against ngspice
@@ -186,6 +186,10 @@ side's is the diode.
      - 151.7
      - 126.3
      - +20%
+   * - net gate current of ``xpair_n`` (pA)
+     - 0.156
+     - 0.0026
+     - a factor of 60
 
 The loop gain at 200 Hz misses by 3% to 83% over the three sizings, and most on
 ``stage4_high``. The model has no output resistance, so it takes the loop as an integrator. The
@@ -195,6 +199,13 @@ gain error the model gives from it (2e-5 at tt) is therefore a lower bound: with
 phase near -57 degrees at 200 Hz, that single-pole loop gives about 0.4%. The DC feedback factor is
 low by 1% to 5% because the stored gate slope, taken with the drain 0.6 V from the source, is
 about three times the slope the gate_bias bench implies at the pair's own bias.
+
+The net gate current misses on all three sizings, by a factor of 60 at tt on ``stage4``, and
+by factors of 0.33 and 2.3 on the other two. It is the difference of the tunnelling currents
+from the gate to the source side and to the drain side, which nearly cancel at the pair's own
+bias in the block (2.6 fA), while the fits take it with the drain 0.6 V from the source. The
+model's gate current, and the gate-bias drop and shot noise built on it, are not to be trusted
+until the fits carry the gate current at the pair's own drain voltage.
 
 The planted fault ``thermal_voltage_doubled`` doubles the model's ``UT``. Run in a patched copy
 at 447836a, ``make model-check`` printed ``MODEL CHECK FAIL: 21 of 24 held
@@ -230,7 +241,7 @@ These figures are computed and have no ngspice figure in the comparison. Each is
      - hand figure
    * - gate current of an input device
      - 0.156 pA
-     - none yet (see below)
+     - the op bench's ``ige`` of ``xpair_n`` in the comparison, 2.6 fA: a listed miss
    * - element noise, both gates, input-referred
      - 47.1 uVrms
      - the noise split of the review probes at tt (runs/review3), 45.3 uVrms, +3.9%
