@@ -3,8 +3,9 @@ CI timing
 
 ``.ci/run`` makes a virtual environment, installs the package with its test extra, and runs
 ``make test``. That builds the netlist, the benches, the layout and its LEF, runs the tests,
-the guard-ring, latch-up and wide-metal checks and the gate-net quality, runs ``signoff run
-signoff/stage4.toml`` and prints ``signoff/pending``.
+the guard-ring, latch-up and wide-metal checks, the gate-net quality and the hand model's
+comparison (``make model-check``), runs ``signoff run signoff/stage4.toml`` and prints
+``signoff/pending``.
 
 The figures below come from one run of ``CI=true bash .ci/run`` on a fresh clone of 25b7ee2
 with an empty HOME, on two cores of this machine (``taskset -c 0,1``). It ended with exit code
@@ -39,6 +40,12 @@ core. Most of the faults check is the THD entry of the shorted pseudo-resistor, 
 tran bench at the seven corners on the patched layout. DRC took 12 s, extraction 5 s and LVS
 1 s. The install time depends on the package index and varies from run to run. The run has no
 stage16 configuration yet, so its time will grow with the later issues.
+
+The hand model added a comparison of a few seconds and an eighth planted fault that runs it.
+A fresh clone of c87300d on four cores of this machine (``taskset -c 0-3``), with an empty
+HOME, ended with exit code 0: ``make test`` took 1244 s, the tests (268 passed and one expected
+failure) 94 s, the spec check 478 s and the faults check, 8 of 8 caught, 652 s. That run was
+not repeated on two cores.
 
 Failures on record
 ------------------

@@ -212,8 +212,8 @@ at 447836a, ``make model-check`` printed ``MODEL CHECK FAIL: 21 of 24 held
 figures outside 15%``. gm falls to about half and every stack voltage grows to about twice, while
 the three supply currents stay within 15%, because the mirrors take their gate voltages from
 the same fits. signoff plants it as a fault with ``make model-check`` as its command, and
-``signoff run signoff/stage4.toml`` on the working tree of 447836a caught it, with SIGNOFF PASS
-and 8 of 8 faults.
+caught it in the signoff run of ``CI=true bash .ci/run`` on a fresh clone of c87300d (SIGNOFF
+PASS, 8 of 8 faults).
 
 Other figures
 -------------
