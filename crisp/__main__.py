@@ -31,7 +31,7 @@ def main(argv=None):
     layout_quality.add_argument("design")
     layout_quality.add_argument("extracted", help="the netlist of signoff extract, build/extracted/BLOCK.spice")
 
-    fit_devices = commands.add_parser("fits", help="fit the low-voltage devices for the hand model at every corner")
+    fit_devices = commands.add_parser("fits", help="fit the MOS devices of the hand model at every corner")
     fit_devices.add_argument("-o", "--out", default="model/fits.json", help="default model/fits.json")
     fit_devices.add_argument("--build", default="build/fits", help="default build/fits/")
 

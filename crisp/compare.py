@@ -15,35 +15,26 @@ HELD = 0.15
 GENERATOR = "python -m crisp compare"
 SIZINGS = ("designs/stage4.toml", "runs/model/stage4_low.toml", "runs/model/stage4_high.toml")
 
-# (figure, unit, scale from SI, held to HELD)
+# (figure, unit, scale from SI, held to HELD, bench of the simulated figure)
+# The op bench carries the margins probes, and the gate_bias bench runs without its transient.
 FIGURES = (
-    ("supply_current", "nA", 1e9, True),
-    ("gm", "uS", 1e6, True),
-    ("crossover", "kHz", 1e-3, True),
-    ("bias_drop", "mV", 1e3, True),
-    ("top_a_drop", "mV", 1e3, True),
-    ("top_b_drop", "mV", 1e3, True),
-    ("bottom_a_drop", "mV", 1e3, True),
-    ("bottom_b_drop", "mV", 1e3, True),
-    ("tail_current", "nA", 1e9, False),
-    ("top_current", "nA", 1e9, False),
-    ("unit_capacitance", "pF", 1e12, False),
-    ("loop_gain_200", "", 1.0, False),
-    ("element_conductance", "pS", 1e12, False),
-    ("fhp", "Hz", 1.0, False),
-    ("dc_feedback_factor", "", 1.0, False),
-    ("gate_current", "pA", 1e12, False),
+    ("supply_current", "nA", 1e9, True, "op"),
+    ("gm", "uS", 1e6, True, "op"),
+    ("crossover", "kHz", 1e-3, True, "loop"),
+    ("bias_drop", "mV", 1e3, True, "op"),
+    ("top_a_drop", "mV", 1e3, True, "op"),
+    ("top_b_drop", "mV", 1e3, True, "op"),
+    ("bottom_a_drop", "mV", 1e3, True, "op"),
+    ("bottom_b_drop", "mV", 1e3, True, "op"),
+    ("tail_current", "nA", 1e9, False, "op"),
+    ("top_current", "nA", 1e9, False, "op"),
+    ("unit_capacitance", "pF", 1e12, False, "gate_bias"),
+    ("loop_gain_200", "", 1.0, False, "loop"),
+    ("element_conductance", "pS", 1e12, False, "gate_bias"),
+    ("fhp", "Hz", 1.0, False, "gate_bias"),
+    ("dc_feedback_factor", "", 1.0, False, "gate_bias"),
+    ("gate_current", "pA", 1e12, False, "op"),
 )
-
-# Where each simulated figure comes from: the op deck with the margins probes, the loop
-# bench, and the gate_bias bench without its transient.
-SOURCES = {
-    "supply_current": "op", "gm": "op", "tail_current": "op", "top_current": "op", "gate_current": "op",
-    "bias_drop": "op", "top_a_drop": "op", "top_b_drop": "op", "bottom_a_drop": "op", "bottom_b_drop": "op",
-    "crossover": "loop", "loop_gain_200": "loop",
-    "unit_capacitance": "gate_bias", "element_conductance": "gate_bias", "fhp": "gate_bias",
-    "dc_feedback_factor": "gate_bias",
-}
 
 
 class CompareError(RuntimeError):
@@ -79,8 +70,7 @@ def op_deck(design):
             probes += [f"let {name}_{instance} = @n.xdut.{instance}.n{item.model}[{name}]",
                        f'echo "{name}_{instance} = $&{name}_{instance}"']
     probes += ["let ige_xpair_n = @n.xdut.xpair_n.nsg13_lv_pmos[ige]",
-               'echo "ige_xpair_n = $&ige_xpair_n"',
-               'echo "supply_current = $&supply_current"']
+               'echo "ige_xpair_n = $&ige_xpair_n"']
     marker = "\n.endc\n"
     if marker not in deck:
         raise CompareError("the op deck has no .endc line")
@@ -172,12 +162,12 @@ def compare(paths, build, data=None, workers=None, progress=None):
     for name, design in designs.items():
         expected = predicted(model.predict(design, CORNER, data))
         measured = simulated({bench: results[(name, bench)] for bench in ("op", "loop", "gate_bias")})
-        for figure, unit, scale, held in FIGURES:
+        for figure, unit, scale, held, bench in FIGURES:
             if figure not in expected or figure not in measured:
                 raise CompareError(f"{name}: no figure {figure}")
             if measured[figure] == 0:
                 raise CompareError(f"{name}: simulated {figure} is zero")
-            run = f"{SOURCES[figure]} at {CORNER}, {Path(build) / name / SOURCES[figure]}"
+            run = f"{bench} at {CORNER}, {Path(build) / name / bench}"
             rows.append(Row(name, figure, unit, expected[figure] * scale, measured[figure] * scale, held, run))
     return rows
 

@@ -151,7 +151,6 @@ def stack_with_currents(source, cascode, ics, icasc):
 
 def stack_at_gate(source, cascode, gate):
     """Current and source-device V_DS of a self-biased stack whose gate sits at GATE."""
-    thermal = source.thermal
 
     def mismatch(drop):
         return source.current(gate, 0.0, drop) - cascode.current(gate, drop)
@@ -188,11 +187,6 @@ def fold_factor(source, cascode, gate, drop):
 
 
 # AMPLIFIER
-def _ratio(first, second):
-    """W/L of FIRST over W/L of SECOND."""
-    return (first.w / first.l) / (second.w / second.l)
-
-
 def mim_pf(sizing, corner):
     """Unit capacitance from the kit's area figure and the MIM corner."""
     factor = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}[simulate.CORNERS[corner][1]]
