@@ -13,7 +13,7 @@ export PDK := $(KIT)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlist benches layout lef picture guard-ring latchup wide-metal quality fits model-check signoff test update clean
+.PHONY: all build netlist benches layout lef picture guard-ring latchup wide-metal quality fits model-check optimise signoff test update clean
 
 all: build signoff
 
@@ -77,6 +77,12 @@ fits: | $(PYTHON)
 
 model-check: | $(PYTHON)
 	$(PYTHON) -m crisp compare --csv build/model/comparison.csv
+
+# OPTIMISER
+# The whole study runs outside CI and continues from build/optimise/ where it was stopped. The
+# tests run a two-trial study at tt.
+optimise: | $(PYTHON)
+	$(PYTHON) -m crisp optimise designs/stage4.toml --best designs/stage4_optimised.toml
 
 # SIGN-OFF
 signoff: build

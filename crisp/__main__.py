@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, compare, fits, margins, netlist, parasitics, simulate, sizing
+from crisp import benches, compare, fits, margins, netlist, optimise, parasitics, simulate, sizing
 
 
 def main(argv=None):
@@ -41,11 +41,29 @@ def main(argv=None):
     model_check.add_argument("--csv", help="also write the rows to this CSV file")
     model_check.add_argument("--build", default="build/model", help="default build/model/")
 
+    study = commands.add_parser("optimise", help="size a block with an Optuna study on the schematic")
+    study.add_argument("design", help="the sizing that the study starts from and keeps outside its search space")
+    study.add_argument("--study", help="study file, default runs/optimise/BLOCK.study.toml")
+    study.add_argument("--csv", help="log of every trial, default runs/optimise/BLOCK.csv")
+    study.add_argument("--best", help="write the best feasible sizing here")
+    study.add_argument("--build", help="run folders and the study's storage, default build/optimise/BLOCK/")
+    study.add_argument("--no-start", dest="start", action="store_false", help="no trial proposed by the hand model")
+    study.add_argument("--trials", type=int, help="default the study file's")
+    study.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
+                       help="repeat for more; default every corner of the configuration")
+    study.add_argument("--workers", type=int, help="ngspice runs at once, default one a core")
+    study.add_argument("--stop-at-feasible", action="store_true", help="stop after the first feasible trial")
+
     args = parser.parse_args(argv)
     if args.command == "fits":
         return fits.main(args.out, args.build)
     if args.command == "compare":
         return compare.main(args.designs, args.build, args.csv)
+    if args.command == "optimise":
+        block = Path(args.design).stem
+        return optimise.main(args.design, args.study or f"runs/optimise/{block}.study.toml",
+                             args.csv or f"runs/optimise/{block}.csv", args.build or f"build/optimise/{block}",
+                             args.best, args.start, args.trials, args.corners, args.workers, args.stop_at_feasible)
 
     try:
         design = sizing.load(args.design)

@@ -6,7 +6,6 @@ the project's own runner), so they hold only the block, its ideal sources and it
 
 from pathlib import Path
 
-REFERENCE_NA = 20
 VREF = 0.6
 LOAD_PF = 1
 FIGURE_HZ = 200
@@ -46,7 +45,8 @@ GATE_DROPS = (
 LOOP_SWEEP = "dec 100 1m 10meg"
 
 
-def _fixture(block, generator, title, input_source, supply="{vdd}", feedback="out"):
+def _fixture(sizing, generator, title, input_source, supply="{vdd}", feedback="out"):
+    block = sizing.block
     if feedback == "out":
         instance = "* BLOCK, LOOP CLOSED AT THE INSTANCE"
     else:
@@ -58,7 +58,7 @@ def _fixture(block, generator, title, input_source, supply="{vdd}", feedback="ou
         "",
         "* SUPPLY AND REFERENCES",
         f"vdd vdd 0 {supply}",
-        f"iref vdd ibias dc {REFERENCE_NA}n",
+        f"iref vdd ibias dc {sizing.reference_na:g}n",
         f"vref vref 0 dc {VREF}",
         f"vin in 0 {input_source}",
         "",
@@ -117,7 +117,7 @@ def _driven_transient(nodes):
 
 
 def op_deck(sizing, generator):
-    lines = _fixture(sizing.block, generator, "operating point", f"dc {VREF}")
+    lines = _fixture(sizing, generator, "operating point", f"dc {VREF}")
     lines += [
         "",
         *CONTROL,
@@ -141,7 +141,7 @@ def op_deck(sizing, generator):
 
 
 def ac_deck(sizing, generator):
-    lines = _fixture(sizing.block, generator, "closed-loop gain and bandwidth", f"dc {VREF} ac 1")
+    lines = _fixture(sizing, generator, "closed-loop gain and bandwidth", f"dc {VREF} ac 1")
     lines += [
         "",
         *CONTROL,
@@ -158,7 +158,7 @@ def ac_deck(sizing, generator):
 
 
 def tran_deck(sizing, generator):
-    lines = _fixture(sizing.block, generator, "THD at 0.7 Vpp output",
+    lines = _fixture(sizing, generator, "THD at 0.7 Vpp output",
                      f"dc {VREF} ac 1 sin({VREF} 0 {FIGURE_HZ})")
     lines += [
         "",
@@ -183,7 +183,7 @@ def tran_deck(sizing, generator):
 
 def noise_deck(sizing, generator):
     low, high = NOISE_BAND_HZ
-    lines = _fixture(sizing.block, generator, "input-referred noise", f"dc {VREF} ac 1")
+    lines = _fixture(sizing, generator, "input-referred noise", f"dc {VREF} ac 1")
     lines += [
         "",
         *CONTROL,
@@ -199,7 +199,7 @@ def noise_deck(sizing, generator):
 
 
 def psrr_deck(sizing, generator):
-    lines = _fixture(sizing.block, generator, "supply rejection", f"dc {VREF} ac 1",
+    lines = _fixture(sizing, generator, "supply rejection", f"dc {VREF} ac 1",
                      supply="dc {vdd} ac 0")
     lines += [
         "",
@@ -222,7 +222,7 @@ def psrr_deck(sizing, generator):
 
 def gate_bias_deck(sizing, generator):
     cap = sizing.capacitor
-    lines = _fixture(sizing.block, generator, "gate bias", f"dc {VREF} ac 1 sin({VREF} 0 {FIGURE_HZ})")
+    lines = _fixture(sizing, generator, "gate bias", f"dc {VREF} ac 1 sin({VREF} 0 {FIGURE_HZ})")
     lines += [
         "",
         "* ONE FEEDBACK UNIT, TO MEASURE ITS CAPACITANCE AT THE CORNER",
@@ -260,7 +260,7 @@ def gate_bias_deck(sizing, generator):
 
 def loop_deck(sizing, generator):
     sweep = f"ac {LOOP_SWEEP}"
-    lines = _fixture(sizing.block, generator, "loop gain at the feedback pin", f"dc {VREF}",
+    lines = _fixture(sizing, generator, "loop gain at the feedback pin", f"dc {VREF}",
                      feedback="fb")
     lines += [
         "",

@@ -214,8 +214,7 @@ def first_stage_share_closed(stages=STAGES, gain=4.0):
     return math.sqrt((1 - ratio) / (1 - ratio ** stages))
 
 
-def predict(sizing, corner="tt", data=None, reference_na=benches.REFERENCE_NA, load_pf=benches.LOAD_PF,
-            vdd=1.2):
+def predict(sizing, corner="tt", data=None, load_pf=benches.LOAD_PF, vdd=1.2):
     """Every figure of the hand model for SIZING at CORNER, in SI units, as a dict."""
     data = data or load_fits()
     if corner not in simulate.CORNERS:
@@ -230,7 +229,7 @@ def predict(sizing, corner="tt", data=None, reference_na=benches.REFERENCE_NA, l
         return device(data, item.model, corner, item.w, item.l, item.ng)
 
     # MIRRORS OF THE REFERENCE
-    reference = reference_na * 1e-9
+    reference = sizing.reference_na * 1e-9
     gate_n = gate_for(fit("reference"), reference)
     bias = fit("bias_sink").current(gate_n)
     feed = fit("feed_sink").current(gate_n)

@@ -38,18 +38,24 @@ def kit_folder():
     return folder
 
 
-def header(corner="tt", vdd=1.2):
+def header(corner="tt", vdd=1.2, seed=None):
+    """Models, temperature and supply of CORNER; with a SEED, the kit's mismatch models and that seed."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise SimulationError(f"mismatch seed {seed!r} is not a whole number of at least 1")
     process, cap, temp = CORNERS[corner]
     models = kit_folder() / "models"
-    return "\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
-        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
-    ]) + "\n"
+    mismatch = "" if seed is None else "_mismatch"
+    lines = [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}{mismatch}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}{mismatch}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}{mismatch}",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
 
 
 def parse_figures(text):
@@ -61,9 +67,10 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, folder, corner="tt", vdd=1.2, cells=(), expect=()):
+def run(deck, folder, corner="tt", vdd=1.2, cells=(), expect=(), seed=None):
     """Run DECK (text with a title line) at CORNER in FOLDER; return its printed figures.
 
+    With a SEED, the run is one mismatch sample, drawn as signoff draws its samples.
     CELLS are files copied into the folder and included after the header, in place of the
     deck's own .include lines, as signoff replaces a deck's copies of its cells. Every name in
     EXPECT must be printed, or the run fails.
@@ -80,7 +87,7 @@ def run(deck, folder, corner="tt", vdd=1.2, cells=(), expect=()):
         target = folder / Path(cell).name
         shutil.copyfile(cell, target)
         includes.append(f".include {target.name}")
-    text = "\n".join([title, header(corner, vdd), *includes, body])
+    text = "\n".join([title, header(corner, vdd, seed), *includes, body])
     (folder / "run.sp").write_text(text)
 
     ngspice = shutil.which("ngspice")

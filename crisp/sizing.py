@@ -18,6 +18,9 @@ KITS = {
     },
 }
 MIM_SIDE_UM = (1.14, 1000.0)
+# The reference current that the block's user feeds into ibias. The range keeps the mirrors of
+# the reference in weak inversion and their currents above the leakage of the hot corners.
+REFERENCE_NA = (5.0, 100.0)
 MIM_MAX_PF = 8.0
 MIM_PF_PER_UM2 = 1.5e-3
 
@@ -59,6 +62,7 @@ class Sizing:
     block: str
     kit: str
     capacitor: Capacitor
+    reference_na: float
     devices: dict = field(default_factory=dict)
     source: str = ""
 
@@ -134,6 +138,19 @@ def _capacitor(table):
     return capacitor
 
 
+def _reference(table):
+    if not isinstance(table, dict):
+        raise SizingError("bias: missing")
+    value = _number(table, "reference_na", "bias")
+    low, high = REFERENCE_NA
+    if not low <= value <= high:
+        raise SizingError(f"bias.reference_na: {value:g} nA is outside {low:g} nA to {high:g} nA")
+    unknown = set(table) - {"reference_na"}
+    if unknown:
+        raise SizingError(f"bias: unknown field {sorted(unknown)[0]!r}")
+    return value
+
+
 def parse(text, source="<text>"):
     try:
         data = tomllib.loads(text)
@@ -150,6 +167,7 @@ def parse(text, source="<text>"):
         raise SizingError(f"kit: unknown kit {kit!r}")
 
     capacitor = _capacitor(data.get("capacitor"))
+    reference_na = _reference(data.get("bias"))
     tables = data.get("device")
     if not isinstance(tables, dict):
         raise SizingError("device: missing")
@@ -161,10 +179,10 @@ def parse(text, source="<text>"):
             raise SizingError(f"device.{name}: unknown device role")
     devices = {name: _device(name, tables[name], kit) for name in DEVICES}
 
-    unknown = set(data) - {"block", "kit", "capacitor", "device"}
+    unknown = set(data) - {"block", "kit", "bias", "capacitor", "device"}
     if unknown:
         raise SizingError(f"{sorted(unknown)[0]}: unknown field")
-    return Sizing(block, kit, capacitor, devices, source)
+    return Sizing(block, kit, capacitor, reference_na, devices, source)
 
 
 def load(path):
@@ -174,3 +192,30 @@ def load(path):
     except OSError as error:
         raise SizingError(f"{path}: cannot read ({error.strerror})") from None
     return parse(text, str(path))
+
+
+def _value(number):
+    return f"{round(number, 6):.10g}"
+
+
+def dump(sizing, comment):
+    """The sizing file of SIZING, with COMMENT lines at its head; parse() reads it back."""
+    lines = [f"# {line}" if line else "#" for line in comment.splitlines()]
+    lines += [
+        f'block = "{sizing.block}"',
+        f'kit = "{sizing.kit}"',
+        "",
+        "[bias]",
+        f"reference_na = {_value(sizing.reference_na)}",
+        "",
+        "[capacitor]",
+        f"units = {sizing.capacitor.units}",
+        f"w = {_value(sizing.capacitor.w)}",
+        f"l = {_value(sizing.capacitor.l)}",
+    ]
+    for name in DEVICES:
+        device = sizing[name]
+        lines += ["", f"[device.{name}]", f'model = "{device.model}"', f"w = {_value(device.w)}", f"l = {_value(device.l)}"]
+        if device.ng > 1:
+            lines.append(f"ng = {device.ng}")
+    return "\n".join(lines) + "\n"

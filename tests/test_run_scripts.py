@@ -41,8 +41,9 @@ ON_VDD = ("xbias_source", "xtop_source_a", "xtop_source_b", "xtail", "xfeed_refe
 
 def test_currents_add_up_to_the_supply_current(tmp_path):
     figures = currents.currents("tt", folder=tmp_path / "op")
-    assert figures["current_xreference"] == pytest.approx(benches.REFERENCE_NA, rel=1e-3)
-    total = benches.REFERENCE_NA + sum(figures[f"current_{name}"] for name in ON_VDD)
+    reference = sizing.load(ROOT / "designs" / "stage4.toml").reference_na
+    assert figures["current_xreference"] == pytest.approx(reference, rel=1e-3)
+    total = reference + sum(figures[f"current_{name}"] for name in ON_VDD)
     assert total == pytest.approx(figures["supply_current"], rel=2e-3)
     assert currents.table("tt", figures).splitlines()[1].split() == ["xreference", "20.00"]
 

@@ -138,3 +138,32 @@ def test_garbled_file_is_refused():
 def test_missing_file_is_refused(tmp_path):
     with pytest.raises(sizing.SizingError, match="cannot read"):
         sizing.load(tmp_path / "absent.toml")
+
+
+# REFERENCE CURRENT
+@pytest.mark.parametrize("past, inside", [(4.99, 5.0), (100.01, 100.0)])
+def test_reference_current_just_past_its_range_is_refused(past, inside):
+    line = "reference_na = 20.0          # nA, into ibias"
+    refused(edited(line, f"reference_na = {past}"), "bias.reference_na", "outside")
+    assert sizing.parse(edited(line, f"reference_na = {inside}")).reference_na == inside
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("[bias]\nreference_na = 20.0          # nA, into ibias\n", "", "bias: missing"),
+    ("reference_na = 20.0 ", 'reference_na = "20n" ', "bias.reference_na"),
+    ("reference_na = 20.0 ", "reference = 20.0 ", "bias.reference_na: missing"),
+    ("reference_na = 20.0 ", "reference_na = 20.0\nvalue = 1 ", "unknown field 'value'"),
+])
+def test_bad_reference_current_is_refused(old, new, words):
+    refused(edited(old, new), words)
+
+
+# WRITTEN SIZING
+def test_a_written_sizing_reads_back_the_same():
+    design = sizing.parse(DESIGN)
+    text = sizing.dump(design, "first line\nsecond line")
+    assert text.startswith("# first line\n# second line\n")
+    again = sizing.parse(text)
+    assert sizing.dump(again, "") == sizing.dump(design, "")
+    assert again.devices == design.devices and again.capacitor == design.capacitor
+    assert again.reference_na == design.reference_na

@@ -13,6 +13,7 @@ PYTHON = ROOT / ".venv" / "bin" / "python"
 TARGET = "crisp/benches.py"
 TESTS = "tests/test_benches.py"
 RESULTS = ROOT / "runs" / "bench_mutations" / "results.txt"
+TITLE = "Bench mutations"
 WORKERS = 2
 
 # MUTATIONS
@@ -206,8 +207,9 @@ def environment(folder):
     return dict(os.environ, PYTHONPATH=str(folder), PYTHONDONTWRITEBYTECODE="1")
 
 
-def imported_benches(folder):
-    result = subprocess.run([str(PYTHON), "-c", "import crisp.benches; print(crisp.benches.__file__)"],
+def imported_target(folder):
+    module = TARGET.removesuffix(".py").replace("/", ".")
+    result = subprocess.run([str(PYTHON), "-c", f"import {module}; print({module}.__file__)"],
                             cwd=folder, env=environment(folder), capture_output=True, text=True)
     if result.returncode != 0:
         raise Undecided(f"import of crisp failed in {folder}:\n{result.stderr}")
@@ -218,7 +220,7 @@ def run_tests(folder, scratch):
     """Return the number of tests run and the ids of those that failed or errored."""
     report = scratch / "junit.xml"
     command = [str(PYTHON), "-m", "pytest", "-q", "--no-header", "-p", "no:cacheprovider",
-               f"--basetemp={scratch / 'pytest'}", f"--junitxml={report}", TESTS]
+               f"--basetemp={scratch / 'pytest'}", f"--junitxml={report}", *TESTS.split()]
     result = subprocess.run(command, cwd=folder, env=environment(folder), capture_output=True, text=True)
     log = result.stdout + result.stderr
     if result.returncode not in (0, 1) or not report.is_file():
@@ -240,16 +242,16 @@ def run_tests(folder, scratch):
 
 
 def trial(name, old, new):
-    with tempfile.TemporaryDirectory(prefix=f"bench_mutation_{name}_") as scratch:
+    with tempfile.TemporaryDirectory(prefix=f"mutation_{name}_") as scratch:
         folder = Path(scratch).resolve() / "tree"
         folder.mkdir()
         subprocess.run(["tar", "-x", "-C", str(folder)], input=git("archive", "--format=tar", "HEAD"),
                        check=True)
         if old is not None:
             mutate(folder, old, new)
-        location = imported_benches(folder)
+        location = imported_target(folder)
         if location != folder / TARGET:
-            raise Undecided(f"crisp.benches came from {location}, not from the copy in {folder}")
+            raise Undecided(f"{TARGET} came from {location}, not from the copy in {folder}")
         if old is not None and new not in location.read_text():
             raise Undecided(f"{location} does not hold the mutated text")
         return run_tests(folder, folder.parent)
@@ -293,7 +295,7 @@ def main():
     # RESULTS
     elapsed = time.monotonic() - start
     missed = [name for name, _, _, verdict in rows if verdict == "MISSED"]
-    lines = [f"Bench mutations of {TARGET} at {commit}, checked by {TESTS} ({total} tests).",
+    lines = [f"{TITLE} of {TARGET} at {commit}, checked by {TESTS} ({total} tests).",
              f"{len(rows) - len(missed)} caught, {len(missed)} missed, run time {elapsed:.0f} s.",
              "Columns: mutation | what it breaks | failing tests | verdict.", ""]
     for name, breaks, failed, verdict in rows:

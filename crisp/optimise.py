@@ -1,0 +1,660 @@
+"""Size a block with an Optuna study against the binding rows of its specification, on the schematic.
+
+A study file holds the seed, the number of trials, the search space and the rules by which the
+hand model proposes the first trial. The rows and corners come from the block's signoff
+configuration. One trial is one candidate sizing: the tool emits its netlist and decks and runs
+them at every corner through the project's runner, one folder and one ngspice thread a run.
+"""
+
+import csv
+import math
+import os
+import statistics
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from crisp import benches, model, netlist, simulate, sizing
+
+GENERATOR = "python -m crisp optimise"
+
+# BENCHES
+# The study runs the fast benches first and the driven transient only for a candidate that
+# meets every row of the fast ones. Rows of other benches are judged after the study, by
+# signoff sim on the chosen sizing.
+FAST = ("op", "ac", "loop")
+SLOW = ("tran",)
+
+# A figure that is missing, garbled or not run counts as this far past its limit.
+MISSING = 1e6
+
+STUDY_KEYS = {"config", "seed", "trials", "samples", "sampled", "objective", "start", "parameter"}
+PARAMETER_KEYS = {"field", "low", "high", "step"}
+START_KEYS = {"candidates", "least_crossover_khz", "least_drop_ut", "least_pair_area_um2", "least_fhp_hz",
+              "greatest_fhp_hz"}
+
+
+class OptimiseError(ValueError):
+    """A study file, configuration or storage the study cannot use; the message names it."""
+
+
+# STUDY FILE
+@dataclass
+class Parameter:
+    """One value of the search space. Device widths are per finger; the sizing's w is the width
+    times its finger count. capacitor.side sets both sides of the unit."""
+
+    field: str
+    low: float
+    high: float
+    step: float
+
+    @property
+    def integer(self):
+        return self.field.endswith(".ng")
+
+    def suggest(self, trial):
+        if self.integer:
+            return trial.suggest_int(self.field, int(self.low), int(self.high))
+        return round(trial.suggest_float(self.field, self.low, self.high, step=self.step), 6)
+
+    def draw(self, rng):
+        if self.integer:
+            return rng.randint(int(self.low), int(self.high))
+        steps = round((self.high - self.low) / self.step)
+        return round(self.low + rng.randint(0, steps) * self.step, 6)
+
+
+@dataclass
+class Start:
+    candidates: int
+    least_crossover_khz: float
+    least_drop_ut: float
+    least_pair_area_um2: float
+    least_fhp_hz: float
+    greatest_fhp_hz: float
+
+
+@dataclass
+class Study:
+    path: str
+    config: str
+    seed: int
+    trials: int
+    samples: int
+    sampled: tuple
+    objective: str
+    parameters: list
+    start: Start | None
+
+
+def _whole(value, where, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise OptimiseError(f"{where}: {value!r} is not a whole number of at least {least}")
+    return value
+
+
+def _real(table, key, where):
+    value = table.get(key)
+    if value is None:
+        raise OptimiseError(f"{where}.{key}: missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise OptimiseError(f"{where}.{key}: {value!r} is not a number")
+    return float(value)
+
+
+def _unknown(table, known, where):
+    unknown = set(table) - known
+    if unknown:
+        raise OptimiseError(f"{where}: unknown field {sorted(unknown)[0]!r}")
+
+
+def _parameter(table, number):
+    where = f"parameter {number}"
+    if not isinstance(table, dict):
+        raise OptimiseError(f"{where}: not a table")
+    _unknown(table, PARAMETER_KEYS, where)
+    name = table.get("field")
+    if not isinstance(name, str):
+        raise OptimiseError(f"{where}.field: missing")
+    parts = name.split(".")
+    if name not in ("bias.reference_na", "capacitor.w", "capacitor.l", "capacitor.side") and not (
+            len(parts) == 3 and parts[0] == "device" and parts[1] in sizing.DEVICES and parts[2] in ("w", "l", "ng")):
+        raise OptimiseError(f"{where}.field: {name!r} is not a field of the sizing")
+    low, high = _real(table, "low", where), _real(table, "high", where)
+    if not low < high:
+        raise OptimiseError(f"{where}: low {low:g} is not under high {high:g}")
+    if name.endswith(".ng"):
+        if "step" in table or low != int(low) or high != int(high) or low < 1:
+            raise OptimiseError(f"{where}: a finger count takes whole low and high of at least 1 and no step")
+        return Parameter(name, low, high, 1.0)
+    step = _real(table, "step", where)
+    grid = 1.0 if name == "bias.reference_na" else sizing.GRID_UM
+    for key, value in (("low", low), ("step", step)):
+        if abs(value / grid - round(value / grid)) > 1e-6 or (key == "step" and value <= 0):
+            raise OptimiseError(f"{where}.{key}: {value:g} is not a positive multiple of {grid:g}")
+    if abs((high - low) / step - round((high - low) / step)) > 1e-6:
+        raise OptimiseError(f"{where}: high - low is not a whole number of steps")
+    return Parameter(name, low, high, step)
+
+
+def load_study(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise OptimiseError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise OptimiseError(f"{path}: not TOML ({error})") from None
+    _unknown(data, STUDY_KEYS, str(path))
+    config = data.get("config")
+    if not isinstance(config, str):
+        raise OptimiseError(f"{path}: config: missing")
+    seed = _whole(data.get("seed"), f"{path}: seed", 0)
+    trials = _whole(data.get("trials"), f"{path}: trials", 1)
+    samples = _whole(data.get("samples"), f"{path}: samples", 0)
+    sampled = data.get("sampled", [])
+    if not isinstance(sampled, list) or any(bench not in FAST + SLOW for bench in sampled):
+        raise OptimiseError(f"{path}: sampled: {sampled!r} is not a list of the study's benches {FAST + SLOW}")
+    objective = data.get("objective")
+    if not isinstance(objective, str):
+        raise OptimiseError(f"{path}: objective: missing")
+    tables = data.get("parameter")
+    if not isinstance(tables, list) or not tables:
+        raise OptimiseError(f"{path}: no [[parameter]]")
+    parameters = [_parameter(table, number) for number, table in enumerate(tables, 1)]
+    names = [item.field for item in parameters]
+    if len(set(names)) != len(names):
+        raise OptimiseError(f"{path}: a parameter is named twice")
+    start = None
+    if "start" in data:
+        table = data["start"]
+        if not isinstance(table, dict):
+            raise OptimiseError(f"{path}: start: not a table")
+        _unknown(table, START_KEYS, "start")
+        start = Start(_whole(table.get("candidates"), "start.candidates", 1),
+                      *(_real(table, key, "start") for key in ("least_crossover_khz", "least_drop_ut",
+                                                              "least_pair_area_um2", "least_fhp_hz", "greatest_fhp_hz")))
+    return Study(str(path), config, seed, trials, samples, tuple(sampled), objective, parameters, start)
+
+
+# ROWS AND CORNERS
+@dataclass
+class Row:
+    """One row of the specification as the study judges it. A row with samples is judged on
+    the study's own mismatch samples: the mean and 3 sigma of them for statistic 3sigma, else
+    every sample."""
+
+    name: str
+    bench: str
+    figure: str
+    low: float | None
+    high: float | None
+    unit: str = ""
+    samples: int = 0
+    statistic: str = ""
+
+    @property
+    def scale(self):
+        if self.low is not None and self.high is not None:
+            return self.high - self.low
+        limit = self.low if self.low is not None else self.high
+        return abs(limit) or 1.0
+
+    def excess(self, least, greatest):
+        """How far the figures LEAST..GREATEST lie past the limits, over the row's scale;
+        positive is infeasible, zero or less feasible. A missing figure is MISSING."""
+        for value in (least, greatest):
+            if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                return MISSING
+        amounts = []
+        if self.low is not None:
+            amounts.append(self.low - least)
+        if self.high is not None:
+            amounts.append(greatest - self.high)
+        return max(amounts) / self.scale
+
+    def worst(self, least, greatest):
+        """The end of LEAST..GREATEST nearer to, or further past, a limit."""
+        if self.low is None:
+            return greatest
+        if self.high is None:
+            return least
+        return least if self.low - least >= greatest - self.high else greatest
+
+
+def _read_config(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise OptimiseError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise OptimiseError(f"{path}: not TOML ({error})") from None
+
+
+def load_rows(config_path, sampled):
+    """(rows the study judges, rows left to signoff sim, corner names) of a signoff configuration."""
+    config = _read_config(config_path)
+    tables = []
+    if "include" in config:
+        included = _read_config(config["include"])
+        tables += included.get("spec", [])
+        corners = included.get("corner", [])
+    else:
+        corners = []
+    tables += config.get("spec", [])
+    corners += config.get("corner", [])
+    if not tables:
+        raise OptimiseError(f"{config_path}: no [[spec]] rows")
+    names = []
+    for corner in corners:
+        name = corner.get("name")
+        if name not in simulate.CORNERS:
+            raise OptimiseError(f"{config_path}: corner {name!r} is not one of the runner's")
+        process, cap, temp = simulate.CORNERS[name]
+        if corner.get("process") != process or corner.get("temp") != temp or corner.get("cap", "typ") != cap:
+            raise OptimiseError(f"{config_path}: corner {name} differs from the runner's {process} {cap} {temp} C")
+        names.append(name)
+    if not names:
+        raise OptimiseError(f"{config_path}: no [[corner]]")
+
+    judged, later = [], []
+    for table in tables:
+        if table.get("stretch"):
+            continue
+        bench, _, figure = str(table.get("figure", "")).partition(".")
+        if not figure:
+            raise OptimiseError(f"{config_path}: row {table.get('name')!r} has no BENCH.FIGURE")
+        row = Row(table["name"], bench, figure, table.get("min"), table.get("max"), table.get("unit", ""),
+                  table.get("samples", 0), table.get("statistic", ""))
+        if row.low is None and row.high is None:
+            raise OptimiseError(f"{config_path}: row {row.name} has no limit")
+        if row.statistic not in ("", "3sigma"):
+            raise OptimiseError(f"{config_path}: row {row.name}: statistic {row.statistic!r} is not one the study "
+                                f"estimates")
+        studied = bench in FAST + SLOW and (not row.samples or bench in sampled)
+        (judged if studied else later).append(row)
+    return judged, later, names
+
+
+# SEARCH SPACE
+def apply(start, values):
+    """The sizing START with VALUES (field name to value) set, held to the kit's grid and ranges."""
+    data = tomllib.loads(sizing.dump(start, "candidate"))
+    for table in data["device"].values():
+        table["w"] = table["w"] / table.get("ng", 1)
+    for name, value in values.items():
+        parts = name.split(".")
+        if name == "capacitor.side":
+            data["capacitor"]["w"] = data["capacitor"]["l"] = value
+        elif parts[0] == "device":
+            data["device"][parts[1]][parts[2]] = int(value) if parts[2] == "ng" else value
+        else:
+            data[parts[0]][parts[1]] = value
+    for table in data["device"].values():
+        table["w"] = round(table["w"] * table.get("ng", 1), 6)
+    candidate = sizing.parse(_toml(data), "candidate")
+    candidate.source = start.source
+    return candidate
+
+
+def _toml(data):
+    def line(key, value):
+        return f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value!r}"
+    lines = [line("block", data["block"]), line("kit", data["kit"])]
+    for name in ("bias", "capacitor"):
+        lines += [f"[{name}]"] + [line(key, value) for key, value in data[name].items()]
+    for name, table in data["device"].items():
+        lines += [f"[device.{name}]"] + [line(key, value) for key, value in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def values_of(design, parameters):
+    """The study's parameters as they stand in DESIGN."""
+    values = {}
+    for item in parameters:
+        parts = item.field.split(".")
+        if item.field == "bias.reference_na":
+            values[item.field] = design.reference_na
+        elif item.field == "capacitor.side":
+            values[item.field] = design.capacitor.w
+        elif parts[0] == "capacitor":
+            values[item.field] = getattr(design.capacitor, parts[1])
+        else:
+            device = design[parts[1]]
+            values[item.field] = {"w": device.w / device.ng, "l": device.l, "ng": device.ng}[parts[2]]
+    return values
+
+
+# EVALUATION
+@dataclass
+class Evaluation:
+    """Figures of one candidate: (row, corner) to (least, greatest), and the first error."""
+
+    figures: dict = field(default_factory=dict)
+    error: str = ""
+    benches: tuple = ()
+
+
+def _run(job):
+    deck, folder, corner, cell, seed = job
+    return simulate.run(deck, folder, corner=corner, cells=[cell], seed=seed)
+
+
+def _runs(jobs, workers):
+    """Figures or the SimulationError of each job, in order."""
+    def guarded(job):
+        try:
+            return _run(job)
+        except simulate.SimulationError as error:
+            return error
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(guarded, jobs))
+
+
+def evaluate(design, folder, study, rows, corners, workers):
+    """Run the benches of ROWS on DESIGN at CORNERS in FOLDER; the slow ones only if the fast pass."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / f"{design.block}.spice"
+    cell.write_text(netlist.emit(design, GENERATOR))
+    evaluation = Evaluation()
+    seeds = range(1, study.samples + 1)
+
+    def stage(names):
+        wanted = [row for row in rows if row.bench in names]
+        decks = {bench: benches.DECKS[bench](design, GENERATOR) for bench in {row.bench for row in wanted}}
+        jobs, keys = [], []
+        for corner in corners:
+            for bench in sorted(decks):
+                jobs.append((decks[bench], folder / bench / corner, corner, cell, None))
+                keys.append((bench, corner, None))
+                if bench in study.sampled:
+                    for seed in seeds:
+                        jobs.append((decks[bench], folder / bench / f"{corner}_sample_{seed}", corner, cell, seed))
+                        keys.append((bench, corner, seed))
+        results = dict(zip(keys, _runs(jobs, workers)))
+        for key, result in results.items():
+            if isinstance(result, Exception) and not evaluation.error:
+                evaluation.error = str(result)
+        for row in wanted:
+            for corner in corners:
+                evaluation.figures[(row.name, corner)] = _judged(row, corner, results, seeds)
+        evaluation.benches += tuple(sorted(decks))
+        return [row.excess(*evaluation.figures[(row.name, corner)]) for row in wanted for corner in corners]
+
+    fast = stage(FAST)
+    if all(value <= 0 for value in fast):
+        stage(SLOW)
+    return evaluation
+
+
+def _figure(result, name):
+    if isinstance(result, Exception) or result is None:
+        return None
+    return result.get(name)
+
+
+def _judged(row, corner, results, seeds):
+    if not row.samples:
+        value = _figure(results.get((row.bench, corner, None)), row.figure)
+        return value, value
+    values = [_figure(results.get((row.bench, corner, seed)), row.figure) for seed in seeds]
+    if len(values) < 2 or any(value is None for value in values):
+        return None, None
+    if row.statistic == "3sigma":
+        mean, sigma = statistics.fmean(values), statistics.stdev(values)
+        return mean - 3 * sigma, mean + 3 * sigma
+    return min(values), max(values)
+
+
+def constraints(evaluation, rows, corners):
+    """One value a row and corner, positive where the row is missed or its figure missing or not run."""
+    values = []
+    for row in rows:
+        for corner in corners:
+            least, greatest = evaluation.figures.get((row.name, corner), (None, None))
+            values.append(row.excess(least, greatest))
+    return values
+
+
+def worst_corner(evaluation, row, corners):
+    """(figure, corner) of the corner at which ROW's figure is greatest, or (None, None) where one is missing."""
+    found = []
+    for corner in corners:
+        least, greatest = evaluation.figures.get((row.name, corner), (None, None))
+        if greatest is None or not math.isfinite(greatest):
+            return None, None
+        found.append((greatest, corner))
+    return max(found)
+
+
+def sampler(seed):
+    import optuna
+    return optuna.samplers.TPESampler(seed=seed, multivariate=True)
+
+
+def feasible(trial):
+    """Whether a finished trial met every constraint; one with none set is not feasible."""
+    values = list(trial.constraints.values()) if trial.constraints else []
+    return bool(values) and all(value <= 0 for value in values)
+
+
+# THE HAND MODEL'S START
+def model_excess(candidate, rules, corners, data):
+    """(predicted worst-corner supply current in nA, how far the start rules are missed, over their limits)."""
+    predictions = [model.predict(candidate, corner, data) for corner in corners]
+    pair = candidate["pair"]
+    misses = [1 - pair.w * pair.l / rules.least_pair_area_um2]
+    for item in predictions:
+        misses.append(1 - item["crossover"] / (rules.least_crossover_khz * 1e3))
+        least = min(item["bias_drop"], item["top_drop"], item["bottom_drop"])
+        misses.append(1 - least / (rules.least_drop_ut * item["thermal_voltage"]))
+        misses.append(1 - item["fhp"] / rules.least_fhp_hz)
+        misses.append(item["fhp"] / rules.greatest_fhp_hz - 1)
+    return max(item["supply_current"] for item in predictions) * 1e9, max(misses)
+
+
+def propose(study, start_design, corners, data=None, log=print):
+    """The sizing of least predicted worst-corner supply current that meets the start rules at
+    every corner, from a study of study.start.candidates trials on the hand model; None if none does."""
+    import optuna
+
+    rules = study.start
+    data = data or model.load_fits()
+
+    def objective(trial):
+        values = {item.field: item.suggest(trial) for item in study.parameters}
+        try:
+            current, excess = model_excess(apply(start_design, values), rules, corners, data)
+        except (sizing.SizingError, model.ModelError):
+            current, excess = MISSING, MISSING
+        trial.set_constraint("start", excess)
+        return current
+
+    search = optuna.create_study(sampler=sampler(study.seed), direction="minimize")
+    search.optimize(objective, n_trials=rules.candidates)
+    met = [trial for trial in search.trials if feasible(trial)]
+    if not met:
+        log(f"start: none of {rules.candidates} trials on the hand model meets the start rules")
+        return None
+    best = min(met, key=lambda trial: trial.value)
+    log(f"start: the hand model proposes trial {best.number} of its {rules.candidates}, "
+        f"{best.value:.1f} nA predicted at the worst corner")
+    return {name: round(value, 6) for name, value in best.params.items()}
+
+
+# LOG
+def columns(study, rows, corners):
+    names = ["trial", "seed"] + [item.field for item in study.parameters]
+    names += [f"{row.name}@{corner}" for row in rows for corner in corners]
+    return names + ["benches", "feasible", "objective", "seconds", "error"]
+
+
+def _number(value):
+    return "" if value is None else f"{value:.6g}"
+
+
+def log_line(study, rows, corners, number, values, evaluation, feasible, objective, seconds):
+    line = [number, study.seed] + [_number(values.get(item.field)) for item in study.parameters]
+    for row in rows:
+        for corner in corners:
+            least, greatest = evaluation.figures.get((row.name, corner), (None, None))
+            line.append(_number(None if least is None else row.worst(least, greatest)))
+    return line + [" ".join(evaluation.benches), "yes" if feasible else "no", _number(objective),
+                   f"{seconds:.1f}", evaluation.error.replace("\n", " ")]
+
+
+def read_log(path):
+    with Path(path).open(newline="") as stream:
+        return list(csv.DictReader(stream))
+
+
+# STUDY
+def run_study(design_path, study_path, csv_path, build, best_path=None, start=True, trials=None, corners=None,
+              workers=None, stop_at_feasible=False, log=print):
+    """Run or continue the study; return (trial number, value, sizing) of the best feasible trial or None."""
+    import warnings
+
+    import optuna
+    from optuna.trial import TrialState
+    warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
+
+    study = load_study(study_path)
+    design = sizing.load(design_path)
+    rows, later, all_corners = load_rows(study.config, study.sampled)
+    corners = corners or all_corners
+    if any(corner not in all_corners for corner in corners):
+        raise OptimiseError(f"corners {corners} are not all in {study.config}")
+    objective_rows = [row for row in rows if row.name == study.objective]
+    if len(objective_rows) != 1 or objective_rows[0].samples:
+        raise OptimiseError(f"objective {study.objective!r} is not a row judged without samples")
+    objective_row = objective_rows[0]
+    trials = trials or study.trials
+    workers = workers or os.cpu_count() or 1
+    build = Path(build)
+    build.mkdir(parents=True, exist_ok=True)
+    csv_path = Path(csv_path)
+
+    name = f"{design.block}-seed{study.seed}-{'start' if start else 'nostart'}-{'-'.join(corners)}"
+    storage = f"sqlite:///{build / 'study.db'}"
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    existing = [summary.study_name for summary in optuna.get_all_study_summaries(storage)]
+    if name not in existing and csv_path.exists():
+        raise OptimiseError(f"{csv_path} exists, and {build / 'study.db'} has no study {name} to continue; "
+                            f"move the log away or name another with --csv")
+    optuna_study = optuna.create_study(study_name=name, storage=storage, sampler=sampler(study.seed),
+                                       direction="minimize", load_if_exists=True)
+    for trial in optuna_study.get_trials(deepcopy=False, states=(TrialState.RUNNING, TrialState.WAITING)):
+        if trial.state == TrialState.RUNNING:
+            optuna_study.tell(trial.number, state=TrialState.FAIL)
+            log(f"trial {trial.number}: stopped before it finished, so it is run again")
+
+    log(f"study {name}: {len(study.parameters)} parameters, {trials} trials, corners {' '.join(corners)}")
+    log(f"rows judged: {', '.join(row.name for row in rows)}")
+    log(f"rows left to signoff sim on the chosen sizing: {', '.join(row.name for row in later) or 'none'}")
+    if study.samples:
+        log(f"rows with samples are estimated on {study.samples} mismatch samples (seeds 1 to {study.samples}) of "
+            f"{', '.join(study.sampled)} at each corner: statistic 3sigma as the mean and 3 sample standard "
+            f"deviations, the others as the least and greatest sample; the chosen sizing is held to the "
+            f"specification's own sample count by signoff sim")
+
+    done = [trial for trial in optuna_study.get_trials(deepcopy=False) if trial.state == TrialState.COMPLETE]
+    if not done and not csv_path.exists():
+        csv_path.parent.mkdir(parents=True, exist_ok=True)
+        with csv_path.open("w", newline="") as stream:
+            csv.writer(stream).writerow(columns(study, rows, corners))
+        if start and study.start:
+            proposal = propose(study, design, corners, log=log)
+            if proposal:
+                optuna_study.enqueue_trial(proposal)
+        elif start:
+            log("start: the study file has no [start] rules, so no trial is proposed")
+
+    best = _best(optuna_study, design)
+    while True:
+        done = [trial for trial in optuna_study.get_trials(deepcopy=False) if trial.state == TrialState.COMPLETE]
+        if len(done) >= trials or (stop_at_feasible and best):
+            break
+        trial = optuna_study.ask()
+        began = time.monotonic()
+        values = {item.field: item.suggest(trial) for item in study.parameters}
+        try:
+            candidate = apply(design, values)
+        except sizing.SizingError as error:
+            evaluation = Evaluation(error=f"sizing: {error}")
+        else:
+            evaluation = evaluate(candidate, build / f"trial_{trial.number}", study, rows, corners, workers)
+        limits = constraints(evaluation, rows, corners)
+        current, _ = worst_corner(evaluation, objective_row, corners)
+        feasible = all(value <= 0 for value in limits)
+        objective = current if current is not None else MISSING
+        seconds = time.monotonic() - began
+        for key, value in zip(columns(study, rows, corners)[2 + len(study.parameters):], limits):
+            trial.set_constraint(key, value)
+        trial.set_user_attr("error", evaluation.error)
+        with csv_path.open("a", newline="") as stream:
+            csv.writer(stream).writerow(log_line(study, rows, corners, trial.number, values, evaluation, feasible,
+                                                 current, seconds))
+        optuna_study.tell(trial, objective)
+        if feasible and (best is None or objective < best[1]):
+            best = (trial.number, objective, candidate)
+        state = (f"feasible, {objective:.1f} {objective_row.unit}" if feasible else
+                 f"infeasible ({_first_miss(rows, corners, limits) or evaluation.error})")
+        best_text = f"{best[1]:.1f} {objective_row.unit} (trial {best[0]})" if best else "none"
+        log(f"trial {len(done) + 1} of {trials} (number {trial.number}): {state}; best feasible so far {best_text}; "
+            f"{seconds:.0f} s")
+
+    if best and best_path:
+        write_best(best, design_path, study_path, best_path)
+        log(f"wrote {best_path} from trial {best[0]}")
+    return best
+
+
+def _first_miss(rows, corners, limits):
+    """The first row and corner missed by a figure, else the first whose figure is missing or not run."""
+    keys = [f"{row.name} at {corner}" for row in rows for corner in corners]
+    missed = [key for key, value in zip(keys, limits) if 0 < value < MISSING]
+    if missed:
+        return missed[0]
+    absent = [key for key, value in zip(keys, limits) if value >= MISSING]
+    return f"{absent[0]}, no figure" if absent else ""
+
+
+def _best(optuna_study, design):
+    """(trial number, value, sizing) of the best feasible complete trial in storage, or None."""
+    from optuna.trial import TrialState
+    best = None
+    for trial in optuna_study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,)):
+        if feasible(trial):
+            if best is None or trial.value < best[1]:
+                best = (trial.number, trial.value, trial.params)
+    return best and (best[0], best[1], apply(design, best[2]))
+
+
+def write_best(best, design_path, study_path, path):
+    number, value, candidate = best
+    comment = (f"{candidate.block}: generated by {GENERATOR} {design_path} --study {study_path}, do not edit.\n"
+               f"Trial {number} of the study, the least worst-corner supply current of its feasible trials\n"
+               f"({value:.1f} nA on the schematic, offset estimated on the study's samples).")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(sizing.dump(candidate, comment))
+
+
+def main(design_path, study_path, csv_path, build, best_path, start=True, trials=None, corners=None, workers=None,
+         stop_at_feasible=False):
+    try:
+        best = run_study(design_path, study_path, csv_path, build, best_path, start, trials, corners, workers,
+                         stop_at_feasible, log=lambda line: print(line, flush=True))
+    except (OptimiseError, sizing.SizingError, model.ModelError) as error:
+        print(f"crisp optimise: {error}", file=sys.stderr)
+        return 2
+    if best is None:
+        print("optimise: no feasible trial")
+        return 1
+    print(f"optimise: best feasible trial {best[0]}, {best[1]:.1f} nA")
+    return 0

@@ -1,0 +1,326 @@
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from crisp import optimise, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "stage4.toml"
+CONFIG = ROOT / "signoff" / "stage4.toml"
+STUDY = ROOT / "runs" / "optimise" / "stage4.study.toml"
+SHORT = ROOT / "tests" / "cases" / "optimise_short.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot")
+
+
+@pytest.fixture(scope="module")
+def rows():
+    os.chdir(ROOT)
+    judged, later, corners = optimise.load_rows(CONFIG, ("op",))
+    assert tuple(corners) == CORNERS
+    return {row.name: row for row in judged}
+
+
+# LIMITS, A FIGURE JUST EITHER SIDE
+# (row, figure just past its limit, figure just inside)
+EDGES = [
+    ("supply_current", 350.01, 349.99),
+    ("gain", 3.9199, 3.9201),
+    ("gain", 4.0801, 4.0799),
+    ("bandwidth", 9.999, 10.001),
+    ("phase_margin", 54.99, 55.01),
+    ("thd", 1.001, 0.999),
+    ("out_settling", 1.001, 0.999),
+]
+
+
+@pytest.mark.parametrize("name, past, inside", EDGES)
+def test_a_figure_just_past_a_limit_is_infeasible(rows, name, past, inside):
+    row = rows[name]
+    assert row.excess(past, past) > 0
+    assert row.excess(inside, inside) <= 0
+
+
+def test_a_figure_on_its_limit_is_feasible(rows):
+    assert rows["supply_current"].excess(350.0, 350.0) <= 0
+    assert rows["gain"].excess(3.92, 4.08) <= 0
+
+
+# 3 SIGMA OF THE SAMPLES
+# Mean 0 and sample standard deviation s give -3s..3s; s is set for a 3 sigma just either side of 20 mV.
+@pytest.mark.parametrize("sigma, feasible", [(6.6667, False), (6.6666, True), (-6.6667, False)])
+def test_offset_estimate_against_its_limits(rows, sigma, feasible):
+    row = rows["offset"]
+    spread = sigma * math.sqrt(9 / 10)
+    values = [spread * (1 if k % 2 else -1) for k in range(10)]
+    results = {("op", "tt", seed): {"offset": value} for seed, value in enumerate(values, 1)}
+    least, greatest = optimise._judged(row, "tt", results, range(1, 11))
+    assert greatest == pytest.approx(3 * abs(sigma), rel=1e-4)
+    assert least == pytest.approx(-3 * abs(sigma), rel=1e-4)
+    assert (row.excess(least, greatest) <= 0) == feasible
+
+
+def test_offset_estimate_takes_the_mean_into_account(rows):
+    values = [16.5, 18.5, 16.5, 18.5]
+    results = {("op", "ff_hot", seed): {"offset": value} for seed, value in enumerate(values, 1)}
+    least, greatest = optimise._judged(rows["offset"], "ff_hot", results, range(1, 5))
+    assert (least + greatest) / 2 == pytest.approx(17.5)
+    assert rows["offset"].excess(least, greatest) > 0
+
+
+def test_every_sample_holds_for_a_row_without_a_statistic(rows):
+    results = {("op", "tt", seed): {"supply_current": value} for seed, value in enumerate([300, 350.5, 200], 1)}
+    least, greatest = optimise._judged(rows["supply_current_mismatch"], "tt", results, range(1, 4))
+    assert (least, greatest) == (200, 350.5)
+    assert rows["supply_current_mismatch"].excess(least, greatest) > 0
+
+
+# WORST CORNER, BOTH ORDERS
+@pytest.mark.parametrize("first, second", [(180.0, 190.0), (190.0, 180.0)])
+def test_worst_corner_is_the_greatest_current(rows, first, second):
+    evaluation = optimise.Evaluation({("supply_current", "tt"): (first, first),
+                                      ("supply_current", "ff_hot"): (second, second)})
+    value, corner = optimise.worst_corner(evaluation, rows["supply_current"], ["tt", "ff_hot"])
+    assert value == 190.0
+    assert corner == ("ff_hot" if second > first else "tt")
+
+
+@pytest.mark.parametrize("low, high, worst", [(3.95, 4.07, 4.07), (3.93, 4.05, 3.93)])
+def test_worst_end_of_a_two_sided_row(rows, low, high, worst):
+    assert rows["gain"].worst(low, high) == worst
+
+
+@pytest.mark.parametrize("first, second", [(3.9, 4.0), (4.0, 3.9)])
+def test_a_miss_at_either_corner_makes_the_trial_infeasible(rows, first, second):
+    evaluation = optimise.Evaluation({("gain", "tt"): (first, first), ("gain", "ss_cold"): (second, second)})
+    values = optimise.constraints(evaluation, [rows["gain"]], ["tt", "ss_cold"])
+    assert [value > 0 for value in values] == [first < 3.92, second < 3.92]
+
+
+# MISSING OR GARBLED FIGURES
+@pytest.mark.parametrize("figure", [None, float("nan"), float("inf"), "12.0", True])
+def test_a_missing_or_garbled_figure_is_infeasible(rows, figure):
+    assert rows["gain"].excess(figure, figure) >= optimise.MISSING
+    assert rows["supply_current"].excess(300.0, figure) >= optimise.MISSING
+
+
+def test_a_figure_never_run_is_infeasible(rows):
+    evaluation = optimise.Evaluation({("thd", "tt"): (0.1, 0.1)})
+    values = optimise.constraints(evaluation, [rows["thd"]], ["tt", "ff_hot"])
+    assert values[0] <= 0
+    assert values[1] >= optimise.MISSING
+
+
+def test_a_failed_sample_voids_the_estimate(rows):
+    results = {("op", "tt", 1): {"offset": 1.0}, ("op", "tt", 2): RuntimeError("ngspice exited 1"),
+               ("op", "tt", 3): {"offset": -1.0}}
+    assert optimise._judged(rows["offset"], "tt", results, range(1, 4)) == (None, None)
+
+
+def test_worst_corner_with_a_missing_current(rows):
+    evaluation = optimise.Evaluation({("supply_current", "tt"): (180.0, 180.0)})
+    assert optimise.worst_corner(evaluation, rows["supply_current"], ["tt", "ff_hot"]) == (None, None)
+
+
+# STUDY FILE
+def study_text(old="", new=""):
+    text = STUDY.read_text()
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("seed = 4", "seed = -1", "seed"),
+    ("trials = 200", 'trials = "many"', "trials"),
+    ('field = "device.tail.w"', 'field = "device.tail.width"', "not a field"),
+    ('field = "device.tail.w"', 'field = "device.mirror.w"', "not a field"),
+    ("low = 0.5\nhigh = 8.0", "low = 0.5021\nhigh = 8.0", "multiple"),
+    ("low = 0.5\nhigh = 8.0", "low = 8.5\nhigh = 8.0", "not under"),
+    ("low = 0.5\nhigh = 8.0\nstep = 0.005", "low = 0.5\nhigh = 8.0\nstep = 0.4", "whole number of steps"),
+    ('sampled = ["op"]', 'sampled = ["noise"]', "sampled"),
+    ("objective", "goal", "unknown field"),
+    ("[start]", "[start]\nspeed = 1", "unknown field"),
+    ("[[parameter]]", "[[parameter]\n", "not TOML"),
+])
+def test_a_bad_study_file_is_refused(tmp_path, old, new, words):
+    path = tmp_path / "study.toml"
+    path.write_text(study_text(old, new))
+    with pytest.raises(optimise.OptimiseError, match=words):
+        optimise.load_study(path)
+
+
+def test_a_missing_study_file_is_refused(tmp_path):
+    with pytest.raises(optimise.OptimiseError, match="cannot read"):
+        optimise.load_study(tmp_path / "none.toml")
+
+
+def test_a_corner_unlike_the_runners_is_refused(tmp_path):
+    limits = (ROOT / "signoff" / "stage4.limits.toml").read_text()
+    edited = limits.replace('name = "ss_hot"\nprocess = "ss"\nvdd = 1.2\ntemp = 85',
+                            'name = "ss_hot"\nprocess = "ss"\nvdd = 1.2\ntemp = 125', 1)
+    assert edited != limits
+    (tmp_path / "limits.toml").write_text(edited)
+    config = CONFIG.read_text().replace('include = "signoff/stage4.limits.toml"',
+                                        f'include = "{tmp_path / "limits.toml"}"')
+    (tmp_path / "config.toml").write_text(config)
+    with pytest.raises(optimise.OptimiseError, match="ss_hot differs"):
+        optimise.load_rows(tmp_path / "config.toml", ("op",))
+
+
+def test_rows_left_to_signoff_sim(rows):
+    _, later, _ = optimise.load_rows(CONFIG, ("op",))
+    assert {row.name for row in later} == {"gain_mismatch", "gp_settling", "gn_settling"}
+    assert "noise" not in rows and "area" not in rows
+
+
+# SEARCH SPACE
+def test_apply_sets_widths_per_finger():
+    design = sizing.load(DESIGN)
+    candidate = optimise.apply(design, {"device.pair.w": 1.5, "device.tail.w": 3.0, "capacitor.side": 25.0,
+                                        "bias.reference_na": 15.0})
+    assert candidate["pair"].w == pytest.approx(3.0) and candidate["pair"].ng == 2
+    assert candidate["tail"].w == pytest.approx(3.0)
+    assert (candidate.capacitor.w, candidate.capacitor.l) == (25.0, 25.0)
+    assert candidate.reference_na == 15.0
+    assert candidate["replica"].w == design["replica"].w
+
+
+def test_apply_keeps_the_finger_width_when_the_count_changes():
+    candidate = optimise.apply(sizing.load(DESIGN), {"device.replica.ng": 5})
+    assert (candidate["replica"].w, candidate["replica"].ng) == (37.5, 5)
+
+
+@pytest.mark.parametrize("values, words", [
+    ({"device.tail.w": 12.0}, "maximum"),
+    ({"device.tail.w": 2.0021}, "grid"),
+    ({"bias.reference_na": 200.0}, "reference_na"),
+])
+def test_apply_holds_the_kits_limits(values, words):
+    with pytest.raises(sizing.SizingError, match=words):
+        optimise.apply(sizing.load(DESIGN), values)
+
+
+def test_values_of_the_start_round_trip():
+    design = sizing.load(DESIGN)
+    study = optimise.load_study(STUDY)
+    candidate = optimise.apply(design, optimise.values_of(design, study.parameters))
+    assert sizing.dump(candidate, "x") == sizing.dump(design, "x")
+
+
+# STUDY ON A STAND-IN
+# The stand-in block's figures follow the reference current and the tail width, so the study
+# runs in a fraction of a second a trial. Reference currents under 12 nA make the op bench fail.
+def stand_in(candidate, folder, study, rows, corners, workers):
+    evaluation = optimise.Evaluation(benches=("op",))
+    if candidate.reference_na < 12:
+        evaluation.error = f"{folder}/op/tt: ngspice exited 1"
+        return evaluation
+    figures = {"supply_current": 10 * candidate.reference_na, "gain": 4.0,
+               "bandwidth": 4 * candidate["tail"].w, "phase_margin": 80.0, "thd": 0.2, "offset": 0.0,
+               "supply_current_mismatch": 10 * candidate.reference_na, "out_settling": 0.1}
+    for row in rows:
+        for corner in corners:
+            value = figures[row.name]
+            evaluation.figures[(row.name, corner)] = (value - 1, value + 1) if row.name == "offset" else (value, value)
+    return evaluation
+
+
+def short_study(tmp_path, trials=8, **options):
+    return optimise.run_study(DESIGN, SHORT, tmp_path / "log.csv", tmp_path / "build", tmp_path / "best.toml",
+                              trials=trials, log=lambda line: None, **options)
+
+
+def test_study_on_the_stand_in(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", stand_in)
+    best = short_study(tmp_path)
+    records = optimise.read_log(tmp_path / "log.csv")
+    assert [int(record["trial"]) for record in records] == list(range(8))
+    feasible = [record for record in records if record["feasible"] == "yes"]
+    assert feasible
+    for record in feasible:
+        assert float(record["bias.reference_na"]) >= 12 and 4 * float(record["device.tail.w"]) >= 10
+    assert best[1] == min(float(record["objective"]) for record in feasible)
+    assert sizing.load(tmp_path / "best.toml").reference_na == pytest.approx(best[1] / 10)
+
+
+def test_a_failed_trial_is_logged_with_its_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", stand_in)
+    short_study(tmp_path, trials=12)
+    failed = [record for record in optimise.read_log(tmp_path / "log.csv")
+              if float(record["bias.reference_na"]) < 12]
+    assert failed
+    for record in failed:
+        assert record["feasible"] == "no" and "ngspice exited 1" in record["error"]
+
+
+def test_a_stopped_study_continues_from_its_storage(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", stand_in)
+    short_study(tmp_path, trials=3)
+    short_study(tmp_path, trials=5)
+    records = optimise.read_log(tmp_path / "log.csv")
+    assert [int(record["trial"]) for record in records] == list(range(5))
+
+
+def test_a_log_without_its_storage_is_not_overwritten(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", stand_in)
+    (tmp_path / "log.csv").write_text("trial\n0\n")
+    with pytest.raises(optimise.OptimiseError, match="move the log away"):
+        short_study(tmp_path, trials=2)
+    assert (tmp_path / "log.csv").read_text() == "trial\n0\n"
+
+
+def test_the_model_proposes_the_first_trial(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", stand_in)
+    lines = []
+    optimise.run_study(DESIGN, SHORT, tmp_path / "log.csv", tmp_path / "build", trials=1, log=lines.append)
+    first = optimise.read_log(tmp_path / "log.csv")[0]
+    assert any(line.startswith("start: the hand model proposes") for line in lines)
+    study = optimise.load_study(SHORT)
+    proposal = optimise.propose(study, sizing.load(DESIGN), list(CORNERS), log=lambda line: None)
+    for name, value in proposal.items():
+        assert float(first[name]) == pytest.approx(value)
+
+
+# SHORT STUDY ON THE BLOCK
+# Two trials at tt on stage4, run twice with the same seed, side by side.
+def test_two_trials_at_tt_repeat(tmp_path):
+    def run(name):
+        folder = tmp_path / name
+        command = [sys.executable, "-m", "crisp", "optimise", str(DESIGN), "--study", str(SHORT), "--trials", "2",
+                   "--corner", "tt", "--csv", str(folder / "log.csv"), "--build", str(folder / "build"),
+                   "--workers", "1"]
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(run, ["first", "second"]))
+    for result in results:
+        assert "trial 2 of 2" in result.stdout, result.stdout + result.stderr
+    logs = [optimise.read_log(tmp_path / name / "log.csv") for name in ("first", "second")]
+    study = optimise.load_study(SHORT)
+    names = [item.field for item in study.parameters]
+    assert len(logs[0]) == 2
+    assert [[record[name] for name in names] for record in logs[0]] == \
+           [[record[name] for name in names] for record in logs[1]]
+    for record in logs[0]:
+        assert record["error"] or record["supply_current@tt"]
+
+
+# MISMATCH SAMPLES OF THE RUNNER
+def test_a_sample_takes_the_kits_mismatch_models_and_its_seed():
+    from crisp import simulate
+    nominal = simulate.header("ff_hot")
+    sample = simulate.header("ff_hot", seed=7)
+    assert "mos_ff\n" in nominal and "cap_bcs\n" in nominal and "seed" not in nominal
+    assert sample.count("mos_ff_mismatch") == 2 and "cap_bcs_mismatch" in sample
+    assert ".option seed=7\n" in sample
+
+
+@pytest.mark.parametrize("seed", [0, -3, 2.5, True, "1"])
+def test_a_bad_seed_is_refused(seed):
+    from crisp import simulate
+    with pytest.raises(simulate.SimulationError, match="seed"):
+        simulate.header("tt", seed=seed)
