@@ -72,6 +72,12 @@ def test_offset_estimate_takes_the_mean_into_account(rows):
     assert rows["offset"].excess(least, greatest) > 0
 
 
+@pytest.mark.parametrize("least, greatest", [(-20.5, 0.0), (0.0, 20.5), (-20.5, 20.5)])
+def test_either_end_of_the_samples_past_a_limit_is_infeasible(rows, least, greatest):
+    assert rows["offset"].excess(least, greatest) > 0
+    assert rows["offset"].excess(-19.5, 19.5) <= 0
+
+
 def test_every_sample_holds_for_a_row_without_a_statistic(rows):
     results = {("op", "tt", seed): {"supply_current": value} for seed, value in enumerate([300, 350.5, 200], 1)}
     least, greatest = optimise._judged(rows["supply_current_mismatch"], "tt", results, range(1, 4))
@@ -126,6 +132,15 @@ def test_worst_corner_with_a_missing_current(rows):
     assert optimise.worst_corner(evaluation, rows["supply_current"], ["tt", "ff_hot"]) == (None, None)
 
 
+# STORED TRIALS
+@pytest.mark.parametrize("constraints, expected", [({}, False), ({"gain@tt": 0.0}, True),
+                                                   ({"gain@tt": -0.1, "thd@tt": 0.01}, False)])
+def test_a_stored_trial_is_feasible_only_with_every_constraint_met(constraints, expected):
+    import optuna
+    trial = optuna.trial.create_trial(value=100.0, constraints=constraints)
+    assert optimise.feasible(trial) == expected
+
+
 # STUDY FILE
 def study_text(old="", new=""):
     text = STUDY.read_text()
@@ -138,9 +153,9 @@ def study_text(old="", new=""):
     ("trials = 200", 'trials = "many"', "trials"),
     ('field = "device.tail.w"', 'field = "device.tail.width"', "not a field"),
     ('field = "device.tail.w"', 'field = "device.mirror.w"', "not a field"),
-    ("low = 0.5\nhigh = 8.0", "low = 0.5021\nhigh = 8.0", "multiple"),
-    ("low = 0.5\nhigh = 8.0", "low = 8.5\nhigh = 8.0", "not under"),
-    ("low = 0.5\nhigh = 8.0\nstep = 0.005", "low = 0.5\nhigh = 8.0\nstep = 0.4", "whole number of steps"),
+    ("low = 0.3\nhigh = 8.0", "low = 0.3021\nhigh = 8.0", "multiple"),
+    ("low = 0.3\nhigh = 8.0", "low = 8.5\nhigh = 8.0", "not under"),
+    ("low = 0.3\nhigh = 8.0\nstep = 0.005", "low = 0.3\nhigh = 8.0\nstep = 0.4", "whole number of steps"),
     ('sampled = ["op"]', 'sampled = ["noise"]', "sampled"),
     ("objective", "goal", "unknown field"),
     ("[start]", "[start]\nspeed = 1", "unknown field"),
@@ -324,3 +339,40 @@ def test_a_bad_seed_is_refused(seed):
     from crisp import simulate
     with pytest.raises(simulate.SimulationError, match="seed"):
         simulate.header("tt", seed=seed)
+
+
+# PLOT OF THE LOG
+def plot_script(log, picture):
+    return subprocess.run([sys.executable, str(ROOT / "runs" / "optimise" / "plot.py"), str(log), str(picture)],
+                          capture_output=True, text=True)
+
+
+def write_log(path, lines):
+    path.write_text("trial,seed,feasible,objective\n" + "".join(line + "\n" for line in lines))
+
+
+def test_plot_of_a_log(tmp_path):
+    write_log(tmp_path / "log.csv", ["0,4,no,310.5", "1,4,yes,250.0", "2,4,no,", "3,4,yes,240.0"])
+    result = plot_script(tmp_path / "log.csv", tmp_path / "trials.png")
+    assert result.returncode == 0, result.stderr
+    assert "2 feasible of 4 trials" in result.stdout
+    assert (tmp_path / "trials.png").read_bytes()[:4] == b"\x89PNG"
+
+
+@pytest.mark.parametrize("lines, words", [
+    ([], "no trial"),
+    (["0,4,maybe,250.0"], "feasible is 'maybe'"),
+    (["0,4,yes,"], "without its current"),
+    (["zero,4,yes,250.0"], "not a trial"),
+    (["0,4,yes,many"], "not a trial"),
+])
+def test_plot_refuses_a_bad_log(tmp_path, lines, words):
+    write_log(tmp_path / "log.csv", lines)
+    result = plot_script(tmp_path / "log.csv", tmp_path / "trials.png")
+    assert result.returncode != 0 and words in result.stderr
+    assert not (tmp_path / "trials.png").exists()
+
+
+def test_plot_of_a_missing_log(tmp_path):
+    result = plot_script(tmp_path / "none.csv", tmp_path / "trials.png")
+    assert result.returncode != 0 and "cannot read" in result.stderr

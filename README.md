@@ -20,18 +20,18 @@ The project needs the `signoff` command, which judges what the project builds: D
 
 | Path | Holds |
 |---|---|
-| `crisp/` | the tool (`python -m crisp netlist|benches|check|margins|quality DESIGN`, `python -m crisp fits`, `python -m crisp compare`), the hand model, the layout generator and the LEF script |
+| `crisp/` | the tool (`python -m crisp netlist|benches|check|margins|quality DESIGN`, `python -m crisp fits`, `python -m crisp compare`, `python -m crisp optimise DESIGN`), the hand model, the optimiser, the layout generator and the LEF script |
 | `model/` | the device fits of the hand model, written by `make fits` |
-| `designs/` | sizings, one file a block |
+| `designs/` | sizings, one file a block, and the optimiser's sizing of stage4 beside the hand-made one |
 | `netlist/`, `benches/`, `lef/` | emitted netlists, decks and LEF, committed; `make update` renews them from `build/` |
 | `rules/` | own layout checks in KLayout Python (`make guard-ring`, `make latchup`, `make wide-metal`), which read their GDS through `rules/check_input.py` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `doc/` | design notes: stage4, its layout, its gate-bias study, the hand model, the design review table, CI timing |
-| `runs/` | small records of runs outside CI, each with the script that made it: the gate-bias study, mismatch draws, the crossing study, the review probes, the bench mutation study, the hand model's comparison |
+| `runs/` | small records of runs outside CI, each with the script that made it: the gate-bias study, mismatch draws, the crossing study, the review probes, the bench mutation study, the hand model's comparison, the optimiser's studies (`make optimise`) |
 | `tests/` | tests, with `tests/cases/` for inputs written here and `tests/faults/` for the planted faults |
 
 Everything built goes to `build/`, which is never committed.
 
 ## Python packages
 
-`pyproject.toml` declares numpy, scipy, optuna and spicelib, with pytest for the tests. The ngspice runner in `crisp.simulate` calls ngspice directly in batch, one folder and one thread a run. The device sweeps of the hand model run through spicelib, which also reads their raw files.
+`pyproject.toml` declares numpy, scipy, optuna, spicelib and matplotlib (the plot of the optimiser's log), with pytest for the tests. The ngspice runner in `crisp.simulate` calls ngspice directly in batch, one folder and one thread a run. The device sweeps of the hand model run through spicelib, which also reads their raw files.
