@@ -604,7 +604,7 @@ def run_study(design_path, study_path, csv_path, build, best_path=None, start=Tr
         if feasible and (best is None or objective < best[1]):
             best = (trial.number, objective, candidate)
         state = (f"feasible, {objective:.1f} {objective_row.unit}" if feasible else
-                 f"infeasible ({_first_miss(rows, corners, limits) or evaluation.error})")
+                 f"infeasible ({_first_miss(rows, corners, limits, evaluation.error)})")
         best_text = f"{best[1]:.1f} {objective_row.unit} (trial {best[0]})" if best else "none"
         log(f"trial {len(done) + 1} of {trials} (number {trial.number}): {state}; best feasible so far {best_text}; "
             f"{seconds:.0f} s")
@@ -615,12 +615,15 @@ def run_study(design_path, study_path, csv_path, build, best_path=None, start=Tr
     return best
 
 
-def _first_miss(rows, corners, limits):
-    """The first row and corner missed by a figure, else the first whose figure is missing or not run."""
+def _first_miss(rows, corners, limits, error=""):
+    """The first row and corner missed by a figure, else the first failed run, else the first
+    row and corner whose figure is missing or not run."""
     keys = [f"{row.name} at {corner}" for row in rows for corner in corners]
     missed = [key for key, value in zip(keys, limits) if 0 < value < MISSING]
     if missed:
         return missed[0]
+    if error:
+        return error
     absent = [key for key, value in zip(keys, limits) if value >= MISSING]
     return f"{absent[0]}, no figure" if absent else ""
 

@@ -60,8 +60,9 @@ Amplifier
 
 From a sizing and a corner, ``crisp.model.predict`` works through the block in this order.
 
-- The reference diode's gate voltage carries the reference current (20 nA), and every
-  thick-oxide sink on ``ibias`` carries what its fit gives at that gate.
+- The reference diode's gate voltage carries the sizing's reference current (20 nA in the
+  three sizings here), and every thick-oxide sink on ``ibias`` carries what its fit gives at
+  that gate.
 - The PMOS bias stack is solved for its gate voltage with both devices carrying the bias current,
   the source device taken with its drain term at its own V_DS. The top sources are solved at
   that gate, and the tail is taken saturated at it.

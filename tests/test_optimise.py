@@ -376,3 +376,13 @@ def test_plot_refuses_a_bad_log(tmp_path, lines, words):
 def test_plot_of_a_missing_log(tmp_path):
     result = plot_script(tmp_path / "none.csv", tmp_path / "trials.png")
     assert result.returncode != 0 and "cannot read" in result.stderr
+
+
+# PROGRESS LINE
+def test_progress_names_a_miss_before_a_failed_run(rows):
+    judged = [rows["gain"], rows["thd"]]
+    limits = [optimise.MISSING, 0.5]
+    assert optimise._first_miss(judged, ["tt"], limits, "op/tt: ngspice exited 1") == "thd at tt"
+    assert optimise._first_miss(judged, ["tt"], [optimise.MISSING, -1], "op/tt: ngspice exited 1") == \
+        "op/tt: ngspice exited 1"
+    assert optimise._first_miss(judged, ["tt"], [optimise.MISSING, -1]) == "gain at tt, no figure"
