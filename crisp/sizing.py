@@ -6,6 +6,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 GRID_UM = 0.005
+# The kit's MOS PCells leave the contact strips of a finger narrower than 0.3 um bare unless
+# its width is a multiple of 10 nm, so such a finger takes the coarser grid.
+NARROW_UM = 0.3
+NARROW_GRID_UM = 0.01
 
 # KIT DEVICE RANGES
 # Ranges in um, from the kit's PCell technology file (SG13_dev) and the model cards.
@@ -112,6 +116,10 @@ def _device(name, table, kit):
         label = f"{where}.{key}" + (" per finger" if key == "w" and ng > 1 else "")
         _on_grid(value, label)
         _in_range(value, *ranges[key], label)
+    finger = w / ng
+    if finger < NARROW_UM - 1e-9 and abs(finger / NARROW_GRID_UM - round(finger / NARROW_GRID_UM)) > 1e-6:
+        raise SizingError(f"{where}.w: a finger of {finger:g} um, under {NARROW_UM} um, must be a multiple of "
+                          f"{NARROW_GRID_UM * 1000:.0f} nm for the kit's PCell to contact it")
 
     unknown = set(table) - {"model", "w", "l", "ng"}
     if unknown:

@@ -386,3 +386,17 @@ def test_progress_names_a_miss_before_a_failed_run(rows):
     assert optimise._first_miss(judged, ["tt"], [optimise.MISSING, -1], "op/tt: ngspice exited 1") == \
         "op/tt: ngspice exited 1"
     assert optimise._first_miss(judged, ["tt"], [optimise.MISSING, -1]) == "gain at tt, no figure"
+
+
+def test_a_stored_trial_the_reader_refuses_is_passed_over():
+    import optuna
+    from optuna.distributions import FloatDistribution
+    study = optuna.create_study()
+    distribution = {"device.top_source.w": FloatDistribution(0.15, 2.0, step=0.005)}
+    for width, value in ((0.175, 100.0), (0.2, 110.0), (0.3, 105.0)):
+        study.add_trial(optuna.trial.create_trial(value=value, params={"device.top_source.w": width},
+                                                  distributions=distribution, constraints={"gain@tt": -0.1}))
+    lines = []
+    number, value, candidate = optimise._best(study, sizing.load(DESIGN), lines.append)
+    assert (number, value, candidate["top_source"].w) == (2, 105.0, 0.3)
+    assert len(lines) == 1 and lines[0].startswith("trial 0: feasible in storage, passed over")

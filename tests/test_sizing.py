@@ -167,3 +167,16 @@ def test_a_written_sizing_reads_back_the_same():
     assert sizing.dump(again, "") == sizing.dump(design, "")
     assert again.devices == design.devices and again.capacitor == design.capacitor
     assert again.reference_na == design.reference_na
+
+
+# NARROW FINGERS
+@pytest.mark.parametrize("past, inside", [(0.155, 0.16), (0.295, 0.29), (0.175, 0.18)])
+def test_a_narrow_finger_off_the_10_nm_grid_is_refused(past, inside):
+    refused(with_device("top_source", w=past), "device.top_source.w", "10 nm")
+    assert sizing.parse(with_device("top_source", w=inside))["top_source"].w == inside
+
+
+def test_a_finger_of_0_3_um_and_over_takes_the_5_nm_grid():
+    assert sizing.parse(with_device("top_source", w=0.305))["top_source"].w == 0.305
+    assert sizing.parse(with_device("pair", w=0.61, ng=2))["pair"].w == 0.61
+    refused(with_device("pair", w=0.59, ng=2), "device.pair.w", "10 nm")
