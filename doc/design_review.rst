@@ -242,3 +242,9 @@ deck and its output are in ``runs/cascode/``). The hand
 model solves each stack with the EKV form of its fitted devices, which comes to this form far
 in weak inversion (a test holds it there), and its stack voltages are within 9.1% of ngspice on
 three sizings (hand model note).
+
+The optimiser's best trial had a ``top_source`` finger of 0.175 um, which the sizing reader took
+and the layout generator refused: the kit's MOS PCell draws a finger under 0.3 um without
+contacts unless its width is a multiple of 10 nm (0.155 um and 0.295 um fail as well, 0.17 um,
+0.18 um and 0.29 um draw). The sizing reader now refuses such a finger, with tests just either
+side, and the optimiser passes over a stored trial that the reader refuses (optimiser note).

@@ -208,6 +208,13 @@ bias in the block (2.6 fA), while the fits take it with the drain 0.6 V from the
 model's gate current, and the gate-bias drop and shot noise built on it, are not to be trusted
 until the fits carry the gate current at the pair's own drain voltage.
 
+The optimiser's sizing (``designs/stage4_optimised.toml``) lies outside the three sizings of the
+comparison: its top sources carry 3.6 nA against 33 nA. On it the model's crossover is 19.55 kHz
+against 16.58 kHz from the loop bench at tt, 17.9% high, while the supply current, gm and the
+stack voltages hold within 9.9%. The fold factor takes no account of a cascode that carries a
+tenth of the source device's current, which is the likely cause, but it was not probed. An
+expected-failure test runs the comparison on that sizing and stands until the model holds it.
+
 The planted fault ``thermal_voltage_doubled`` doubles the model's ``UT``. Run in a patched copy
 at 447836a, ``make model-check`` printed ``MODEL CHECK FAIL: 21 of 24 held
 figures outside 15%``. gm falls to about half and every stack voltage grows to about twice, while

@@ -205,6 +205,16 @@ def test_gate_current_noise_against_the_noise_split(figures):
     assert figures["gate_current_noise"] * 1e6 == pytest.approx(simulated, rel=0.5)
 
 
+# The optimiser's sizing runs its top sources at 3.6 nA, against 33 nA in the three sizings of
+# the comparison, and the model puts its crossover 17.9% above the loop bench's.
+@pytest.mark.xfail(strict=True, reason="listed miss: the crossover of designs/stage4_optimised.toml is 17.9% "
+                   "high in the model")
+def test_held_figures_of_the_optimised_sizing(tmp_path):
+    rows = compare.compare([ROOT / "designs" / "stage4_optimised.toml"], tmp_path)
+    missed = [row.figure for row in rows if row.held and not row.passed]
+    assert not missed, missed
+
+
 def test_first_stage_share_of_four_gain_4_stages():
     assert model.first_stage_share() == pytest.approx(model.first_stage_share_closed(), rel=1e-12)
     assert round(model.first_stage_share() * 100, 1) == 96.8

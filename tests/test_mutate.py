@@ -60,3 +60,11 @@ def test_a_passing_suite_reports_no_failure(tmp_path):
 def test_a_run_without_a_verdict_is_undecided(tmp_path, body):
     with pytest.raises(mutate.Undecided):
         run_suite(tmp_path, body)
+
+
+def test_every_constraint_mutation_applies_once_to_the_optimiser():
+    spec = importlib.util.spec_from_file_location("optimise_mutations", ROOT / "runs" / "optimise" / "mutate.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert module.campaign.TARGET == "crisp/optimise.py"
+    module.campaign.check_mutations((ROOT / module.campaign.TARGET).read_text())

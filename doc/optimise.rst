@@ -1,0 +1,331 @@
+Optimiser
+=========
+
+``python -m crisp optimise designs/stage4.toml`` (``make optimise``) sizes stage4 with an Optuna
+study. It minimises the worst-corner supply current, with any current drawn out of ``vref``
+counted, subject to every binding row of the specification at all seven corners on the
+schematic. One trial is one candidate sizing. The tool emits its netlist and decks and runs
+them through the project's runner, one folder and one ngspice thread a run, with the runs of a
+trial spread over the cores. The trials themselves run one after another, so a study repeats
+exactly from its seed.
+
+Study
+-----
+
+The study file (``runs/optimise/stage4.study.toml``) holds the seed (4), the number of trials
+(200), the objective row, the number of mismatch samples, the rules of the hand model's start
+and the search space. The rows and corners come from ``signoff/stage4.toml`` and the limits file
+it includes, so the study holds exactly the limits that signoff holds. Stretch rows are left
+out.
+
+.. list-table:: Search space of the recorded study
+   :header-rows: 1
+
+   * - Field
+     - Range (um)
+     - Hand-made sizing (um)
+   * - ``bias_sink`` width per finger (2 fingers, 10 um long)
+     - 0.5 to 10
+     - 10
+   * - ``top_source`` width (10 um long)
+     - 0.15 to 2
+     - 0.7
+   * - ``top_cascode`` width (1.6 um long)
+     - 0.3 to 10
+     - 2.24
+   * - ``tail`` width (10 um long)
+     - 0.3 to 8
+     - 2.8
+   * - ``pair`` width per finger (2 fingers)
+     - 0.5 to 5
+     - 1
+   * - ``pair`` length
+     - 0.5 to 4
+     - 1
+   * - ``bottom_source`` width (5 um long)
+     - 0.3 to 3
+     - 1
+   * - ``bottom_cascode`` width (4 um long)
+     - 1 to 10
+     - 5.6
+
+Every value is on the kit's 5 nm grid, and the sizing reader holds each candidate to the kit's
+ranges. The tool can also search the reference current (now a field of the sizing,
+``[bias] reference_na``), the unit capacitor, any length and any finger count. The recorded
+study holds the reference current, the unit capacitor and the gate-bias network at the values
+that the gate-bias study chose. Together they set the pseudo-resistor's conductance against the
+unit, which must sit in a narrow window: too high and the gain at 200 Hz falls below 3.92 at
+tt, too low and the gate drops from the input devices' gate current give a large offset at
+ff_hot. A first study that searched them too (``runs/optimise/stage4_wide.study.toml``) spent
+most of its 48 trials on that window and found two feasible trials, at 312.7 nA and 333.9 nA,
+against 257.9 nA for the hand-made sizing. It was stopped there, and its log is kept in
+``runs/optimise/stage4_wide.csv``.
+
+Evaluation
+----------
+
+Each trial runs the op, ac and loop benches at the seven corners, and the op bench over ten
+mismatch samples at each corner (seeds 1 to 10, drawn with the kit's mismatch models as signoff
+draws them). The tran bench, the long one, runs only for a candidate that meets every row of
+these, so a candidate that misses a fast row costs about 7 s and one that reaches the tran bench
+about 35 s on eight cores. The rows judged are the supply current, gain, bandwidth, phase
+margin, THD and offset of the specification, and the project's supply current over mismatch and
+settling of ``out``. The offset row is estimated as the mean and three sample standard
+deviations of the ten samples, and the supply current over mismatch as their greatest. The
+gain over mismatch and the settling of ``gp`` and ``gn`` (gate_bias bench) are left to the
+judgement of the chosen sizing.
+
+Optuna gets the objective and one constraint value a row and corner: how far the figure lies
+past its limit, over the row's span (or its limit for a one-sided row). A figure on its limit is
+met. A missing or unparsed figure, a bench that was not run and a failed run count as far past
+the limit, so such a trial is infeasible and never dropped. The runner fails a run that warns
+of failed gmin stepping even where the op bench's transient fallback then converges, which is
+stricter than signoff. The sampler is Optuna's TPE with the study's seed, multivariate.
+
+Every trial is one line of ``runs/optimise/stage4.csv``, appended as it finishes: the trial,
+the seed, the parameters, the judged figure of every row at every corner (the end of a sampled
+row nearer its limit), the benches run, the verdict, the worst-corner current, the seconds and
+the first error. The study's storage is ``build/optimise/stage4/study.db``, so a study that is
+stopped continues from it (a trial cut off mid-run is run again). The sampler's random state is
+not stored, so the trials after a restart differ from those of an unbroken run. The command
+prints each trial as it finishes, with the best feasible current so far, and writes the best
+feasible sizing to ``designs/stage4_optimised.toml``.
+
+The hand model's start
+----------------------
+
+Where the study file has a ``[start]`` table, a study of 600 trials on the hand model proposes
+the first trial: the least predicted worst-corner current among the candidates whose loop
+crossover is at least 15 kHz, whose cascode drops are at least 4 UT, whose gate-bias corner is
+8 Hz to 20 Hz at every corner, and whose input pair keeps the hand-made sizing's gate area. It
+takes about a minute.
+
+Recorded study
+--------------
+
+The study of record is ``python -m crisp optimise designs/stage4.toml --best
+designs/stage4_optimised.toml`` at 517592d, seed 4, 200 trials, logged in
+``runs/optimise/stage4.csv``. It ran on eight cores in about 80 minutes, part of that time
+beside the study without the start and a mutation run. Of the 200 trials, 76 missed a row of
+the fast benches and stopped there (median 6.8 s), and 124 ran the tran bench and met every
+row (median 32.1 s). The trials spent 4635 s in evaluation. Nineteen trials logged a failed
+run, 13 of them a mismatch sample that warned of failed gmin stepping.
+
+.. figure:: optimise_trials.png
+
+   Worst-corner supply current of every trial of ``runs/optimise/stage4.csv`` against the
+   trial number, with the hand-made sizing's 257.9 nA on the schematic
+   (``runs/optimise/judge_stage4.txt``). Written by ``runs/optimise/plot.py``.
+
+The hand model proposed trial 0 from 600 trials of its own: 138.6 nA predicted at the worst
+corner, against 138.4 nA in ngspice. The candidate missed the offset row, at -101.4 mV (ff_hot)
+and +24.0 mV (ff_cold), and two of its mismatch samples failed. The model holds only the input
+pair's gate area. It has no mismatch of the mirrors, whose source devices the candidate had cut
+to 1.5 um2 (top) and 2.2 um2 (bottom), and its gate current of the pair is a listed miss of the
+hand model note.
+
+.. list-table:: Evaluations to the first feasible sizing, seed 4
+   :header-rows: 1
+
+   * - Study
+     - First feasible trial
+     - Evaluations
+     - Its worst-corner current (nA)
+   * - with the hand model's start (``runs/optimise/stage4.csv``)
+     - 18
+     - 19
+     - 296.5
+   * - without it (``runs/optimise/stage4_nostart.csv``, ``--no-start --stop-at-feasible``)
+     - 12
+     - 13
+     - 212.8
+
+Both runs are single draws of the same sampler, so the difference says little about starts in
+general. At this seed the model's start did not shorten the search.
+
+The least current of the feasible trials was 143.9 nA (trial 152). Its ``top_source`` width of
+0.175 um could not be drawn, because the kit's PCell leaves the contacts off a finger under
+0.3 um that is not a multiple of 10 nm. The layout generator stopped on it, and the sizing
+reader now refuses such a finger, so the candidate would have been an infeasible trial. Five
+feasible trials had such a width. Writing the best sizing again from storage passed them over
+(``build/optimise/stage4_rewrite.out``), and ``designs/stage4_optimised.toml`` is trial 194 at
+144.1 nA. The study file still lets ``top_source`` take a 5 nm step, so a new study would spend
+trials on widths that the reader refuses.
+
+.. list-table:: Trial 194 against the hand-made sizing
+   :header-rows: 1
+
+   * - Device
+     - Hand-made (um)
+     - Trial 194 (um)
+   * - ``bias_sink``, 2 fingers
+     - 20 by 10
+     - 7.47 by 10
+   * - ``top_source``
+     - 0.7 by 10
+     - 0.2 by 10
+   * - ``top_cascode``
+     - 2.24 by 1.6
+     - 1.25 by 1.6
+   * - ``tail``
+     - 2.8 by 10
+     - 5.67 by 10
+   * - ``pair``, 2 fingers
+     - 2 by 1
+     - 1.29 by 2.275
+   * - ``bottom_source``
+     - 1 by 5
+     - 0.555 by 5
+   * - ``bottom_cascode``
+     - 5.6 by 4
+     - 9.56 by 4
+
+By the hand model at tt, the optimiser cut the bias stack from 20 nA to 7.0 nA, each top
+source from 32.7 nA to 3.3 nA and the tail from 120.3 nA to 80.6 nA (131.8 nA in all, against
+131.9 nA in ngspice). The longer input devices hold the offset, and the bandwidth falls to
+13.9 kHz at ff_hot.
+
+Judgement on the schematic
+--------------------------
+
+``runs/optimise/judge.sh`` runs every bench of ``signoff/stage4.toml`` on the schematic of a
+sizing, copied over ``designs/stage4.toml`` in a scratch clone, at all seven corners, with the
+op and ac benches over 40 mismatch samples. The hand-made sizing's run is
+``runs/optimise/judge_stage4.txt`` (clone of a310c28), and trial 194's is
+``runs/optimise/judge_stage4_optimised.txt`` (clone of 20f637a).
+
+.. list-table:: Worst figure of each row on the schematic, ``signoff sim``
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Hand-made
+     - Trial 194
+   * - supply current (nA)
+     - at most 350
+     - 257.9 (ss_hot)
+     - 144.1 (ss_hot)
+   * - supply current, 40 samples (nA)
+     - at most 350
+     - 269.4
+     - 151.6
+   * - gain (V/V)
+     - 3.92 to 4.08
+     - 3.9718 (ff_hot)
+     - 3.9876 (ff_hot)
+   * - gain, 40 samples (V/V)
+     - 3.92 to 4.08
+     - 3.9697
+     - 3.9847
+   * - bandwidth (kHz)
+     - at least 10
+     - 23.80 (ff_hot)
+     - 13.89 (ff_hot)
+   * - phase margin (deg)
+     - at least 55
+     - 89.62 (ss_cold)
+     - 88.76 (ss_cold)
+   * - THD (%)
+     - at most 1
+     - 0.137 (fs_hot)
+     - 0.198 (ss_hot)
+   * - offset, 3 sigma of 40 samples (mV)
+     - -20 to 20
+     - -17.43 (ff_hot)
+     - -19.04 (ff_hot)
+   * - settling of ``out``, ``gp``, ``gn`` (mV)
+     - at most 1
+     - 0.068, 0.012, 0.012
+     - 0.025, 0.0019, 0.0019
+   * - noise, stretch (uVrms)
+     - at most 40
+     - 121.2 (ff_hot), missed
+     - 111.5 (ff_hot), missed
+   * - PSRR, stretch (dB)
+     - at least 40
+     - 82.4 (ff_hot)
+     - 85.3 (ff_hot)
+
+Trial 194 meets every binding row and every project row on the schematic at all seven corners.
+The study's ten-sample estimate of the offset at ff_hot was -19.50 mV, and signoff's 40 samples
+give -19.04 mV. Its margins are small where the study pressed: 0.96 mV on the offset and 3.9 kHz
+on the bandwidth.
+
+After extraction
+----------------
+
+``runs/optimise/signoff_run.sh`` lays a sizing out with the generator and runs ``signoff run
+signoff/stage4.toml`` on it in a scratch clone, with the sizing copied over
+``designs/stage4.toml``. For trial 194 (clone of 20f637a, ``runs/optimise/signoff_stage4_optimised.md``)
+DRC, LVS, extraction, the LEF and the rebuilt views passed, and every binding and project row
+was met on the extracted netlist. The hand-made sizing's figures are those of the signoff run
+at ae23000 in the stage4 note, and its area that of the run at 94021bd.
+
+.. list-table:: Worst figure of each row after extraction, ``signoff run``
+   :header-rows: 1
+
+   * - Row
+     - Hand-made
+     - Trial 194
+   * - supply current (nA)
+     - 257.9 (ss_hot)
+     - 144.1 (ss_hot)
+   * - supply current, 40 samples (nA)
+     - 268.6
+     - 152.5
+   * - gain (V/V)
+     - 3.970 (ff_hot)
+     - 3.987 (ff_hot)
+   * - gain, 40 samples (V/V)
+     - 3.966
+     - 3.976
+   * - bandwidth (kHz)
+     - 22.5 (ff_hot)
+     - 13.2 (ff_hot)
+   * - phase margin (deg)
+     - 89.5
+     - 88.5 (ss_cold)
+   * - THD (%)
+     - 0.139
+     - 0.170 (ss_hot)
+   * - offset, 3 sigma of 40 samples (mV)
+     - -15.0 (ff_hot)
+     - -17.0 (ff_hot)
+   * - noise, stretch (uVrms)
+     - 120 (ff_hot), missed
+     - 110.9 (ff_hot), missed
+   * - PSRR, stretch (dB)
+     - 80.4 (ff_hot)
+     - 82.1 (ff_hot)
+   * - area, stretch (um2)
+     - 42,042, missed
+     - 42,459, missed
+
+The run's verdict was SIGNOFF FAIL, on the faults check alone, for two reasons outside the
+design. The patch of ``tail_width_doubled`` edits the line ``w = 2.8`` of the hand-made sizing
+file, which the generated file does not hold, so it did not apply. The fault
+``thermal_voltage_doubled`` needs ``make model-check`` to pass without the fault, and with trial
+194 as ``designs/stage4.toml`` it fails: the hand model's crossover is 17.9% above the loop
+bench's (hand model note). The other six faults were caught.
+
+The hand-made sizing stays ``designs/stage4.toml``. Trial 194 meets every row that it meets, at
+56% of its worst-corner current, and is a little better in noise and worse in area. It keeps
+3.0 mV of offset margin after extraction against 5.0 mV, and 3.2 kHz of bandwidth margin
+against 12.5 kHz, where the plan chooses the signed-off sizing for margin and for the stretch
+rows. Adopting it would also need the hand model to hold its crossover and the planted faults
+to be rewritten for its sizing file. Both sizings are kept side by side.
+
+Tests
+-----
+
+``tests/test_optimise.py`` holds the constraint function to a figure just past and just inside
+each limit, a figure on its limit, the offset estimate just either side of 20 mV and with its
+mean, either end of a sampled row past a limit, the worst corner and the worst end of a
+two-sided row with unequal values in both orders, and a missing, non-finite, textual, unrun or
+failed figure, each of which makes the trial infeasible. It runs the study on a stand-in block
+(failed trials logged with their error, a stopped study continued from storage, a log without
+its storage left untouched, the model's start as trial 0), and two trials of the real block at
+tt twice side by side, which must give identical parameters. That last test takes about 50 s.
+
+``runs/optimise/mutate.py`` breaks the constraint code in 16 ways in copies of the project and
+runs the tests on each. At a310c28 (``runs/optimise/mutations.txt``) every one was caught.
