@@ -7,6 +7,7 @@ them at every corner through the project's runner, one folder and one ngspice th
 """
 
 import csv
+import dataclasses
 import math
 import os
 import statistics
@@ -143,12 +144,7 @@ def _parameter(table, number):
 
 def load_study(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise OptimiseError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise OptimiseError(f"{path}: not TOML ({error})") from None
+    data = _read_toml(path)
     _unknown(data, STUDY_KEYS, str(path))
     config = data.get("config")
     if not isinstance(config, str):
@@ -227,7 +223,7 @@ class Row:
         return least if self.low - least >= greatest - self.high else greatest
 
 
-def _read_config(path):
+def _read_toml(path):
     try:
         return tomllib.loads(Path(path).read_text())
     except OSError as error:
@@ -238,10 +234,10 @@ def _read_config(path):
 
 def load_rows(config_path, sampled):
     """(rows the study judges, rows left to signoff sim, corner names) of a signoff configuration."""
-    config = _read_config(config_path)
+    config = _read_toml(config_path)
     tables = []
     if "include" in config:
-        included = _read_config(config["include"])
+        included = _read_toml(config["include"])
         tables += included.get("spec", [])
         corners = included.get("corner", [])
     else:
@@ -269,6 +265,8 @@ def load_rows(config_path, sampled):
         bench, _, figure = str(table.get("figure", "")).partition(".")
         if not figure:
             raise OptimiseError(f"{config_path}: row {table.get('name')!r} has no BENCH.FIGURE")
+        if not isinstance(table.get("name"), str):
+            raise OptimiseError(f"{config_path}: a [[spec]] row has no name")
         row = Row(table["name"], bench, figure, table.get("min"), table.get("max"), table.get("unit", ""),
                   table.get("samples", 0), table.get("statistic", ""))
         if row.low is None and row.high is None:
@@ -284,33 +282,28 @@ def load_rows(config_path, sampled):
 # SEARCH SPACE
 def apply(start, values):
     """The sizing START with VALUES (field name to value) set, held to the kit's grid and ranges."""
-    data = tomllib.loads(sizing.dump(start, "candidate"))
-    for table in data["device"].values():
-        table["w"] = table["w"] / table.get("ng", 1)
+    fingers = {name: {"w": device.w / device.ng, "l": device.l, "ng": device.ng}
+               for name, device in start.devices.items()}
+    capacitor = {"w": start.capacitor.w, "l": start.capacitor.l}
+    reference = start.reference_na
     for name, value in values.items():
         parts = name.split(".")
-        if name == "capacitor.side":
-            data["capacitor"]["w"] = data["capacitor"]["l"] = value
-        elif parts[0] == "device":
-            data["device"][parts[1]][parts[2]] = int(value) if parts[2] == "ng" else value
+        if name == "bias.reference_na":
+            reference = value
+        elif name == "capacitor.side":
+            capacitor = {"w": value, "l": value}
+        elif parts[0] == "capacitor":
+            capacitor[parts[1]] = value
         else:
-            data[parts[0]][parts[1]] = value
-    for table in data["device"].values():
-        table["w"] = round(table["w"] * table.get("ng", 1), 6)
-    candidate = sizing.parse(_toml(data), "candidate")
-    candidate.source = start.source
+            fingers[parts[1]][parts[2]] = int(value) if parts[2] == "ng" else value
+    devices = {name: dataclasses.replace(device, w=round(fingers[name]["w"] * fingers[name]["ng"], 6),
+                                         l=fingers[name]["l"], ng=fingers[name]["ng"])
+               for name, device in start.devices.items()}
+    candidate = sizing.Sizing(start.block, start.kit,
+                              sizing.Capacitor(start.capacitor.units, capacitor["w"], capacitor["l"]),
+                              reference, devices, start.source)
+    sizing.parse(sizing.dump(candidate, ""), "candidate")
     return candidate
-
-
-def _toml(data):
-    def line(key, value):
-        return f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value!r}"
-    lines = [line("block", data["block"]), line("kit", data["kit"])]
-    for name in ("bias", "capacitor"):
-        lines += [f"[{name}]"] + [line(key, value) for key, value in data[name].items()]
-    for name, table in data["device"].items():
-        lines += [f"[device.{name}]"] + [line(key, value) for key, value in table.items()]
-    return "\n".join(lines) + "\n"
 
 
 def values_of(design, parameters):

@@ -188,8 +188,8 @@ source from 32.7 nA to 3.3 nA and the tail from 120.3 nA to 80.6 nA (131.8 nA in
 Judgement on the schematic
 --------------------------
 
-``runs/optimise/judge.sh`` runs every bench of ``signoff/stage4.toml`` on the schematic of a
-sizing, copied over ``designs/stage4.toml`` in a scratch clone, at all seven corners, with the
+``runs/optimise/judge.sh sim`` runs every bench of ``signoff/stage4.toml`` on the schematic of
+a sizing, copied over ``designs/stage4.toml`` in a scratch clone, at all seven corners, with the
 op and ac benches over 40 mismatch samples. The hand-made sizing's run is
 ``runs/optimise/judge_stage4.txt`` (clone of a310c28), and trial 194's is
 ``runs/optimise/judge_stage4_optimised.txt`` (clone of 20f637a).
@@ -254,9 +254,10 @@ on the bandwidth.
 After extraction
 ----------------
 
-``runs/optimise/signoff_run.sh`` lays a sizing out with the generator and runs ``signoff run
+``runs/optimise/judge.sh run`` lays a sizing out with the generator and runs ``signoff run
 signoff/stage4.toml`` on it in a scratch clone, with the sizing copied over
-``designs/stage4.toml``. For trial 194 (clone of 20f637a, ``runs/optimise/signoff_stage4_optimised.md``)
+``designs/stage4.toml``. The records under ``runs/optimise/`` were written by its two forms when
+they were still two scripts, ``judge.sh`` and ``signoff_run.sh``, at the clones they name. For trial 194 (clone of 20f637a, ``runs/optimise/signoff_stage4_optimised.md``)
 DRC, LVS, extraction, the LEF and the rebuilt views passed, and every binding and project row
 was met on the extracted netlist. The hand-made sizing's figures are those of the signoff run
 at ae23000 in the stage4 note, and its area that of the run at 94021bd.

@@ -400,3 +400,17 @@ def test_a_stored_trial_the_reader_refuses_is_passed_over():
     number, value, candidate = optimise._best(study, sizing.load(DESIGN), lines.append)
     assert (number, value, candidate["top_source"].w) == (2, 105.0, 0.3)
     assert len(lines) == 1 and lines[0].startswith("trial 0: feasible in storage, passed over")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('name = "gain_mismatch"\n', "", "has no name"),
+    ('include = "signoff/stage4.limits.toml"', 'include = "signoff/none.limits.toml"', "cannot read"),
+    ('figure = "ac.gain"\nmin = 3.92\nmax = 4.08\nunit = "V/V"\nsamples',
+     'figure = "gain"\nmin = 3.92\nmax = 4.08\nunit = "V/V"\nsamples', "BENCH.FIGURE"),
+])
+def test_a_bad_configuration_is_refused(tmp_path, old, new, words):
+    text = CONFIG.read_text()
+    assert old in text
+    (tmp_path / "config.toml").write_text(text.replace(old, new, 1))
+    with pytest.raises(optimise.OptimiseError, match=words):
+        optimise.load_rows(tmp_path / "config.toml", ("op",))

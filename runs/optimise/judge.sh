@@ -1,28 +1,54 @@
 #!/usr/bin/env bash
-# Every bench of signoff/stage4.toml on the schematic of one sizing at every corner, the op and
-# ac benches over 40 mismatch samples. The sizing is copied over designs/stage4.toml in a scratch
-# clone of HEAD, and the configuration is left as it is.
-# Usage: runs/optimise/judge.sh SIZING OUTPUT
+# Judge one sizing with signoff in a scratch clone of HEAD, with the sizing copied over
+# designs/stage4.toml and the configuration left as it is.
+#   sim: every bench on the schematic at every corner, the op and ac benches over 40 mismatch
+#        samples (signoff sim)
+#   run: the layout by the generator and the whole sign-off (signoff run); writes the run's
+#        last lines and its table of rows
+# Usage: runs/optimise/judge.sh sim|run SIZING OUTPUT
 set -euo pipefail
+mode=$1
 root=$(cd "$(dirname "$0")/../.." && pwd)
-sizing=$(realpath "$1")
-output=$(realpath -m "$2")
+sizing=$(realpath "$2")
+output=$(realpath -m "$3")
+case "$mode" in sim|run) ;; *) echo "judge: mode $mode is not sim or run" >&2; exit 2 ;; esac
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
 git clone -q "$root" "$scratch/tree"
 cd "$scratch/tree"
 cp "$sizing" designs/stage4.toml
-make -s netlist benches PYTHON="$root/.venv/bin/python"
-cp build/benches/stage4/*.sp benches/stage4/
+export TMPDIR="$scratch"
+clone=$(git rev-parse --short HEAD)
 
+# SCHEMATIC
+if [ "$mode" = sim ]; then
+    make -s netlist benches PYTHON="$root/.venv/bin/python"
+    cp build/benches/stage4/*.sp benches/stage4/
+    {
+        echo "signoff sim on the schematic of $2, copied over designs/stage4.toml in a clone of $clone"
+        for bench in op ac; do
+            signoff sim signoff/stage4.toml "$bench" --schematic --samples 40
+        done
+        for bench in loop tran noise psrr gate_bias; do
+            signoff sim signoff/stage4.toml "$bench" --schematic
+        done
+    } > "$output"
+    grep '^row ' "$output"
+    exit 0
+fi
+
+# LAYOUT AND SIGN-OFF
+make -s update PYTHON="$root/.venv/bin/python"
+status=0
+signoff run signoff/stage4.toml > "$scratch/signoff.txt" 2>&1 || status=$?
 {
-    echo "signoff sim on the schematic of $1, copied over designs/stage4.toml in a clone of $(git rev-parse --short HEAD)"
-    for bench in op ac; do
-        signoff sim signoff/stage4.toml "$bench" --schematic --samples 40
-    done
-    for bench in loop tran noise psrr gate_bias; do
-        signoff sim signoff/stage4.toml "$bench" --schematic
-    done
+    echo "signoff run signoff/stage4.toml on $2, copied over designs/stage4.toml in a clone of $clone, exit $status"
+    echo
+    echo '```'
+    tail -40 "$scratch/signoff.txt"
+    echo '```'
+    echo
+    cat build/signoff/stage4/spec/table.md
 } > "$output"
-grep '^row ' "$output"
+tail -1 "$scratch/signoff.txt"
