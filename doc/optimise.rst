@@ -329,4 +329,4 @@ its storage left untouched, the model's start as trial 0), and two trials of the
 tt twice side by side, which must give identical parameters. That last test takes about 50 s.
 
 ``runs/optimise/mutate.py`` breaks the constraint code in 16 ways in copies of the project and
-runs the tests on each. At a310c28 (``runs/optimise/mutations.txt``) every one was caught.
+runs the tests on each. At 3b76b88 (``runs/optimise/mutations.txt``) every one was caught.

@@ -141,6 +141,8 @@ def test_bad_finger_count_refused(tmp_path):
     assert len(lines) == 4
 
 
+# The sizing reader refuses a finger that the PCell would leave without contacts, before the
+# generator's own check on the drawn cell (test_bad_finger_count_refused) is reached.
 def test_finger_without_contacts_fails(tmp_path):
     text = (ROOT / "designs" / "stage4.toml").read_text()
     pair = "[device.pair]                # n-well on the tail node\nmodel = \"sg13_lv_pmos\"\nw = 2.0\n"
@@ -149,7 +151,7 @@ def test_finger_without_contacts_fails(tmp_path):
     sizing_path.write_text(text.replace(pair, pair.replace("w = 2.0", "w = 0.31")))
     result = draw(sizing_path, tmp_path / "x.gds")
     assert result.returncode != 0
-    assert "xpair_p" in result.stderr and "multiple of 10 nm" in result.stderr
+    assert "device.pair.w" in result.stderr and "multiple of 10 nm" in result.stderr
     assert not (tmp_path / "x.gds").exists()
 
 
