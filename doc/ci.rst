@@ -47,6 +47,11 @@ HOME, ended with exit code 0: ``make test`` took 1244 s, the tests (268 passed a
 failure) 94 s, the spec check 478 s and the faults check, 8 of 8 caught, 652 s. That run was
 not repeated on two cores.
 
+The optimiser added a two-trial study of the block at tt, run twice side by side, and the
+study's tests on a stand-in. A fresh clone of 7148871 on eight cores, with an empty HOME, ended
+with exit code 0 and SIGNOFF PASS: ``make test`` took 1186 s, the tests (357 passed and two
+expected failures) 164 s, the spec check 288 s and the faults check, 8 of 8 caught, 711 s.
+
 Failures on record
 ------------------
 
