@@ -62,12 +62,6 @@ class Parameter:
             return trial.suggest_int(self.field, int(self.low), int(self.high))
         return round(trial.suggest_float(self.field, self.low, self.high, step=self.step), 6)
 
-    def draw(self, rng):
-        if self.integer:
-            return rng.randint(int(self.low), int(self.high))
-        steps = round((self.high - self.low) / self.step)
-        return round(self.low + rng.randint(0, steps) * self.step, 6)
-
 
 @dataclass
 class Start:
@@ -81,7 +75,6 @@ class Start:
 
 @dataclass
 class Study:
-    path: str
     config: str
     seed: int
     trials: int
@@ -174,7 +167,7 @@ def load_study(path):
         start = Start(_whole(table.get("candidates"), "start.candidates", 1),
                       *(_real(table, key, "start") for key in ("least_crossover_khz", "least_drop_ut",
                                                               "least_pair_area_um2", "least_fhp_hz", "greatest_fhp_hz")))
-    return Study(str(path), config, seed, trials, samples, tuple(sampled), objective, parameters, start)
+    return Study(config, seed, trials, samples, tuple(sampled), objective, parameters, start)
 
 
 # ROWS AND CORNERS
@@ -306,23 +299,6 @@ def apply(start, values):
     return candidate
 
 
-def values_of(design, parameters):
-    """The study's parameters as they stand in DESIGN."""
-    values = {}
-    for item in parameters:
-        parts = item.field.split(".")
-        if item.field == "bias.reference_na":
-            values[item.field] = design.reference_na
-        elif item.field == "capacitor.side":
-            values[item.field] = design.capacitor.w
-        elif parts[0] == "capacitor":
-            values[item.field] = getattr(design.capacitor, parts[1])
-        else:
-            device = design[parts[1]]
-            values[item.field] = {"w": device.w / device.ng, "l": device.l, "ng": device.ng}[parts[2]]
-    return values
-
-
 # EVALUATION
 @dataclass
 class Evaluation:
@@ -371,7 +347,7 @@ def evaluate(design, folder, study, rows, corners, workers):
                         jobs.append((decks[bench], folder / bench / f"{corner}_sample_{seed}", corner, cell, seed))
                         keys.append((bench, corner, seed))
         results = dict(zip(keys, _runs(jobs, workers)))
-        for key, result in results.items():
+        for result in results.values():
             if isinstance(result, Exception) and not evaluation.error:
                 evaluation.error = str(result)
         for row in wanted:
@@ -587,7 +563,8 @@ def run_study(design_path, study_path, csv_path, build, best_path=None, start=Tr
         feasible = all(value <= 0 for value in limits)
         objective = current if current is not None else MISSING
         seconds = time.monotonic() - began
-        for key, value in zip(columns(study, rows, corners)[2 + len(study.parameters):], limits):
+        keys = [f"{row.name}@{corner}" for row in rows for corner in corners]
+        for key, value in zip(keys, limits):
             trial.set_constraint(key, value)
         trial.set_user_attr("error", evaluation.error)
         with csv_path.open("a", newline="") as stream:

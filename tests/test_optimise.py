@@ -219,11 +219,9 @@ def test_apply_holds_the_kits_limits(values, words):
         optimise.apply(sizing.load(DESIGN), values)
 
 
-def test_values_of_the_start_round_trip():
+def test_no_values_leave_the_start_as_it_is():
     design = sizing.load(DESIGN)
-    study = optimise.load_study(STUDY)
-    candidate = optimise.apply(design, optimise.values_of(design, study.parameters))
-    assert sizing.dump(candidate, "x") == sizing.dump(design, "x")
+    assert sizing.dump(optimise.apply(design, {}), "x") == sizing.dump(design, "x")
 
 
 # STUDY ON A STAND-IN
