@@ -6,18 +6,22 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 # must not share that folder: each run gets its own TMPDIR.
 KLAYOUT = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
-BLOCKS := stage4
+BLOCKS := stage4 stage16
+# Blocks with a layout. The others are held to every row on their schematic.
+LAID_OUT := stage4
+# Files that a block's configuration includes beside its limits: its planted faults.
+INCLUDES_stage4 := signoff/stage4.faults.toml
 SOURCES := $(wildcard crisp/*.py)
 
 export PDK := $(KIT)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlist benches layout lef picture guard-ring latchup wide-metal quality fits model-check optimise signoff test update clean
+.PHONY: all build netlist benches config layout lef picture guard-ring latchup wide-metal quality fits model-check optimise signoff test update clean
 
 all: build signoff
 
-build: netlist benches layout lef
+build: netlist benches config layout lef
 
 $(PYTHON):
 	python3 -m venv .venv
@@ -34,15 +38,22 @@ benches: $(BLOCKS:%=build/benches/%/op.sp)
 build/benches/%/op.sp: designs/%.toml $(SOURCES) | $(PYTHON)
 	$(PYTHON) -m crisp benches $< -o build/benches/$*
 
+# SIGN-OFF CONFIGURATIONS
+config: $(BLOCKS:%=build/config/%.toml)
+
+build/config/%.toml: designs/%.toml signoff/%.limits.toml $(SOURCES) | $(PYTHON)
+	$(PYTHON) -m crisp config $< -o $@ $(if $(filter $*,$(LAID_OUT)),--layout) \
+		$(foreach file,$(INCLUDES_$*),--include $(file))
+
 # LAYOUT
-layout: $(BLOCKS:%=build/gds/%.gds)
+layout: $(LAID_OUT:%=build/gds/%.gds)
 
 build/gds/%.gds: designs/%.toml $(SOURCES)
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r crisp/layout.py -rd sizing=$< -rd gds=$@
 
 # LEF abstract, written by Magic from the GDS and committed beside its generator
-lef: $(BLOCKS:%=build/lef/%.lef)
+lef: $(LAID_OUT:%=build/lef/%.lef)
 
 build/lef/%.lef: build/gds/%.gds crisp/lef.tcl
 	@mkdir -p build/lef
@@ -80,28 +91,31 @@ model-check: | $(PYTHON)
 
 # OPTIMISER
 # The whole study runs outside CI and continues from build/optimise/ where it was stopped. The
-# tests run a two-trial study at tt.
+# tests run a two-trial study at tt. make optimise STUDY=stage16 runs the other block's.
+STUDY ?= stage4
 optimise: | $(PYTHON)
-	$(PYTHON) -m crisp optimise designs/stage4.toml --best designs/stage4_optimised.toml
+	$(PYTHON) -m crisp optimise designs/$(STUDY).toml --best designs/$(STUDY)_optimised.toml
 
 # SIGN-OFF
 signoff: build
-	signoff run signoff/stage4.toml
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 test: build
 	$(PYTHON) -m pytest -q
 	$(MAKE) guard-ring latchup wide-metal quality model-check
 	signoff run signoff/stage4.toml
+	signoff run signoff/stage16.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Copy the freshly built netlists, benches and LEF over the committed ones.
-update: netlist benches lef
+# Copy the freshly built netlists, benches, configurations and LEF over the committed ones.
+update: netlist benches config lef
 	for block in $(BLOCKS); do \
 		cp build/netlist/$$block.spice netlist/$$block.spice; \
 		mkdir -p benches/$$block; cp build/benches/$$block/*.sp benches/$$block/; \
-		mkdir -p lef; cp build/lef/$$block.lef lef/$$block.lef; \
+		cp build/config/$$block.toml signoff/$$block.toml; \
 	done
+	for block in $(LAID_OUT); do mkdir -p lef; cp build/lef/$$block.lef lef/$$block.lef; done
 
 clean:
 	rm -rf build

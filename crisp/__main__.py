@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, compare, fits, margins, netlist, optimise, parasitics, simulate, sizing
+from crisp import benches, compare, config, fits, margins, netlist, optimise, parasitics, simulate, sizing
 
 
 def main(argv=None):
@@ -16,6 +16,14 @@ def main(argv=None):
     emit_benches = commands.add_parser("benches", help="emit the block's testbench decks")
     emit_benches.add_argument("design")
     emit_benches.add_argument("-o", "--out", help="default benches/BLOCK/")
+
+    emit_config = commands.add_parser("config", help="emit the block's signoff configuration")
+    emit_config.add_argument("design")
+    emit_config.add_argument("-o", "--out", help="default signoff/BLOCK.toml")
+    emit_config.add_argument("--limits", help="the locked limits file, default signoff/BLOCK.limits.toml")
+    emit_config.add_argument("--layout", action="store_true", help="the block has a layout; else every row is judged on its schematic")
+    emit_config.add_argument("--include", action="append", default=[], metavar="FILE",
+                             help="one more file for the configuration to include, such as its faults; repeat for more")
 
     check = commands.add_parser("check", help="read a sizing and report the first bad field")
     check.add_argument("design")
@@ -47,7 +55,7 @@ def main(argv=None):
     study.add_argument("--csv", help="log of every trial, default runs/optimise/BLOCK.csv")
     study.add_argument("--best", help="write the best feasible sizing here")
     study.add_argument("--build", help="run folders and the study's storage, default build/optimise/BLOCK/")
-    study.add_argument("--no-start", dest="start", action="store_false", help="no trial proposed by the hand model")
+    study.add_argument("--no-start", dest="start", action="store_false", help="no first trial: neither the hand model's proposal nor, without [start] rules, the sizing itself")
     study.add_argument("--trials", type=int, help="default the study file's")
     study.add_argument("--corner", action="append", dest="corners", metavar="CORNER",
                        help="repeat for more; default every corner of the configuration")
@@ -77,6 +85,15 @@ def main(argv=None):
     elif args.command == "benches":
         for path in benches.write(design, args.out or Path("benches") / design.block):
             print(f"wrote {path}")
+    elif args.command == "config":
+        try:
+            path = config.write(design, args.out or Path("signoff") / f"{design.block}.toml",
+                                args.limits or f"signoff/{design.block}.limits.toml", args.layout, args.include,
+                                args.design)
+        except config.ConfigError as error:
+            print(f"crisp: {error}", file=sys.stderr)
+            return 2
+        print(f"wrote {path}")
     elif args.command == "margins":
         try:
             return margins.main(design, args.corners or list(simulate.CORNERS), args.build, args.csv)

@@ -120,6 +120,9 @@ def link(source, cascode, flip):
 
 # BUILD
 def build(sizes, path):
+    if sizes.capacitor.gate_plate != "top":
+        raise LayoutError(f"capacitor.gate_plate: the array draws the top plate on the gate, not the "
+                          f"{sizes.capacitor.gate_plate} plate")
     plan = Floorplan(sizes)
     place_array(plan)
     place_mirrors(plan)

@@ -49,11 +49,13 @@ TRANSISTORS = (
 )
 
 
-def capacitors(units):
-    """MIM units as (instance, top plate, bottom plate); the top plate faces the gate."""
+def capacitors(units, gate_plate="top"):
+    """MIM units as (instance, top plate, bottom plate), with the plate GATE_PLATE on the gate."""
     rows = [(f"xcin{k + 1}", "gp", "in") for k in range(units)]
     rows.append(("xcfb", "gn", "fb"))
     rows += [(f"xcgnd{k + 1}", "gn", "vss") for k in range(units - 1)]
+    if gate_plate == "bottom":
+        return [(instance, drive, gate) for instance, gate, drive in rows]
     return rows
 
 
@@ -74,7 +76,7 @@ def emit(sizing, generator="python -m crisp netlist"):
             f"w={_um(device.w)} l={_um(device.l)}{fingers}"
         )
     cap = sizing.capacitor
-    for instance, top, bottom in capacitors(cap.units):
+    for instance, top, bottom in capacitors(cap.units, cap.gate_plate):
         lines.append(f"{instance} {top} {bottom} cap_cmim w={_um(cap.w)} l={_um(cap.l)}")
     lines.append(f".ends {sizing.block}")
     return "\n".join(lines) + "\n"

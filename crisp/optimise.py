@@ -228,13 +228,16 @@ def _read_toml(path):
 def load_rows(config_path, sampled):
     """(rows the study judges, rows left to signoff sim, corner names) of a signoff configuration."""
     config = _read_toml(config_path)
-    tables = []
-    if "include" in config:
-        included = _read_toml(config["include"])
+    tables, corners = [], []
+    includes = config.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
+    if not isinstance(includes, list) or not all(isinstance(path, str) for path in includes):
+        raise OptimiseError(f"{config_path}: include: {includes!r} is not a file or a list of files")
+    for path in includes:
+        included = _read_toml(path)
         tables += included.get("spec", [])
-        corners = included.get("corner", [])
-    else:
-        corners = []
+        corners += included.get("corner", [])
     tables += config.get("spec", [])
     corners += config.get("corner", [])
     if not tables:
@@ -273,6 +276,28 @@ def load_rows(config_path, sampled):
 
 
 # SEARCH SPACE
+def design_values(study, design):
+    """The search parameters' values in DESIGN, device widths per finger; each must lie in its range."""
+    values = {}
+    for parameter in study.parameters:
+        parts = parameter.field.split(".")
+        if parameter.field == "bias.reference_na":
+            value = design.reference_na
+        elif parts[0] == "capacitor":
+            cap = design.capacitor
+            if parts[1] == "side" and cap.w != cap.l:
+                raise OptimiseError(f"capacitor.side: the unit of {design.block} is {cap.w:g} by {cap.l:g} um, not square")
+            value = cap.w if parts[1] in ("side", "w") else cap.l
+        else:
+            device = design[parts[1]]
+            value = {"w": device.w / device.ng, "l": device.l, "ng": device.ng}[parts[2]]
+        if not parameter.low - 1e-9 <= value <= parameter.high + 1e-9:
+            raise OptimiseError(f"{parameter.field}: {value:g} in {design.block} is outside the study's "
+                                f"{parameter.low:g} to {parameter.high:g}")
+        values[parameter.field] = int(value) if parameter.integer else round(value, 6)
+    return values
+
+
 def apply(start, values):
     """The sizing START with VALUES (field name to value) set, held to the kit's grid and ranges."""
     fingers = {name: {"w": device.w / device.ng, "l": device.l, "ng": device.ng}
@@ -542,7 +567,9 @@ def run_study(design_path, study_path, csv_path, build, best_path=None, start=Tr
             if proposal:
                 optuna_study.enqueue_trial(proposal)
         elif start:
-            log("start: the study file has no [start] rules, so no trial is proposed")
+            values = design_values(study, design)
+            optuna_study.enqueue_trial(values)
+            log("start: the study file has no [start] rules, so the sizing the study starts from is the first trial")
 
     best = _best(optuna_study, design, log)
     while True:

@@ -8,8 +8,10 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-TROUBLE = re.compile(r"error|stepping failed|singular matrix|timestep too small|no convergence",
-                     re.IGNORECASE)
+# A warning that gmin or source stepping failed is not trouble by itself: ngspice then falls back
+# to the deck's transient, and a run whose fallback fails prints an error. Signoff takes such a
+# run the same way.
+TROUBLE = re.compile(r"error|singular matrix|timestep too small|no convergence", re.IGNORECASE)
 
 # CORNERS
 # The seven corners of the specification: MOS process, MIM corner, temperature.
@@ -58,6 +60,14 @@ def header(corner="tt", vdd=1.2, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def trouble(log):
+    """The first line of an ngspice LOG that voids its run, or None."""
+    for line in log.splitlines():
+        if TROUBLE.search(line):
+            return line.strip()
+    return None
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
@@ -100,9 +110,9 @@ def run(deck, folder, corner="tt", vdd=1.2, cells=(), expect=(), seed=None):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{folder}: ngspice exited {result.returncode}")
-    trouble = [line for line in log.splitlines() if TROUBLE.search(line)]
-    if trouble:
-        raise SimulationError(f"{folder}: {trouble[0].strip()}")
+    line = trouble(log)
+    if line:
+        raise SimulationError(f"{folder}: {line}")
     figures = parse_figures(log)
     missing = [name for name in expect if name not in figures]
     if missing:

@@ -50,11 +50,18 @@ class Device:
     ng: int = 1
 
 
+# The plate of each MIM unit that faces the gate node. The kit's model puts a 55 mOhm contact
+# resistor and an inner node on the top plate's side; on a gate node, which sits behind tens of
+# gigaohms, that inner node leaves ngspice's operating point ill-conditioned (the stage16 note).
+GATE_PLATES = ("top", "bottom")
+
+
 @dataclass
 class Capacitor:
     units: int
     w: float
     l: float
+    gate_plate: str = "top"
 
     @property
     def unit_pf(self):
@@ -140,7 +147,13 @@ def _capacitor(table):
     for key, value in (("w", w), ("l", l)):
         _on_grid(value, f"capacitor.{key}")
         _in_range(value, *MIM_SIDE_UM, f"capacitor.{key}")
-    capacitor = Capacitor(units, w, l)
+    gate_plate = table.get("gate_plate", "top")
+    if gate_plate not in GATE_PLATES:
+        raise SizingError(f"capacitor.gate_plate: {gate_plate!r} is not one of {', '.join(GATE_PLATES)}")
+    unknown = set(table) - {"units", "w", "l", "gate_plate"}
+    if unknown:
+        raise SizingError(f"capacitor: unknown field {sorted(unknown)[0]!r}")
+    capacitor = Capacitor(units, w, l, gate_plate)
     if capacitor.unit_pf > MIM_MAX_PF:
         raise SizingError(f"capacitor: {capacitor.unit_pf:.2f} pF a unit is over the kit's {MIM_MAX_PF} pF")
     return capacitor
@@ -220,6 +233,7 @@ def dump(sizing, comment):
         f"units = {sizing.capacitor.units}",
         f"w = {_value(sizing.capacitor.w)}",
         f"l = {_value(sizing.capacitor.l)}",
+        f'gate_plate = "{sizing.capacitor.gate_plate}"',
     ]
     for name in DEVICES:
         device = sizing[name]

@@ -504,3 +504,32 @@ def test_response_figures_reject_a_bad_response(tmp_path):
         response_figures(tmp_path / "columns.txt")
     with pytest.raises(OSError):
         response_figures(tmp_path / "missing.txt")
+
+
+# RUN LOG
+FALLBACK_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+offset = 1.5
+"""
+
+
+def test_a_fallback_that_converges_keeps_its_run():
+    assert simulate.trouble(FALLBACK_LOG) is None
+
+
+def test_a_fallback_that_fails_voids_its_run():
+    log = FALLBACK_LOG.replace("Note: Transient op finished successfully",
+                               "Error: Transient op failed, timestep too small")
+    assert simulate.trouble(log) == "Error: Transient op failed, timestep too small"
+
+
+@pytest.mark.parametrize("line", ["Warning: singular matrix:  check node xdut.gp", "doAnalyses: TRAN:  Timestep too small",
+                                  "Warning: no convergence in op"])
+def test_other_trouble_voids_its_run(line):
+    assert simulate.trouble(FALLBACK_LOG + line + "\n") == line

@@ -155,6 +155,17 @@ def test_finger_without_contacts_fails(tmp_path):
     assert not (tmp_path / "x.gds").exists()
 
 
+def test_gate_on_the_bottom_plate_is_refused(tmp_path):
+    text = (ROOT / "designs" / "stage4.toml").read_text()
+    assert "\n[capacitor]\n" in text
+    sizing_path = tmp_path / "bottom.toml"
+    sizing_path.write_text(text.replace("\n[capacitor]\n", '\n[capacitor]\ngate_plate = "bottom"\n'))
+    result = draw(sizing_path, tmp_path / "x.gds")
+    assert result.returncode != 0
+    assert "capacitor.gate_plate" in result.stderr
+    assert not (tmp_path / "x.gds").exists()
+
+
 # LEF
 MAGICRC = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 

@@ -68,3 +68,23 @@ def test_sixteen_units():
     design = sizing.parse((ROOT / "designs" / "stage4.toml").read_text().replace("units = 4", "units = 16"))
     caps = [fields for fields in instances(netlist.emit(design)) if "cap_cmim" in fields]
     assert len(caps) == 32
+
+
+# STAGE16
+def test_stage16_units_and_name():
+    text = netlist.emit(sizing.load(ROOT / "designs" / "stage16.toml"))
+    assert ".subckt stage16 vdd vss in out fb vref ibias" in text and text.rstrip().endswith(".ends stage16")
+    caps = [fields for fields in instances(text) if "cap_cmim" in fields]
+    pairs = sorted((fields[1], fields[2]) for fields in caps)
+    assert pairs.count(("in", "gp")) == 16 and pairs.count(("fb", "gn")) == 1 and pairs.count(("vss", "gn")) == 15
+    assert len(caps) == 32
+
+
+def test_gate_plate_sets_which_plate_faces_the_gate():
+    design = sizing.load(ROOT / "designs" / "stage4.toml")
+    top = netlist.capacitors(4, "top")
+    bottom = netlist.capacitors(4, "bottom")
+    assert [row[0] for row in top] == [row[0] for row in bottom]
+    assert all((t[1], t[2]) == (b[2], b[1]) for t, b in zip(top, bottom))
+    assert {row[1] for row in top} == {"gp", "gn"} and {row[2] for row in bottom} == {"gp", "gn"}
+    assert netlist.capacitors(4) == top and design.capacitor.gate_plate == "top"

@@ -179,8 +179,7 @@ def test_a_corner_unlike_the_runners_is_refused(tmp_path):
                             'name = "ss_hot"\nprocess = "ss"\nvdd = 1.2\ntemp = 125', 1)
     assert edited != limits
     (tmp_path / "limits.toml").write_text(edited)
-    config = CONFIG.read_text().replace('include = "signoff/stage4.limits.toml"',
-                                        f'include = "{tmp_path / "limits.toml"}"')
+    config = CONFIG.read_text().replace('"signoff/stage4.limits.toml"', f'"{tmp_path / "limits.toml"}"')
     (tmp_path / "config.toml").write_text(config)
     with pytest.raises(optimise.OptimiseError, match="ss_hot differs"):
         optimise.load_rows(tmp_path / "config.toml", ("op",))
@@ -298,6 +297,61 @@ def test_the_model_proposes_the_first_trial(tmp_path, monkeypatch):
         assert float(first[name]) == pytest.approx(value)
 
 
+def without_start(tmp_path):
+    text = SHORT.read_text()
+    start = text[text.index("[start]"):text.index("[[parameter]]")]
+    path = tmp_path / "nostart.toml"
+    path.write_text(text.replace(start, ""))
+    return path
+
+
+def test_without_start_rules_the_sizing_is_the_first_trial(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", stand_in)
+    lines = []
+    optimise.run_study(DESIGN, without_start(tmp_path), tmp_path / "log.csv", tmp_path / "build", trials=2,
+                       log=lines.append)
+    first = optimise.read_log(tmp_path / "log.csv")[0]
+    design = sizing.load(DESIGN)
+    assert any(line.startswith("start: the study file has no [start] rules") for line in lines)
+    assert float(first["bias.reference_na"]) == design.reference_na
+    assert float(first["device.tail.w"]) == design["tail"].w
+    assert float(first["device.pair.w"]) == design["pair"].w / design["pair"].ng
+
+
+def test_without_start_no_first_trial_is_set(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", stand_in)
+    lines = []
+    optimise.run_study(DESIGN, without_start(tmp_path), tmp_path / "log.csv", tmp_path / "build", trials=1,
+                       log=lines.append, start=False)
+    assert not any(line.startswith("start:") for line in lines)
+
+
+@pytest.mark.parametrize("field, low, high, words", [
+    ("device.tail.w", 0.5, 2.795, "outside"),
+    ("device.tail.w", 2.805, 8.0, "outside"),
+    ("capacitor.side", 10.0, 40.0, None),
+    ("device.pair.ng", 1, 4, None),
+])
+def test_design_values_lie_in_their_range(field, low, high, words):
+    study = optimise.load_study(SHORT)
+    study.parameters = [optimise.Parameter(field, low, high, 0.005)]
+    design = sizing.load(DESIGN)
+    if words:
+        with pytest.raises(optimise.OptimiseError, match=words):
+            optimise.design_values(study, design)
+    else:
+        value = optimise.design_values(study, design)[field]
+        assert value == {"capacitor.side": 31.0, "device.pair.ng": 2}[field]
+
+
+def test_design_values_of_a_unit_that_is_not_square_are_refused():
+    study = optimise.load_study(SHORT)
+    study.parameters = [optimise.Parameter("capacitor.side", 10.0, 40.0, 0.5)]
+    design = sizing.parse(sizing.dump(sizing.load(DESIGN), "test").replace("l = 31\n", "l = 30\n"))
+    with pytest.raises(optimise.OptimiseError, match="not square"):
+        optimise.design_values(study, design)
+
+
 # SHORT STUDY ON THE BLOCK
 # Two trials at tt on stage4, run twice with the same seed, side by side.
 def test_two_trials_at_tt_repeat(tmp_path):
@@ -402,7 +456,8 @@ def test_a_stored_trial_the_reader_refuses_is_passed_over():
 
 @pytest.mark.parametrize("old, new, words", [
     ('name = "gain_mismatch"\n', "", "has no name"),
-    ('include = "signoff/stage4.limits.toml"', 'include = "signoff/none.limits.toml"', "cannot read"),
+    ('"signoff/stage4.limits.toml"', '"signoff/none.limits.toml"', "cannot read"),
+    ('include = ["signoff/stage4.limits.toml", "signoff/stage4.faults.toml"]', 'include = 4', "not a file"),
     ('figure = "ac.gain"\nmin = 3.92\nmax = 4.08\nunit = "V/V"\nsamples',
      'figure = "gain"\nmin = 3.92\nmax = 4.08\nunit = "V/V"\nsamples', "BENCH.FIGURE"),
 ])

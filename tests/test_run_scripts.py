@@ -151,3 +151,56 @@ def test_fold_probe_deck_measures_at_30_khz():
     deck = fold_probe.deck(sizing.load(ROOT / "designs" / "stage4.toml"))
     assert "meas ac fold_factor find delivered at=30000" in deck
     assert deck.index("meas ac fold_factor") < deck.index("* CURRENT INJECTION")
+
+
+# CORNER TABLE OF THE STAGE16 NOTE
+corner_table = script("corner_table", "runs/stage16/corner_table.py")
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def values_file(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
+def every_corner(row, value, unit="nA"):
+    return [f"{row},{corner},{value},{unit},schematic" for corner in corner_table.CORNERS]
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 1.0), (1.0, 2.0)])
+def test_corner_table_gives_least_and_greatest_in_either_order(tmp_path, first, second):
+    lines = every_corner("gain", 3.0, "V/V")
+    lines += [f'offset,"{corner}, 3sigma of 40 samples",{first if corner == "tt" else 5},mV,schematic'
+              for corner in corner_table.CORNERS]
+    lines += [f'offset,"{corner}, 3sigma of 40 samples",{second if corner == "tt" else 5},mV,schematic'
+              for corner in corner_table.CORNERS]
+    text = corner_table.table(corner_table.read(values_file(tmp_path, lines)), "t")
+    assert "     - 1 to 2" in text and "     - 5\n" in text and "     - 3\n" in text
+
+
+def test_corner_table_reads_only_the_schematic(tmp_path):
+    lines = every_corner("supply_current", 100) + ["supply_current,tt,900,nA,extracted"]
+    text = corner_table.table(corner_table.read(values_file(tmp_path, lines)), "t")
+    assert "900" not in text
+
+
+@pytest.mark.parametrize("lines, words", [
+    (every_corner("supply_current", 100)[:-1], "no value at fs_hot"),
+    (every_corner("supply_current", 100) + ["thd,tt,abc,%,schematic"], "not a number"),
+    (every_corner("supply_current", 100) + ["thd,tt,nan,%,schematic"], "not a number"),
+    (every_corner("supply_current", 100) + ["thd,nowhere,1,%,schematic"], "names no corner"),
+    ([], "no values"),
+])
+def test_corner_table_refuses_a_short_or_garbled_file(tmp_path, lines, words):
+    with pytest.raises(corner_table.TableError, match=words):
+        corner_table.table(corner_table.read(values_file(tmp_path, lines)), "t")
+
+
+def test_corner_table_refuses_a_missing_file_or_columns(tmp_path):
+    with pytest.raises(corner_table.TableError, match="cannot read"):
+        corner_table.read(tmp_path / "none.csv")
+    (tmp_path / "bad.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(corner_table.TableError, match="columns"):
+        corner_table.read(tmp_path / "bad.csv")
+    assert corner_table.main(["x", str(tmp_path / "none.csv"), "t"]) == 1

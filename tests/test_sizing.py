@@ -180,3 +180,20 @@ def test_a_finger_of_0_3_um_and_over_takes_the_5_nm_grid():
     assert sizing.parse(with_device("top_source", w=0.305))["top_source"].w == 0.305
     assert sizing.parse(with_device("pair", w=0.61, ng=2))["pair"].w == 0.61
     refused(with_device("pair", w=0.59, ng=2), "device.pair.w", "10 nm")
+
+
+# GATE PLATE
+def test_gate_plate_defaults_to_top_and_reads_bottom():
+    assert sizing.parse(DESIGN).capacitor.gate_plate == "top"
+    design = sizing.parse(edited("units = 4", 'units = 4\ngate_plate = "bottom"'))
+    assert design.capacitor.gate_plate == "bottom"
+    assert sizing.parse(sizing.dump(design, "again")).capacitor.gate_plate == "bottom"
+
+
+@pytest.mark.parametrize("value", ['"middle"', '"Top"', "1", '""'])
+def test_bad_gate_plate_is_refused(value):
+    refused(edited("units = 4", f"units = 4\ngate_plate = {value}"), "capacitor.gate_plate")
+
+
+def test_unknown_capacitor_field_is_refused():
+    refused(edited("units = 4", "units = 4\nplate = 2"), "capacitor", "'plate'")
