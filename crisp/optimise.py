@@ -318,7 +318,7 @@ def apply(start, values):
                                          l=fingers[name]["l"], ng=fingers[name]["ng"])
                for name, device in start.devices.items()}
     candidate = sizing.Sizing(start.block, start.kit,
-                              sizing.Capacitor(start.capacitor.units, capacitor["w"], capacitor["l"]),
+                              dataclasses.replace(start.capacitor, w=capacitor["w"], l=capacitor["l"]),
                               reference, devices, start.source)
     sizing.parse(sizing.dump(candidate, ""), "candidate")
     return candidate

@@ -8,10 +8,12 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-# A warning that gmin or source stepping failed is not trouble by itself: ngspice then falls back
-# to the deck's transient, and a run whose fallback fails prints an error. Signoff takes such a
-# run the same way.
-TROUBLE = re.compile(r"error|singular matrix|timestep too small|no convergence", re.IGNORECASE)
+# A run whose gmin and source stepping failed is voided even where the deck's transient fallback
+# then converges, which is stricter than signoff. In one sample of stage16 drawn with the top
+# plates on its gates, a fallback that ngspice reported as converged left the output 592 mV
+# below vref; with the bottom plates on the gates the same sample solves by Newton at 0.86 mV.
+TROUBLE = re.compile(r"error|stepping failed|singular matrix|timestep too small|no convergence",
+                     re.IGNORECASE)
 
 # CORNERS
 # The seven corners of the specification: MOS process, MIM corner, temperature.

@@ -519,17 +519,17 @@ offset = 1.5
 """
 
 
-def test_a_fallback_that_converges_keeps_its_run():
-    assert simulate.trouble(FALLBACK_LOG) is None
+def test_a_fallback_that_converges_still_voids_its_run():
+    assert simulate.trouble(FALLBACK_LOG) == "Warning: Dynamic gmin stepping failed"
 
 
-def test_a_fallback_that_fails_voids_its_run():
-    log = FALLBACK_LOG.replace("Note: Transient op finished successfully",
-                               "Error: Transient op failed, timestep too small")
-    assert simulate.trouble(log) == "Error: Transient op failed, timestep too small"
+def test_a_run_without_fallback_is_kept():
+    assert simulate.trouble("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+                            "offset = 1.5\n") is None
 
 
-@pytest.mark.parametrize("line", ["Warning: singular matrix:  check node xdut.gp", "doAnalyses: TRAN:  Timestep too small",
+@pytest.mark.parametrize("line", ["Error: Transient op failed, timestep too small",
+                                  "Warning: singular matrix:  check node xdut.gp", "doAnalyses: TRAN:  Timestep too small",
                                   "Warning: no convergence in op"])
 def test_other_trouble_voids_its_run(line):
-    assert simulate.trouble(FALLBACK_LOG + line + "\n") == line
+    assert simulate.trouble("offset = 1.5\n" + line + "\n") == line

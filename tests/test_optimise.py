@@ -218,6 +218,14 @@ def test_apply_holds_the_kits_limits(values, words):
         optimise.apply(sizing.load(DESIGN), values)
 
 
+def test_a_candidate_keeps_the_plate_on_the_gate():
+    design = sizing.load(ROOT / "designs" / "stage16.toml")
+    assert design.capacitor.gate_plate == "bottom"
+    candidate = optimise.apply(design, {"capacitor.side": 14.0, "device.tail.w": 3.5})
+    assert candidate.capacitor.gate_plate == "bottom" and candidate.capacitor.units == 16
+    assert candidate.capacitor.w == candidate.capacitor.l == 14.0
+
+
 def test_no_values_leave_the_start_as_it_is():
     design = sizing.load(DESIGN)
     assert sizing.dump(optimise.apply(design, {}), "x") == sizing.dump(design, "x")
