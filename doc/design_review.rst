@@ -248,3 +248,12 @@ and the layout generator refused: the kit's MOS PCell draws a finger under 0.3 u
 contacts unless its width is a multiple of 10 nm (0.155 um and 0.295 um fail as well, 0.17 um,
 0.18 um and 0.29 um draw). The sizing reader now refuses such a finger, with tests just either
 side, and the optimiser passes over a stored trial that the reader refuses (optimiser note).
+
+The kit's ``cap_cmim`` model hangs a 55 mOhm resistor and an inner node on the top plate. With
+the top plates on the gates, which the plan asks for as the plate with the smaller parasitic to
+the substrate, the sixteen units on each gate of stage16 left ngspice's operating point
+ill-conditioned: failed fallbacks in one to three of 280 mismatch samples a corner, and offsets
+tens of millivolts apart between equivalent decks of one sample. stage16's schematic puts the
+bottom plates on the gates, against the plan, and its op and ac benches then solve every sample
+by Newton. stage4's offset row moves by 0.06 mV between the two orientations. Which plate the
+layout of stage16 puts on its gates is open (stage16 note).

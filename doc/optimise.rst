@@ -330,3 +330,15 @@ tt twice side by side, which must give identical parameters. That last test take
 
 ``runs/optimise/mutate.py`` breaks the constraint code in 16 ways in copies of the project and
 runs the tests on each. At 3b76b88 (``runs/optimise/mutations.txt``) every one was caught.
+
+stage16
+-------
+
+The study of stage16 (``runs/optimise/stage16.study.toml``) has no ``[start]`` rules, so its
+first trial is the sizing it starts from, the hand-made ``designs/stage16.toml``; ``--no-start``
+leaves that out too. It judges the op and ac benches over 10 mismatch samples a corner, so the
+gain of every sample is held as well. Its run, its best trial and that trial judged by signoff
+sim are in the stage16 note. A candidate keeps the starting sizing's gate plate (a test holds
+it); the study's first runs, before that was so, drew the top plates on stage16's gates and were
+discarded. The tests also hold the first trial to the sizing's values, refuse a sizing value
+outside the study's range, and read a configuration that includes a list of files.

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Judge one sizing with signoff in a scratch clone of HEAD, with the sizing copied over
-# designs/stage4.toml and the configuration left as it is.
+# designs/BLOCK.toml, BLOCK being the sizing's block, and the configuration left as it is.
 #   sim: every bench on the schematic at every corner, the op and ac benches over 40 mismatch
 #        samples (signoff sim)
 #   run: the layout by the generator and the whole sign-off (signoff run); writes the run's
@@ -15,23 +15,26 @@ case "$mode" in sim|run) ;; *) echo "judge: mode $mode is not sim or run" >&2; e
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
+block=$(sed -n 's/^block = "\(.*\)"$/\1/p' "$sizing")
+[ -n "$block" ] || { echo "judge: $2 names no block" >&2; exit 2; }
 git clone -q "$root" "$scratch/tree"
 cd "$scratch/tree"
-cp "$sizing" designs/stage4.toml
+[ -f "signoff/$block.toml" ] || { echo "judge: no signoff/$block.toml" >&2; exit 2; }
+cp "$sizing" "designs/$block.toml"
 export TMPDIR="$scratch"
 clone=$(git rev-parse --short HEAD)
 
 # SCHEMATIC
 if [ "$mode" = sim ]; then
     make -s netlist benches PYTHON="$root/.venv/bin/python"
-    cp build/benches/stage4/*.sp benches/stage4/
+    cp build/benches/$block/*.sp benches/$block/
     {
-        echo "signoff sim on the schematic of $2, copied over designs/stage4.toml in a clone of $clone"
+        echo "signoff sim on the schematic of $2, copied over designs/$block.toml in a clone of $clone"
         for bench in op ac; do
-            signoff sim signoff/stage4.toml "$bench" --schematic --samples 40
+            signoff sim signoff/$block.toml "$bench" --schematic --samples 40
         done
         for bench in loop tran noise psrr gate_bias; do
-            signoff sim signoff/stage4.toml "$bench" --schematic
+            signoff sim signoff/$block.toml "$bench" --schematic
         done
     } > "$output"
     grep '^row ' "$output"
@@ -41,14 +44,14 @@ fi
 # LAYOUT AND SIGN-OFF
 make -s update PYTHON="$root/.venv/bin/python"
 status=0
-signoff run signoff/stage4.toml > "$scratch/signoff.txt" 2>&1 || status=$?
+signoff run signoff/$block.toml > "$scratch/signoff.txt" 2>&1 || status=$?
 {
-    echo "signoff run signoff/stage4.toml on $2, copied over designs/stage4.toml in a clone of $clone, exit $status"
+    echo "signoff run signoff/$block.toml on $2, copied over designs/$block.toml in a clone of $clone, exit $status"
     echo
     echo '```'
     tail -40 "$scratch/signoff.txt"
     echo '```'
     echo
-    cat build/signoff/stage4/spec/table.md
+    cat build/signoff/$block/spec/table.md
 } > "$output"
 tail -1 "$scratch/signoff.txt"
