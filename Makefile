@@ -103,8 +103,7 @@ signoff: build
 test: build
 	$(PYTHON) -m pytest -q
 	$(MAKE) guard-ring latchup wide-metal quality model-check
-	signoff run signoff/stage4.toml
-	signoff run signoff/stage16.toml
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -22,15 +22,19 @@ class ConfigError(ValueError):
     """A limits file or option the configuration cannot be made from; the message names it."""
 
 
+def read_toml(path, error=ConfigError):
+    """The TOML file at PATH; ERROR, naming the file, where it cannot be read or parsed."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as failure:
+        raise error(f"{path}: cannot read ({failure.strerror})") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not TOML ({failure})") from None
+
+
 def read_limits(path):
     """The specification's rows of the limits file at PATH, by name."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ConfigError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: not TOML ({error})") from None
+    data = read_toml(path)
     rows = {}
     for row in data.get("spec", []):
         if not isinstance(row, dict) or not isinstance(row.get("name"), str):
@@ -58,7 +62,7 @@ def _list(values):
 
 
 def _corners(path):
-    data = tomllib.loads(Path(path).read_text())
+    data = read_toml(path)
     names = [corner.get("name") for corner in data.get("corner", []) if isinstance(corner, dict)]
     if not names or not all(isinstance(name, str) for name in names):
         raise ConfigError(f"{path}: no named corners")

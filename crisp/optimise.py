@@ -13,12 +13,12 @@ import os
 import statistics
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from crisp import benches, model, netlist, simulate, sizing
+from crisp.config import read_toml
 
 GENERATOR = "python -m crisp optimise"
 
@@ -217,12 +217,7 @@ class Row:
 
 
 def _read_toml(path):
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise OptimiseError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise OptimiseError(f"{path}: not TOML ({error})") from None
+    return read_toml(path, OptimiseError)
 
 
 def load_rows(config_path, sampled):
