@@ -74,14 +74,16 @@ Widths and lengths are in um, the width over all fingers.
 Sizing
 ------
 
-The hand model gave the first cut: with sixteen units on a gate the crossover is
+The hand model set the direction: with sixteen units on a gate the crossover is
 ``gm / (2 pi C_load) / 16``, where ``C_load`` is the 1 pF load and the feedback unit in series
 with the other fifteen. With stage4's devices and sixteen units, the model put the crossover at
 5.3 to 8.2 kHz with stage4's 31 um unit and at 10.4 to 17.7 kHz with a 10 um unit, and the
 gate-bias corner ``fhp = G / (2 pi Cu)`` at 54 to 75 Hz on a 12 um unit
 (``runs/stage16/model.py``, output ``runs/stage16/model_first_look.txt``). The unit is therefore
-small, the element's conductance lower, and the tail wider. The steps from there were
-judged by signoff sim on the schematic, the op and ac benches over 40 mismatch samples at every
+small, the element's conductance lower, and the tail wider. The first cut below came from
+that and from schematic runs at single corners that are not kept (the lengths of the bottom
+cascode, the follower and the pseudo-resistor among them). It and the steps from it were judged
+by signoff sim on the schematic, the op and ac benches over 40 mismatch samples at every
 corner (``runs/stage16/steps.sh``, output ``runs/stage16/steps.txt``, clone of df0371b):
 
 .. list-table:: Sizing steps, worst corner of each row (ff_hot but where named)
@@ -131,7 +133,7 @@ corner (``runs/stage16/steps.sh``, output ``runs/stage16/steps.txt``, clone of d
      - -15.70
 
 The first cut met every row on the nominal schematic but held the gain only 0.001 V/V inside its
-limit, and 26 of the 280 mismatch samples missed it. The first step bought offset margin with a
+limit, and the gain of the worst mismatch sample missed it by 0.028 V/V. The first step bought offset margin with a
 larger unit and a more conductive element; the second bought the gain (see `Gain`_).
 
 The unit
