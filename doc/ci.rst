@@ -38,8 +38,8 @@ benches over 40 mismatch samples at every corner. Two of the benches run a trans
 periods (tran, and gate_bias for the settling of the gates), about 72 s each at tt on one
 core. Most of the faults check is the THD entry of the shorted pseudo-resistor, which runs the
 tran bench at the seven corners on the patched layout. DRC took 12 s, extraction 5 s and LVS
-1 s. The install time depends on the package index and varies from run to run. The run has no
-stage16 configuration yet, so its time will grow with the later issues.
+1 s. The install time depends on the package index and varies from run to run. That run had no
+stage16 configuration yet.
 
 The hand model added a comparison of a few seconds and an eighth planted fault that runs it.
 A fresh clone of c87300d on four cores of this machine (``taskset -c 0-3``), with an empty
@@ -51,6 +51,14 @@ The optimiser added a two-trial study of the block at tt, run twice side by side
 study's tests on a stand-in. A fresh clone of 7148871 on eight cores, with an empty HOME, ended
 with exit code 0 and SIGNOFF PASS: ``make test`` took 1186 s, the tests (357 passed and two
 expected failures) 164 s, the spec check 288 s and the faults check, 8 of 8 caught, 711 s.
+
+stage16 added its signoff run (schematic only, no faults) and the tests of the configuration
+generator. A fresh clone of e4ccc86 on two cores of this machine (``taskset -c 0,1``), with an
+empty HOME, ended with exit code 0 after 2207 s, SIGNOFF PASS for stage4 and SIGNOFF OPEN for
+stage16: ``make test`` took 2178 s, the tests (406 passed and two expected failures) 190 s,
+stage4's spec check 962 s and its faults check, 8 of 8 caught, 677 s, and stage16's spec check
+324 s. The optimiser's study of stage16 and other runs were using the six other cores at the
+time.
 
 Failures on record
 ------------------
