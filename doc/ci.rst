@@ -2,10 +2,10 @@ CI timing
 =========
 
 ``.ci/run`` makes a virtual environment, installs the package with its test extra, and runs
-``make test``. That builds the netlist, the benches, the layout and its LEF, runs the tests,
-the guard-ring, latch-up and wide-metal checks, the gate-net quality and the hand model's
-comparison (``make model-check``), runs ``signoff run signoff/stage4.toml`` and prints
-``signoff/pending``.
+``make test``. That builds the netlists, the benches and the signoff configurations of every
+block, stage4's layout and its LEF, runs the tests, the guard-ring, latch-up and wide-metal
+checks, the gate-net quality and the hand model's comparison (``make model-check``), runs
+``signoff run`` on stage4 and then on stage16, and prints ``signoff/pending``.
 
 The figures below come from one run of ``CI=true bash .ci/run`` on a fresh clone of 25b7ee2
 with an empty HOME, on two cores of this machine (``taskset -c 0,1``). It ended with exit code
