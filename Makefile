@@ -17,11 +17,11 @@ export PDK := $(KIT)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlist benches config layout lef picture guard-ring latchup wide-metal quality fits model-check optimise signoff test update clean
+.PHONY: all build netlist benches symbol config layout lef picture guard-ring latchup wide-metal quality fits model-check optimise signoff test update clean
 
 all: build signoff
 
-build: netlist benches config layout lef
+build: netlist benches symbol config layout lef
 
 $(PYTHON):
 	python3 -m venv .venv
@@ -37,6 +37,12 @@ benches: $(BLOCKS:%=build/benches/%/op.sp)
 
 build/benches/%/op.sp: designs/%.toml $(SOURCES) | $(PYTHON)
 	$(PYTHON) -m crisp benches $< -o build/benches/$*
+
+# XSCHEM SYMBOLS
+symbol: $(BLOCKS:%=build/xschem/%.sym)
+
+build/xschem/%.sym: designs/%.toml $(SOURCES) | $(PYTHON)
+	$(PYTHON) -m crisp symbol $< -o $@
 
 # SIGN-OFF CONFIGURATIONS
 config: $(BLOCKS:%=build/config/%.toml)
@@ -107,11 +113,12 @@ test: build
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Copy the freshly built netlists, benches, configurations and LEF over the committed ones.
-update: netlist benches config lef
+# Copy the freshly built netlists, benches, symbols, configurations and LEF over the committed ones.
+update: netlist benches symbol config lef
 	for block in $(BLOCKS); do \
 		cp build/netlist/$$block.spice netlist/$$block.spice; \
 		mkdir -p benches/$$block; cp build/benches/$$block/*.sp benches/$$block/; \
+		mkdir -p xschem; cp build/xschem/$$block.sym xschem/$$block.sym; \
 		cp build/config/$$block.toml signoff/$$block.toml; \
 	done
 	for block in $(LAID_OUT); do mkdir -p lef; cp build/lef/$$block.lef lef/$$block.lef; done

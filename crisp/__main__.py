@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, compare, config, fits, margins, netlist, optimise, parasitics, simulate, sizing
+from crisp import benches, compare, config, fits, margins, netlist, optimise, parasitics, simulate, sizing, symbol
 
 
 def main(argv=None):
@@ -16,6 +16,10 @@ def main(argv=None):
     emit_benches = commands.add_parser("benches", help="emit the block's testbench decks")
     emit_benches.add_argument("design")
     emit_benches.add_argument("-o", "--out", help="default benches/BLOCK/")
+
+    emit_symbol = commands.add_parser("symbol", help="emit the block's xschem symbol")
+    emit_symbol.add_argument("design")
+    emit_symbol.add_argument("-o", "--out", help="default xschem/BLOCK.sym")
 
     emit_config = commands.add_parser("config", help="emit the block's signoff configuration")
     emit_config.add_argument("design")
@@ -85,6 +89,9 @@ def main(argv=None):
     elif args.command == "benches":
         for path in benches.write(design, args.out or Path("benches") / design.block):
             print(f"wrote {path}")
+    elif args.command == "symbol":
+        path = symbol.write(design, args.out or Path("xschem") / f"{design.block}.sym")
+        print(f"wrote {path}")
     elif args.command == "config":
         try:
             path = config.write(design, args.out or Path("signoff") / f"{design.block}.toml",

@@ -107,6 +107,7 @@ def emit(sizing, limits_path, layout=False, includes=(), design_path=None):
 
     rebuilt = [(f"netlist/{block}.spice", f"build/netlist/{block}.spice"),
                (f"benches/{block}/*.sp", f"build/benches/{block}/*.sp"),
+               (f"xschem/{block}.sym", f"build/xschem/{block}.sym"),
                (f"signoff/{block}.toml", f"build/config/{block}.toml")]
     if layout:
         rebuilt.append((f"lef/{block}.lef", f"build/lef/{block}.lef"))

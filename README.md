@@ -20,10 +20,11 @@ The project needs the `signoff` command, which judges what the project builds: D
 
 | Path | Holds |
 |---|---|
-| `crisp/` | the tool (`python -m crisp netlist|benches|config|check|margins|quality DESIGN`, `python -m crisp fits`, `python -m crisp compare`, `python -m crisp optimise DESIGN`), the hand model, the optimiser, the layout generator and the LEF script |
+| `crisp/` | the tool (`python -m crisp netlist|benches|symbol|config|check|margins|quality DESIGN`, `python -m crisp fits`, `python -m crisp compare`, `python -m crisp optimise DESIGN`), the hand model, the optimiser, the layout generator and the LEF script |
 | `model/` | the device fits of the hand model, written by `make fits` |
 | `designs/` | sizings, one file a block, and the optimiser's sizing of stage4 beside the hand-made one |
 | `netlist/`, `benches/`, `lef/` | emitted netlists, decks and LEF, committed; `make update` renews them from `build/` |
+| `xschem/` | each block's symbol, emitted by `python -m crisp symbol` and committed, and stage4's ac testbench schematic, which places the symbol |
 | `rules/` | own layout checks in KLayout Python (`make guard-ring`, `make latchup`, `make wide-metal`), which read their GDS through `rules/check_input.py` |
 | `signoff/` | configurations, emitted by `python -m crisp config` and committed; the locked limits; stage4's planted faults, which its configuration includes; `pending` |
 | `doc/` | design notes: stage4, its layout, its gate-bias study, stage16, the hand model, the optimiser, the design review table, CI timing |
