@@ -32,9 +32,8 @@ def read_toml(path, error=ConfigError):
         raise error(f"{path}: not TOML ({failure})") from None
 
 
-def read_limits(path):
-    """The specification's rows of the limits file at PATH, by name."""
-    data = read_toml(path)
+def _rows(data, path):
+    """The specification's rows of the limits file DATA, read from PATH, by name."""
     rows = {}
     for row in data.get("spec", []):
         if not isinstance(row, dict) or not isinstance(row.get("name"), str):
@@ -61,8 +60,7 @@ def _list(values):
     return "[" + ", ".join(_string(value) for value in values) + "]"
 
 
-def _corners(path):
-    data = read_toml(path)
+def _corners(data, path):
     names = [corner.get("name") for corner in data.get("corner", []) if isinstance(corner, dict)]
     if not names or not all(isinstance(name, str) for name in names):
         raise ConfigError(f"{path}: no named corners")
@@ -73,8 +71,9 @@ def emit(sizing, limits_path, layout=False, includes=(), design_path=None):
     """The configuration of SIZING as TOML text. LIMITS_PATH is the locked limits file, relative to
     the project's root; INCLUDES are further files that it includes (faults)."""
     block = sizing.block
-    rows = read_limits(limits_path)
-    corners = _corners(limits_path)
+    limits = read_toml(limits_path)
+    rows = _rows(limits, limits_path)
+    corners = _corners(limits, limits_path)
     gain_low = _limit(rows, "gain", "min", limits_path)
     gain_high = _limit(rows, "gain", "max", limits_path)
     supply_high = _limit(rows, "supply_current", "max", limits_path)
@@ -154,10 +153,7 @@ def _settling_rows(layout):
         f"# means of out, gp and gn over that period within 1 mV of their means {span} periods earlier.",
     ]
     if not layout:
-        # Without a layout every row fails on the extracted netlist and must stand in the pending
-        # list, and the locked pending list holds only the specification's rows and the two
-        # mismatch rows. So the settling rows are printed, on the schematic, and gate nothing
-        # until the layout exists.
+        # Without a layout every row's extracted item fails and must stand in the pending list.
         lines += ["# No layout yet: the locked pending list cannot hold these rows, so they are printed on the",
                   "# schematic and gate nothing until the layout exists."]
     for node, bench in (("out", "tran"), ("gp", "gate_bias"), ("gn", "gate_bias")):

@@ -8,20 +8,15 @@
 # Usage: runs/optimise/judge.sh sim|run SIZING OUTPUT
 set -euo pipefail
 mode=$1
-root=$(cd "$(dirname "$0")/../.." && pwd)
 sizing=$(realpath "$2")
 output=$(realpath -m "$3")
 case "$mode" in sim|run) ;; *) echo "judge: mode $mode is not sim or run" >&2; exit 2 ;; esac
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-
 block=$(sed -n 's/^block = "\(.*\)"$/\1/p' "$sizing")
 [ -n "$block" ] || { echo "judge: $2 names no block" >&2; exit 2; }
-git clone -q "$root" "$scratch/tree"
-cd "$scratch/tree"
+
+source "$(dirname "$0")/../scratch_clone.sh"
 [ -f "signoff/$block.toml" ] || { echo "judge: no signoff/$block.toml" >&2; exit 2; }
 cp "$sizing" "designs/$block.toml"
-export TMPDIR="$scratch"
 clone=$(git rev-parse --short HEAD)
 
 # SCHEMATIC

@@ -4,13 +4,8 @@
 # The stage16 note computes the closed-loop gain from it by hand.
 # Usage: runs/stage16/loop_phase.sh OUTPUT
 set -euo pipefail
-root=$(cd "$(dirname "$0")/../.." && pwd)
 output=$(realpath -m "$1")
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-git clone -q "$root" "$scratch/tree"
-cd "$scratch/tree"
-export TMPDIR="$scratch"
+source "$(dirname "$0")/../scratch_clone.sh"
 make -s netlist PYTHON="$root/.venv/bin/python" >/dev/null
 line='let loop_gain_200 = 20 \* log10(magnitude_200)'
 grep -q "^$line" benches/stage16/loop.sp

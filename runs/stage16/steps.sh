@@ -6,15 +6,10 @@
 # tried on the sizing and not kept.
 # Usage: runs/stage16/steps.sh steps|probes OUTPUT
 set -euo pipefail
-root=$(cd "$(dirname "$0")/../.." && pwd)
 list=$1
 output=$(realpath -m "$2")
 case "$list" in steps|probes) ;; *) echo "steps: list $list is not steps or probes" >&2; exit 2 ;; esac
-scratch=$(mktemp -d)
-trap 'rm -rf "$scratch"' EXIT
-git clone -q "$root" "$scratch/tree"
-cd "$scratch/tree"
-export TMPDIR="$scratch"
+source "$(dirname "$0")/../scratch_clone.sh"
 python="$root/.venv/bin/python"
 cp designs/stage16.toml "$scratch/stage16.toml"
 
