@@ -6,18 +6,22 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 # must not share that folder: each run gets its own TMPDIR.
 KLAYOUT = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
-BLOCKS := stage4 stage16
-# Blocks with a layout. The others are held to every row on their schematic.
-LAID_OUT := stage4
-# Files that a block's configuration includes beside its limits: its planted faults.
-INCLUDES_stage4 := signoff/stage4.faults.toml
+# The blocks, and those of them with a layout, from the block table. The others are held to every
+# row on their schematic. The system's python3 reads the table, because make parses this file
+# before the venv exists.
+BLOCK_TABLE := blocks.toml
+BLOCKS := $(shell python3 -m crisp.blocks names)
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot read the block table $(BLOCK_TABLE))
+endif
+LAID_OUT := $(shell python3 -m crisp.blocks laid-out)
 SOURCES := $(wildcard crisp/*.py)
 
 export PDK := $(KIT)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlist benches symbol config layout lef picture guard-ring latchup wide-metal quality fits model-check optimise signoff test update clean
+.PHONY: all build netlist benches symbol config layout lef picture guard-ring latchup wide-metal quality fits model-check optimise sim signoff test update clean
 
 all: build signoff
 
@@ -47,9 +51,8 @@ build/xschem/%.sym: designs/%.toml $(SOURCES) | $(PYTHON)
 # SIGN-OFF CONFIGURATIONS
 config: $(BLOCKS:%=build/config/%.toml)
 
-build/config/%.toml: designs/%.toml signoff/%.limits.toml $(SOURCES) | $(PYTHON)
-	$(PYTHON) -m crisp config $< -o $@ $(if $(filter $*,$(LAID_OUT)),--layout) \
-		$(foreach file,$(INCLUDES_$*),--include $(file))
+build/config/%.toml: designs/%.toml signoff/%.limits.toml $(BLOCK_TABLE) $(SOURCES) | $(PYTHON)
+	$(PYTHON) -m crisp config $< -o $@
 
 # LAYOUT
 layout: $(LAID_OUT:%=build/gds/%.gds)
@@ -101,6 +104,19 @@ model-check: | $(PYTHON)
 STUDY ?= stage4
 optimise: | $(PYTHON)
 	$(PYTHON) -m crisp optimise designs/$(STUDY).toml --best designs/$(STUDY)_optimised.toml
+
+# ONE BENCH AT ONE CORNER
+# signoff sim prints every figure of the deck and each row that the bench feeds, with its unit.
+BLOCK ?= stage4
+BENCH ?= ac
+CORNER ?= tt
+NETLIST ?= schematic
+SAMPLES ?= 0
+sim: build
+	$(if $(filter schematic extracted,$(NETLIST)),,$(error NETLIST must be schematic or extracted, not $(NETLIST)))
+	$(if $(filter $(BLOCK),$(BLOCKS)),,$(error BLOCK must be one of $(BLOCKS), not $(BLOCK)))
+	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) \
+		$(if $(filter schematic,$(NETLIST)),--schematic)
 
 # SIGN-OFF
 signoff: build

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, compare, config, fits, margins, netlist, optimise, parasitics, simulate, sizing, symbol
+from crisp import benches, blocks, compare, config, fits, margins, netlist, optimise, parasitics, simulate, sizing, symbol
 
 
 def main(argv=None):
@@ -25,9 +25,9 @@ def main(argv=None):
     emit_config.add_argument("design")
     emit_config.add_argument("-o", "--out", help="default signoff/BLOCK.toml")
     emit_config.add_argument("--limits", help="the locked limits file, default signoff/BLOCK.limits.toml")
-    emit_config.add_argument("--layout", action="store_true", help="the block has a layout; else every row is judged on its schematic")
-    emit_config.add_argument("--include", action="append", default=[], metavar="FILE",
-                             help="one more file for the configuration to include, such as its faults; repeat for more")
+    emit_config.add_argument("--blocks", default=blocks.TABLE,
+                             help=f"the block table, which says whether the block is laid out and what else its "
+                                  f"configuration includes; default {blocks.TABLE}")
 
     check = commands.add_parser("check", help="read a sizing and report the first bad field")
     check.add_argument("design")
@@ -94,10 +94,11 @@ def main(argv=None):
         print(f"wrote {path}")
     elif args.command == "config":
         try:
+            block = blocks.find(design.block, args.blocks)
             path = config.write(design, args.out or Path("signoff") / f"{design.block}.toml",
-                                args.limits or f"signoff/{design.block}.limits.toml", args.layout, args.include,
+                                args.limits or f"signoff/{design.block}.limits.toml", block.layout, block.includes,
                                 args.design)
-        except config.ConfigError as error:
+        except (blocks.BlockError, config.ConfigError) as error:
             print(f"crisp: {error}", file=sys.stderr)
             return 2
         print(f"wrote {path}")

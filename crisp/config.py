@@ -140,11 +140,11 @@ def emit(sizing, limits_path, layout=False, includes=(), design_path=None):
         f"corners = {corner_list}",
         'about = "supply current with the reference current and any current out of vref, every mismatch sample"',
     ]
-    lines += _settling_rows(layout)
+    lines += _settling_rows()
     return "\n".join(lines) + "\n"
 
 
-def _settling_rows(layout):
+def _settling_rows():
     total, span = benches.PERIODS, benches.SETTLE_PERIODS
     vpp = benches.OUTPUT_VPP
     lines = [
@@ -152,10 +152,6 @@ def _settling_rows(layout):
         f"# THD is taken over the last of {total} periods under the {vpp:g} Vpp drive. These rows hold the cycle",
         f"# means of out, gp and gn over that period within 1 mV of their means {span} periods earlier.",
     ]
-    if not layout:
-        # Without a layout every row's extracted item fails and must stand in the pending list.
-        lines += ["# No layout yet: the locked pending list cannot hold these rows, so they are printed on the",
-                  "# schematic and gate nothing until the layout exists."]
     for node, bench in (("out", "tran"), ("gp", "gate_bias"), ("gn", "gate_bias")):
         lines += [
             "[[spec]]",
@@ -163,10 +159,6 @@ def _settling_rows(layout):
             f'figure = "{bench}.{node}_drift"',
             "max = 1.0",
             'unit = "mV"',
-        ]
-        if not layout:
-            lines.append("stretch = true")
-        lines += [
             f'about = "drift of the cycle mean of {node} over the last {span} periods at {vpp:g} Vpp"',
             "",
         ]
@@ -174,7 +166,8 @@ def _settling_rows(layout):
 
 
 def write(sizing, path, limits_path, layout=False, includes=(), design_path=None):
+    text = emit(sizing, limits_path, layout, includes, design_path)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(emit(sizing, limits_path, layout, includes, design_path))
+    path.write_text(text)
     return path

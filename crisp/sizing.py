@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from crisp import blocks
+
 GRID_UM = 0.005
 # The kit's MOS PCells leave the contact strips of a finger narrower than 0.3 um bare unless
 # its width is a multiple of 10 nm, so such a finger takes the coarser grid.
@@ -179,13 +181,15 @@ def parse(text, source="<text>"):
         raise SizingError(f"{source}: not TOML ({error})") from None
 
     block = data.get("block")
-    if not isinstance(block, str) or not block:
+    if block is None or block == "":
         raise SizingError("block: missing")
+    if not isinstance(block, str) or not blocks.NAME.fullmatch(block):
+        raise SizingError(f"block: {block!r} is not a plain name (a letter, then letters, digits and underscores)")
     kit = data.get("kit")
     if kit is None:
         raise SizingError("kit: missing")
     if kit not in KITS:
-        raise SizingError(f"kit: unknown kit {kit!r}")
+        raise SizingError(f"kit: unknown kit {kit!r}; the known kits are {', '.join(sorted(KITS))}")
 
     capacitor = _capacitor(data.get("capacitor"))
     reference_na = _reference(data.get("bias"))

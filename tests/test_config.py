@@ -22,14 +22,37 @@ def rows(text):
 
 
 # THE COMMITTED CONFIGURATIONS
-# signoff compares them with a fresh build ([[rebuilt]]); these say which options made them.
-def test_stage4_configuration_is_the_committed_one():
-    text = emitted(STAGE4, True, ["signoff/stage4.faults.toml"])
-    assert text == (ROOT / "signoff" / "stage4.toml").read_text()
+# signoff compares them with a fresh build ([[rebuilt]]); the command's defaults must make them.
+@pytest.mark.parametrize("block", ["stage4", "stage16"])
+def test_the_command_with_its_defaults_writes_the_committed_configuration(tmp_path, block):
+    out = tmp_path / f"{block}.toml"
+    result = subprocess.run([sys.executable, "-m", "crisp", "config", f"designs/{block}.toml", "-o", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == (ROOT / "signoff" / f"{block}.toml").read_text()
 
 
-def test_stage16_configuration_is_the_committed_one():
-    assert emitted(STAGE16, False) == (ROOT / "signoff" / "stage16.toml").read_text()
+def test_the_block_table_says_what_the_configuration_holds(tmp_path):
+    table = tmp_path / "blocks.toml"
+    table.write_text('[stage16]\nlayout = true\ninclude = ["signoff/other.toml"]\n')
+    out = tmp_path / "stage16.toml"
+    result = subprocess.run([sys.executable, "-m", "crisp", "config", "designs/stage16.toml", "-o", str(out),
+                             "--blocks", str(table)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    data = tomllib.loads(out.read_text())
+    assert data["cell"][0]["layout"] == "build/gds/stage16.gds"
+    assert data["include"] == ["signoff/stage16.limits.toml", "signoff/other.toml"]
+
+
+def test_a_block_not_in_the_table_is_refused_and_nothing_written(tmp_path):
+    table = tmp_path / "blocks.toml"
+    table.write_text("[stage4]\nlayout = true\n")
+    out = tmp_path / "stage16.toml"
+    result = subprocess.run([sys.executable, "-m", "crisp", "config", "designs/stage16.toml", "-o", str(out),
+                             "--blocks", str(table)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "no block 'stage16'" in result.stderr
+    assert not out.exists()
 
 
 # CONTENT
@@ -53,8 +76,14 @@ def test_a_block_without_layout_is_judged_on_its_schematic():
     assert cell["layout"] == "" and "lef" not in cell
     assert cell["schematic"] == "build/netlist/stage16.spice"
     assert not any("lef" in item["committed"] for item in data["rebuilt"])
+
+
+# A stretch row gates nothing; without a layout the settling rows stand in the pending list.
+@pytest.mark.parametrize("layout", [True, False])
+def test_the_settling_rows_are_binding_with_or_without_a_layout(layout):
+    data = tomllib.loads(emitted(STAGE16, layout))
     settling = [row for row in data["spec"] if row["name"].endswith("_settling")]
-    assert len(settling) == 3 and all(row["stretch"] for row in settling)
+    assert len(settling) == 3 and not any(row.get("stretch") for row in settling)
 
 
 def test_a_block_with_layout_has_its_lef_and_binding_settling_rows():

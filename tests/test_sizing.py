@@ -88,8 +88,8 @@ def test_largest_unit_capacitor():
 
 
 # BAD INPUT
-def test_wrong_kit_is_refused():
-    refused(edited('kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit", "nokit")
+def test_wrong_kit_is_refused_naming_the_known_kits():
+    refused(edited('kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit", "nokit", "the known kits are ihp-sg13g2")
 
 
 def test_missing_kit_is_refused():
@@ -138,6 +138,24 @@ def test_garbled_file_is_refused():
 def test_missing_file_is_refused(tmp_path):
     with pytest.raises(sizing.SizingError, match="cannot read"):
         sizing.load(tmp_path / "absent.toml")
+
+
+# BLOCK NAME
+# The name becomes a subcircuit, file names and signoff keys.
+@pytest.mark.parametrize("name", ["../../x", "stage 4", "stage4.v2", "4stage", "stage-4", "stage4\\n"])
+def test_a_block_name_that_is_not_plain_is_refused(name):
+    refused(edited('block = "stage4"', f'block = "{name}"'), "block", "not a plain name")
+
+
+def test_an_empty_or_missing_block_name_is_refused():
+    refused(edited('block = "stage4"', 'block = ""'), "block: missing")
+    refused(edited('block = "stage4"\n', ""), "block: missing")
+    refused(edited('block = "stage4"', "block = 4"), "block", "not a plain name")
+
+
+def test_a_new_plain_block_name_is_taken():
+    assert sizing.parse(edited('block = "stage4"', 'block = "stage7"')).block == "stage7"
+    assert sizing.parse(edited('block = "stage4"', 'block = "S_7b"')).block == "S_7b"
 
 
 # REFERENCE CURRENT
