@@ -21,7 +21,7 @@ export PDK := $(KIT)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all build netlist benches symbol config layout lef picture guard-ring latchup wide-metal quality fits model-check optimise sim signoff test update clean
+.PHONY: all build netlist benches symbol config layout lef picture guard-ring latchup wide-metal quality fits model-check optimise sim record corners signoff test update clean
 
 all: build signoff
 
@@ -117,6 +117,17 @@ sim: build
 	$(if $(filter $(BLOCK),$(BLOCKS)),,$(error BLOCK must be one of $(BLOCKS), not $(BLOCK)))
 	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) \
 		$(if $(filter schematic,$(NETLIST)),--schematic)
+
+# RECORDS OF THE SIGN-OFF RUNS
+# record runs signoff on one block in a clone of HEAD and commits nothing; corners formats the
+# tables of the docs from the records under runs/BLOCK/signoff/.
+record: | $(PYTHON)
+	runs/signoff_record.sh $(BLOCK)
+
+corners: | $(PYTHON)
+	for block in $(BLOCKS); do \
+		$(PYTHON) -m crisp corners runs/$$block/signoff/ -o doc/$${block}_corners.rst || exit 1; \
+	done
 
 # SIGN-OFF
 signoff: build

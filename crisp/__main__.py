@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, blocks, compare, config, fits, margins, netlist, optimise, parasitics, simulate, sizing, symbol
+from crisp import benches, blocks, compare, config, fits, margins, netlist, optimise, parasitics, records, simulate, sizing, symbol
 
 
 def main(argv=None):
@@ -66,7 +66,13 @@ def main(argv=None):
     study.add_argument("--workers", type=int, help="ngspice runs at once, default one a core")
     study.add_argument("--stop-at-feasible", action="store_true", help="stop after the first feasible trial")
 
+    corner_tables = commands.add_parser("corners", help="the tables of a recorded signoff run, for the docs")
+    corner_tables.add_argument("record", help="the run's record, runs/BLOCK/signoff/")
+    corner_tables.add_argument("-o", "--out", help="default standard output")
+
     args = parser.parse_args(argv)
+    if args.command == "corners":
+        return records.main(args.record, args.out)
     if args.command == "fits":
         return fits.main(args.out, args.build)
     if args.command == "compare":

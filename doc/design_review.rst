@@ -257,3 +257,52 @@ tens of millivolts apart between equivalent decks of one sample. stage16's schem
 bottom plates on the gates, against the plan, and its op and ac benches then solve every sample
 by Newton. stage4's offset row moves by 0.06 mV between the two orientations. Which plate the
 layout of stage16 puts on its gates is open (stage16 note).
+
+Found by a trial as a new user
+------------------------------
+
+A fresh clone of f23eee7 was tried by following the README with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A block name was used as a path and a subcircuit name unchecked. ``block = "../../x"``
+       made ``python -m crisp netlist`` write ``x.spice`` two folders above ``netlist/``, and
+       ``block = "stage 4"`` emitted a broken ``.subckt`` line.
+     - The sizing reader refuses a name that is not a letter followed by letters, digits and
+       underscores, before anything is written.
+     - ``tests/test_sizing.py`` (six bad names, an empty and a missing one, two new plain
+       names) and ``tests/test_commands.py``, which runs every subcommand that reads a sizing
+       and the layout generator on ``../../x`` and finds nothing written.
+   * - 2
+     - The README's ``python -m crisp config designs/stage4.toml`` wrote a schematic-only
+       configuration over the committed one, without layout, LEF or faults, because the
+       Makefile passed ``--layout`` and ``--include`` from lists of its own.
+     - ``blocks.toml`` says once which blocks are laid out and what each configuration
+       includes. The Makefile and the config command both read it, and the command has no
+       such options.
+     - ``tests/test_commands.py`` runs each emit command of the README in a commit of the
+       tracked files and finds ``git status`` clean, and finds a stale committed netlist.
+       ``tests/test_blocks.py`` holds the Makefile's block lists to the table.
+   * - 4
+     - stage4's results table was typed by hand from a sign-off run 46 commits back, of which
+       ``runs/`` held no record, and stage16's generated table used the rows' internal names
+       and uneven digits.
+     - ``runs/signoff_record.sh`` runs signoff in a clone and commits signoff's own
+       ``table.md``, ``values.csv`` and spec check under ``runs/BLOCK/signoff/``.
+       ``python -m crisp corners`` formats both blocks' tables from these records, quoting
+       signoff's worst value, place and status.
+     - ``tests/test_records.py`` (formatting, the margin to the nearer limit in both orders,
+       missing and garbled records, and the committed tables equal to the generator's).
+   * - 5
+     - stage16's settling rows had been made stretch rows, which gate nothing, because the
+       locked pending list could not hold them while stage16 has no layout.
+     - The rows are binding in every configuration and stand in ``signoff/pending`` with
+       their schematic figures until the layout exists.
+     - ``tests/test_config.py`` and signoff's lock check of the pending list.

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -51,3 +52,30 @@ def test_every_klayout_run_has_an_empty_temporary_folder_of_its_own(tmp_path):
 def test_a_failed_klayout_run_fails_its_line(tmp_path, code):
     line = klayout_lines()[0]
     assert run_stubbed(tmp_path, line, code) == code
+
+
+# ONE BENCH AT ONE CORNER
+def test_one_bench_prints_its_rows_with_their_units():
+    result = subprocess.run(["make", "-s", "sim", "BLOCK=stage4", "BENCH=ac", "CORNER=tt"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^row gain, met on the schematic: 3\.9\d* V/V \(at least 3\.92, at most 4\.08\) at tt",
+                     result.stdout, re.M)
+    assert re.search(r"^row bandwidth, met on the schematic: [\d.]+ kHz", result.stdout, re.M)
+
+
+@pytest.mark.parametrize("words, shown", [
+    (["NETLIST=extracted"], "signoff sim signoff/stage4.toml ac --corner tt --samples 0"),
+    (["BLOCK=stage16", "BENCH=op", "CORNER=ff_hot", "SAMPLES=40"],
+     "signoff sim signoff/stage16.toml op --corner ff_hot --samples 40 --schematic"),
+])
+def test_one_bench_command_line(words, shown):
+    printed = subprocess.run(["make", "-n", "sim", *words], cwd=ROOT, capture_output=True, text=True, check=True)
+    lines = printed.stdout.replace("\\\n", " ").split("\n")
+    assert any(" ".join(line.split()) == shown for line in lines), printed.stdout
+
+
+@pytest.mark.parametrize("word, words", [("NETLIST=layout", "NETLIST must be"), ("BLOCK=stage7", "BLOCK must be")])
+def test_one_bench_refuses_a_bad_choice(word, words):
+    result = subprocess.run(["make", "-n", "sim", word], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and words in result.stderr
