@@ -49,8 +49,10 @@ def main(argv=None):
 
     model_check = commands.add_parser("compare", help="the hand model against ngspice at tt")
     model_check.add_argument("designs", nargs="*", default=list(compare.SIZINGS),
-                             help="sizing files; default the three of the comparison")
+                             help="sizing files; default those of the comparison under runs/model/")
     model_check.add_argument("--csv", help="also write the rows to this CSV file")
+    model_check.add_argument("--misses", default=compare.MISSES,
+                             help=f"the list of misses left out of the verdict, default {compare.MISSES}")
     model_check.add_argument("--build", default="build/model", help="default build/model/")
 
     study = commands.add_parser("optimise", help="size a block with an Optuna study on the schematic")
@@ -76,7 +78,7 @@ def main(argv=None):
     if args.command == "fits":
         return fits.main(args.out, args.build)
     if args.command == "compare":
-        return compare.main(args.designs, args.build, args.csv)
+        return compare.main(args.designs, args.build, args.csv, misses_path=args.misses)
     if args.command == "optimise":
         block = Path(args.design).stem
         return optimise.main(args.design, args.study or f"runs/optimise/{block}.study.toml",

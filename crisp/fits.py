@@ -22,7 +22,16 @@ STEP_V = 0.005
 TOP_V = 1.2
 LEVELS = (0.01, 0.03, 0.1, 0.3, 1.0, 3.0)   # inversion levels of the stored tables
 COMMAND = "python -m crisp fits"
-PARAMETERS = ("ids", "gm", "cgg", "ige")
+# The model's cgg is the intrinsic figure; the overlaps to source and drain are added to it.
+PARAMETERS = ("ids", "gm", "cgg", "cgsol", "cgdol", "ige")
+
+# DRAIN SWEEP
+# The thin-oxide devices (mirrors, cascodes, tail and pair) are swept in the drain at the gate
+# voltage of each stored inversion level, and gds/ID is stored at these |V_DS| points.
+DRAIN_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# The steps are fine near the knee, where gds/ID falls by a decade in 0.1 V.
+DRAIN_POINTS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9)
+DRAIN_TOP_V = 0.9
 
 
 class FitError(RuntimeError):
@@ -82,8 +91,25 @@ def deck(model, corner):
     return "\n".join(lines) + "\n"
 
 
-def sweep(model, corner, folder):
-    """Run the sweep through spicelib in FOLDER, one ngspice thread; return {trace: array}."""
+def drain_deck(model, corner, gates):
+    """Drain sweep of every geometry at the gate voltages GATES[index][level] (|V_GS|, V)."""
+    sign = -1 if model.endswith("pmos") else 1
+    lines = [f"{model} drain sweep for the hand model at {corner}", simulate.header(corner).rstrip("\n"),
+             "vd d 0 0"]
+    saves = []
+    for index, (w, l) in enumerate(geometries(model)):
+        for level, gate in enumerate(gates[index]):
+            name = f"{index}_{level}"
+            lines += [f"vg{name} g{name} 0 {sign * gate:.6g}", f"x{name} d g{name} 0 0 {model} w={w}u l={l}u"]
+            saves += [f"{instance(name, model)}[{parameter}]" for parameter in ("ids", "gds")]
+    lines += [".save v(d) " + " ".join(saves),
+              f".dc vd 0 {sign * DRAIN_TOP_V} {sign * STEP_V}",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep(text, folder):
+    """Run the deck TEXT through spicelib in FOLDER, one ngspice thread; return {trace: array}."""
     from spicelib import RawRead
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
@@ -92,7 +118,7 @@ def sweep(model, corner, folder):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     netlist = folder / "sweep.sp"
-    netlist.write_text(deck(model, corner))
+    netlist.write_text(text)
     # spicelib starts ngspice in this process's environment. Its default compatibility mode
     # (-D ngbehavior) is meant for netlists of other simulators, so it is switched off.
     os.environ.update(PDK=simulate.KIT, SPICE_USERINIT_DIR=str(simulate.kit_folder()), OMP_NUM_THREADS="1")
@@ -143,13 +169,14 @@ def fit_geometry(traces, index, model, w, l, thermal):
 
     gm = trace(traces, index, model, "gm")
     gate = trace(traces, index, model, "ige")
+    cgg = sum(trace(traces, index, model, name) for name in ("cgg", "cgsol", "cgdol"))
     slope = np.abs(np.gradient(gate, vgs))
     table = {name: [] for name in ("vgs", "gm_ratio", "cgg", "ig", "ig_slope")}
     for level in LEVELS:
         at = float(np.interp(math.log(level * spec), np.log(np.maximum(ids, 1e-30)), vgs))
         table["vgs"].append(at)
         table["gm_ratio"].append(float(np.interp(at, vgs, gm / ids)) * thermal / kappa / moderation(level))
-        table["cgg"].append(float(np.interp(at, vgs, trace(traces, index, model, "cgg"))))
+        table["cgg"].append(float(np.interp(at, vgs, cgg)))
         table["ig"].append(float(np.interp(at, vgs, gate)))
         table["ig_slope"].append(float(np.interp(at, vgs, slope)))
     return {"w": w, "l": l, "kappa": kappa, "vt0": vt0, "i_spec": spec,
@@ -161,13 +188,32 @@ def round_figure(value, digits=5):
     return float(f"{value:.{digits}g}")
 
 
+def drain_ratios(traces, name, model):
+    """gds/ID (1/V) of the drain sweep's instance NAME at each of DRAIN_POINTS."""
+    vds = np.abs(traces["v(d)"])
+    ids = trace(traces, name, model, "ids")
+    gds = trace(traces, name, model, "gds")
+    ratios = []
+    for point in DRAIN_POINTS:
+        current, conductance = float(np.interp(point, vds, ids)), float(np.interp(point, vds, gds))
+        if current <= 0 or conductance <= 0:
+            raise FitError(f"{model} x{name}: drain current {current:.3g} A and gds {conductance:.3g} S at {point} V")
+        ratios.append(round_figure(conductance / current))
+    return ratios
+
+
 def fit_corner(model, corner, folder):
-    traces = sweep(model, corner, folder)
+    traces = sweep(deck(model, corner), Path(folder) / "gate")
     thermal = thermal_voltage(simulate.CORNERS[corner][2])
     rows = []
     for index, (w, l) in enumerate(geometries(model)):
         row = fit_geometry(traces, index, model, w, l, thermal)
         rows.append({key: round_figure(value) if isinstance(value, float) else value for key, value in row.items()})
+    if model in DRAIN_MODELS:
+        gates = [row["levels"]["vgs"] for row in rows]
+        drains = sweep(drain_deck(model, corner, gates), Path(folder) / "drain")
+        for index, row in enumerate(rows):
+            row["gds_ratio"] = [drain_ratios(drains, f"{index}_{level}", model) for level in range(len(LEVELS))]
     return rows
 
 
@@ -175,7 +221,7 @@ def fit_all(folder, corners=None, progress=print):
     corners = corners or list(simulate.CORNERS)
     data = {"generator": f"{COMMAND}, do not edit", "command": f"{COMMAND} -o model/fits.json",
             "drain_v": DRAIN_V, "fit_range_v": {model: list(grid[2]) for model, grid in MODELS.items()},
-            "levels": list(LEVELS), "models": {}}
+            "levels": list(LEVELS), "drain_points_v": list(DRAIN_POINTS), "models": {}}
     for model in MODELS:
         data["models"][model] = {}
         for corner in corners:

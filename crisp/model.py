@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from scipy import optimize
 
 from crisp import benches, fits, simulate
@@ -48,6 +49,8 @@ class Device:
     area: float                  # um2, all fingers
     levels: dict                 # name: values at fits.LEVELS, per um2 for capacitances and gate current
     thermal: float               # UT at the corner, V
+    drain: list | None = None    # gds/ID (1/V) at each of fits.LEVELS and each of DRAIN_POINTS
+    drain_points: tuple = ()     # |V_DS| of the drain table, V
 
     def current(self, gate, source=0.0, drain=None):
         """Drain current (A) with every voltage from the bulk, the pMOS ones as magnitudes."""
@@ -61,6 +64,16 @@ class Device:
         """A stored figure at inversion level LEVEL, interpolated in log(IC) and clamped."""
         logs = [math.log(value) for value in fits.LEVELS]
         return _interpolate(logs, self.levels[name], math.log(level))
+
+    def drain_conductance(self, current, vds):
+        """gds (S) at CURRENT (A) and |V_DS| VDS (V), from the stored drain sweep: log(gds/ID)
+        interpolated in V_DS and in log(IC), both clamped to the stored span."""
+        if self.drain is None:
+            raise ModelError("the device has no drain fits")
+        logs = [math.log(value) for value in fits.LEVELS]
+        by_level = [_interpolate(list(self.drain_points), [math.log(ratio) for ratio in row], vds)
+                    for row in self.drain]
+        return current * math.exp(_interpolate(logs, by_level, math.log(current / self.i_spec)))
 
 
 def _interpolate(xs, ys, x):
@@ -116,8 +129,13 @@ def device(data, model, corner, w, l, ng=1):
         scale = (lambda gw, gl: gw * gl) if name in ("cgg", "ig", "ig_slope") else (lambda gw, gl: 1.0)
         levels[name] = [blend(lambda row, gw, gl, index=index: row["levels"][name][index] / scale(gw, gl))
                         for index in range(len(fits.LEVELS))]
+    drain, points = None, ()
+    if all("gds_ratio" in rows[(gw, gl)] for gw, gl, _ in corners):
+        points = tuple(data.get("drain_points_v", fits.DRAIN_POINTS))
+        drain = [[blend(lambda row, gw, gl, level=level, point=point: row["gds_ratio"][level][point])
+                  for point in range(len(points))] for level in range(len(fits.LEVELS))]
     thermal = thermal_voltage(simulate.CORNERS[corner][2])
-    return Device(kappa, vt0, spec_square * w / l, w * l, levels, thermal)
+    return Device(kappa, vt0, spec_square * w / l, w * l, levels, thermal, drain, points)
 
 
 # BIAS POINTS
@@ -160,30 +178,63 @@ def stack_at_gate(source, cascode, gate):
     return cascode.current(gate, drop), drop
 
 
-def conductances(source, cascode, gate, drop):
-    """Small-signal figures (S) of a self-biased stack at its operating point: the source
-    device's gate transconductance and drain conductance, and the cascode's gate and source
-    transconductances."""
+@dataclass
+class Stack:
+    """Small-signal figures (S) of one side of a self-biased stack: the source device's gate
+    transconductance and drain conductance, and the cascode's gate and source transconductances
+    and its drain conductance at the side's own V_DS."""
+    gate_gm: float
+    drain: float
+    cascode_gm: float
+    cascode_source: float
+    cascode_drain: float
+
+
+def stack_conductances(source, cascode, gate, drop, current, cascode_current, cascode_vds):
+    """Stack figures at the operating point: gate (V from the bulk), DROP across the source device,
+    the two devices' CURRENT and CASCODE_CURRENT, and the cascode's |V_DS|. The gate
+    transconductances are the EKV figures; the drain conductances come from the drain fits."""
     thermal = source.thermal
     forward = (source.kappa * (gate - source.vt0)) / thermal
-    cascode_forward = (cascode.kappa * (gate - cascode.vt0) - drop) / thermal
     reverse = forward - drop / thermal
-    drain = source.i_spec * fits.ekv_slope(reverse) / thermal
+    cascode_forward = (cascode.kappa * (gate - cascode.vt0) - drop) / thermal
     gate_gm = source.kappa * source.i_spec * (fits.ekv_slope(forward) - fits.ekv_slope(reverse)) / thermal
     cascode_source = cascode.i_spec * fits.ekv_slope(cascode_forward) / thermal
-    return gate_gm, drain, cascode.kappa * cascode_source, cascode_source
+    return Stack(gate_gm, source.drain_conductance(current, drop), cascode.kappa * cascode_source, cascode_source,
+                 cascode.drain_conductance(cascode_current, cascode_vds))
 
 
-def fold_factor(source, cascode, gate, drop):
-    """Output current of the folded mirror over the pair's differential current, with out held.
+def cascode_output(stack, below=0.0):
+    """Output conductance of a cascode whose gate is held, over its source device and BELOW, any
+    further conductance on the source node."""
+    under = stack.drain + below
+    return stack.cascode_drain * under / (stack.cascode_source + stack.cascode_drain + under)
 
-    The diode side sets the mirror gate, and the drain conductance of the output side's source
-    device takes part of the current that the folding node's swing asks of the cascode. With no
-    drain conductance the factor is 1.
+
+def folded_mirror(diode, output, pair_drain, top_diode, top_output):
+    """Fold factor and output conductance (S) of the self-biased folded mirror.
+
+    DIODE and OUTPUT are the two sides' Stack figures, PAIR_DRAIN the drain conductance of each
+    input device on its folding node, and TOP_DIODE and TOP_OUTPUT the output conductances of the
+    top sources on the diode node and on out. The fold factor is the mirror's output current over
+    the pair's differential current with out held. The node voltages are the mirror gate, the
+    diode side's folding node and the output side's folding node.
     """
-    gm, gd, gmc, gsc = conductances(source, cascode, gate, drop)
-    mirror = gm + gd * gmc / gsc
-    return (gmc / mirror + gsc * (1 - (gmc - gm) / mirror) / (gsc + gd)) / 2
+    def solve(pair_p, pair_n, out):
+        matrix = np.array([
+            [diode.cascode_gm + diode.cascode_drain + top_diode, -(diode.cascode_source + diode.cascode_drain), 0.0],
+            [diode.cascode_gm + diode.cascode_drain - diode.gate_gm,
+             -(diode.cascode_source + diode.cascode_drain + diode.drain + pair_drain), 0.0],
+            [output.cascode_gm - output.gate_gm, 0.0,
+             -(output.cascode_source + output.cascode_drain + output.drain + pair_drain)],
+        ])
+        forcing = np.array([0.0, -pair_p, -pair_n - output.cascode_drain * out])
+        gate, _, folded = np.linalg.solve(matrix, forcing)
+        return output.cascode_gm * gate - output.cascode_source * folded + output.cascode_drain * (out - folded)
+
+    fold = abs(solve(-0.5, 0.5, 0.0))
+    conductance = solve(0.0, 0.0, 1.0) + top_output
+    return fold, conductance
 
 
 # AMPLIFIER
@@ -250,7 +301,21 @@ def predict(sizing, corner="tt", data=None, load_pf=benches.LOAD_PF, vdd=1.2):
     # BOTTOM MIRROR
     bottom_source, bottom_cascode = fit("bottom_source"), fit("bottom_cascode")
     bottom_gate, bottom_drop = stack_with_currents(bottom_source, bottom_cascode, pair_current + top, top)
-    fold = fold_factor(bottom_source, bottom_cascode, bottom_gate, bottom_drop)
+
+    # FOLDED MIRROR AND OUTPUT CONDUCTANCE, WITH OUT AT VREF
+    # The diode side's cascode drains into the mirror gate, the output side's into out; the pair's
+    # drains sit on the folding nodes, its sources on the tail node a source-gate voltage above vref.
+    out = benches.VREF
+    shared = (bottom_source, bottom_cascode, bottom_gate, bottom_drop, pair_current + top, top)
+    diode = stack_conductances(*shared, bottom_gate - bottom_drop)
+    output = stack_conductances(*shared, out - bottom_drop)
+    pair_drain = pair.drain_conductance(pair_current, gate_for(pair, pair_current) + out - bottom_drop)
+    top_shared = (fit("top_source"), fit("top_cascode"), gate_p, top_drop, top, top)
+    top_diode = cascode_output(stack_conductances(*top_shared, vdd - top_drop - bottom_gate))
+    top_output = cascode_output(stack_conductances(*top_shared, vdd - top_drop - out))
+    fold, out_conductance = folded_mirror(diode, output, pair_drain, top_diode, top_output)
+    if out_conductance <= 0:
+        raise ModelError(f"the output conductance comes to {out_conductance:.3g} S")
 
     supply = reference + bias + 2 * top + tail + feed + 2 * (follower_sink + replica)
 
@@ -261,9 +326,14 @@ def predict(sizing, corner="tt", data=None, load_pf=benches.LOAD_PF, vdd=1.2):
     total = units * unit + gate_cap
     feedback = unit / total
     load = load_pf * 1e-12 + unit * (total - unit) / total
-    crossover = feedback * gm * fold / (2 * math.pi * load)
-    loop_200 = crossover / benches.FIGURE_HZ
-    gain_error = 1 - 1 / math.sqrt(1 + loop_200 ** -2)
+    dc_loop = feedback * gm * fold / out_conductance
+    pole = out_conductance / (2 * math.pi * load)
+    if dc_loop <= 1:
+        raise ModelError(f"the loop gain at DC is {dc_loop:.3g}, so the loop has no crossover")
+    crossover = pole * math.sqrt(dc_loop ** 2 - 1)
+    loop = loop_gain(dc_loop, pole, benches.FIGURE_HZ)
+    closed = abs(loop / (1 + loop))
+    gain_error = 1 - closed
 
     # GATE BIAS
     # The replica's source is the level shifter's drain, which sits above the common node of the
@@ -285,6 +355,8 @@ def predict(sizing, corner="tt", data=None, load_pf=benches.LOAD_PF, vdd=1.2):
     gate_current = abs(pair.table("ig", level) * pair.area)
     gate_slope = abs(pair.table("ig_slope", level) * pair.area)
     dc_feedback = conductance / (conductance + gate_slope)
+    ideal_gain = units * unit / total / feedback
+    closed_loop_gain = ideal_gain * closed / math.sqrt(1 + (fhp / benches.FIGURE_HZ) ** 2)
 
     # NOISE ON BOTH GATES, INPUT-REFERRED
     celsius = simulate.CORNERS[corner][2]
@@ -298,12 +370,19 @@ def predict(sizing, corner="tt", data=None, load_pf=benches.LOAD_PF, vdd=1.2):
         "bias_drop": bias_drop, "top_drop": top_drop, "bottom_drop": bottom_drop,
         "bias_gate": gate_p, "bottom_gate": bottom_gate, "fold_factor": fold,
         "unit_capacitance": unit, "gate_capacitance": gate_cap, "gate_total": total,
-        "feedback_factor": feedback, "ideal_gain": units * unit / total / feedback,
-        "output_load": load, "crossover": crossover, "loop_gain_200": loop_200, "gain_error": gain_error,
+        "feedback_factor": feedback, "ideal_gain": ideal_gain, "closed_loop_gain": closed_loop_gain,
+        "gain_ratio": closed_loop_gain / ideal_gain,
+        "output_load": load, "output_conductance": out_conductance, "dc_loop_gain": dc_loop, "output_pole": pole,
+        "crossover": crossover, "loop_gain_200": abs(loop), "gain_error": gain_error,
         "level_shift": shift, "element_conductance": conductance, "fhp": fhp, "gate_current": gate_current,
         "gate_slope": gate_slope, "dc_feedback_factor": dc_feedback,
         "element_noise": element_noise, "gate_current_noise": gate_noise,
     }
+
+
+def loop_gain(dc_loop, pole, hertz):
+    """Loop gain (complex) of a single-pole loop at HERTZ."""
+    return dc_loop / complex(1, hertz / pole)
 
 
 def imbalance_error(total, difference):

@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crisp import compare, fits, model, sizing
+from crisp import compare, fits, model, simulate, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = sizing.load(ROOT / "designs" / "stage4.toml")
+DESIGN = sizing.load(ROOT / "runs" / "model" / "stage4_hand.toml")
+TRIAL_194 = sizing.load(ROOT / "runs" / "model" / "stage4_trial194.toml")
 UT_TT = model.thermal_voltage(27)
 BOLTZMANN_300 = 1.380649e-23 * 300.15
 CHARGE = 1.602176634e-19
@@ -35,7 +36,7 @@ def weak(kappa=0.8, i0=1e-15, thermal=UT_TT):
 # DEVICE FITS
 def test_kappa_against_a_slope_from_two_sweep_points(tmp_path, data):
     # sg13_lv_nmos 1 um by 1 um at tt, between |V_GS| 0.15 V and 0.20 V of the sweep
-    traces = fits.sweep("sg13_lv_nmos", "tt", tmp_path)
+    traces = fits.sweep(fits.deck("sg13_lv_nmos", "tt"), tmp_path)
     index = fits.geometries("sg13_lv_nmos").index((1.0, 1.0))
     vgs = np.abs(traces["v(g)"])
     ids = fits.trace(traces, index, "sg13_lv_nmos", "ids")
@@ -56,11 +57,90 @@ def test_every_model_has_every_corner_on_a_full_grid(data):
             assert max(row["log_error"] for row in rows) < 0.1
 
 
+def test_every_thin_oxide_device_has_its_drain_table(data):
+    for name in fits.DRAIN_MODELS:
+        for corner, rows in data["models"][name].items():
+            for row in rows:
+                table = row["gds_ratio"]
+                assert len(table) == len(fits.LEVELS) and all(len(line) == len(fits.DRAIN_POINTS) for line in table)
+                assert all(ratio > 0 for line in table for ratio in line), (name, corner, row["w"], row["l"])
+    assert data["drain_points_v"] == list(fits.DRAIN_POINTS)
+
+
 def test_a_grid_point_is_its_own_fit(data):
     row = next(row for row in data["models"]["sg13_lv_pmos"]["tt"] if (row["w"], row["l"]) == (1.0, 1.0))
     fitted = model.device(data, "sg13_lv_pmos", "tt", 2.0, 1.0, ng=2)
     assert fitted.kappa == pytest.approx(row["kappa"])
     assert fitted.i_spec == pytest.approx(2 * row["i_spec"], rel=1e-6)
+
+
+def drain_device(ratios, points=(0.1, 0.2, 0.4)):
+    """A weak device whose gds/ID at every inversion level is RATIOS at POINTS."""
+    item = weak()
+    item.drain, item.drain_points = [list(ratios) for _ in fits.LEVELS], tuple(points)
+    return item
+
+
+def test_drain_conductance_on_and_between_the_stored_points():
+    item = drain_device((4.0, 1.0, 0.25))
+    assert item.drain_conductance(1e-9, 0.2) == pytest.approx(1e-9, rel=1e-9)
+    # log(gds/ID) is interpolated, so the mid point is the geometric mean
+    assert item.drain_conductance(1e-9, 0.15) == pytest.approx(2e-9, rel=1e-9)
+    assert item.drain_conductance(1e-9, 0.3) == pytest.approx(0.5e-9, rel=1e-9)
+    # clamped outside the stored span
+    assert item.drain_conductance(1e-9, 0.05) == pytest.approx(4e-9, rel=1e-9)
+    assert item.drain_conductance(1e-9, 0.9) == pytest.approx(0.25e-9, rel=1e-9)
+
+
+def test_a_device_without_drain_fits_fails():
+    with pytest.raises(model.ModelError, match="no drain fits"):
+        weak().drain_conductance(1e-9, 0.2)
+
+
+def test_the_stored_gds_is_the_slope_of_a_drain_sweep(tmp_path, data):
+    # sg13_lv_nmos 1 um by 4 um at tt, level 0.1, |V_DS| 0.3 V: d(ln ID)/dV_DS by hand from two
+    # points of a drain sweep, against the stored gds/ID.
+    model_name, index = "sg13_lv_nmos", fits.geometries("sg13_lv_nmos").index((1.0, 4.0))
+    level = fits.LEVELS.index(0.1)
+    row = data["models"][model_name]["tt"][index]
+    gates = [[0.0] * len(fits.LEVELS) for _ in fits.geometries(model_name)]
+    gates[index][level] = row["levels"]["vgs"][level]
+    traces = fits.sweep(fits.drain_deck(model_name, "tt", gates), tmp_path)
+    vds = np.abs(traces["v(d)"])
+    ids = fits.trace(traces, f"{index}_{level}", model_name, "ids")
+    low, high = (int(np.argmin(abs(vds - value))) for value in (0.29, 0.31))
+    by_hand = math.log(ids[high] / ids[low]) / (vds[high] - vds[low])
+    stored = row["gds_ratio"][level][fits.DRAIN_POINTS.index(0.3)]
+    assert 0.2 < by_hand < 2.0
+    assert stored == pytest.approx(by_hand, rel=0.05)
+
+
+# The stored cgg holds the intrinsic figure and the overlaps to source and drain. An ac run of one
+# device at the fit's own bias measures the whole gate capacitance from the gate current.
+CGG_DECK = """cgg of one device
+vg g 0 dc {gate} ac 1
+vd d 0 -0.6
+x1 d g 0 0 sg13_lv_pmos w={w}u l={l}u ng={ng}
+.control
+set num_threads=1
+op
+ac lin 1 1k 1k
+let gate_pf = abs(imag(i(vg))) / (2 * pi * 1e3) * 1e12
+echo "gate_pf = $&gate_pf"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("w, l, ng", [(1.0, 1.0, 1), (1.4, 1.3, 2)])
+def test_the_stored_cgg_against_the_gate_current_of_one_device(tmp_path, data, w, l, ng):
+    item = model.device(data, "sg13_lv_pmos", "tt", w, l, ng)
+    gate = item.table("vgs", 0.1)
+    deck = CGG_DECK.format(gate=-gate, w=w, l=l, ng=ng)
+    measured = simulate.run(deck, tmp_path / "cgg", corner="tt", expect=("gate_pf",))["gate_pf"] * 1e-12
+    stored = item.table("cgg", 0.1) * item.area
+    assert 2e-15 < measured < 10e-15
+    assert stored == pytest.approx(measured, rel=0.05)
 
 
 def test_ekv_in_weak_and_strong_inversion():
@@ -114,24 +194,64 @@ def test_stack_in_weak_inversion_is_the_plan_formula():
     assert drop == pytest.approx(UT_TT * math.log(8), rel=1e-3)
 
 
-def test_fold_factor_by_hand_in_weak_inversion():
-    # Source device at x = V_DS/UT = ln 22: gd = I e^-x / (UT (1 - e^-x)), gm = kappa I / UT,
-    # and the cascode's gate and source transconductances kappa Icasc/UT and Icasc/UT.
-    source, cascode = weak(i0=1e-15), weak(i0=7e-15)
-    gate, drop = model.stack_with_currents(source, cascode, 90e-9, 30e-9)
-    gm, gmc, gsc = 0.8 * 90e-9 / UT_TT, 0.8 * 30e-9 / UT_TT, 30e-9 / UT_TT
-    gd = 90e-9 / 21 / UT_TT
+def stack(gate_gm, drain, cascode_gm, cascode_source, cascode_drain=0.0):
+    return model.Stack(gate_gm, drain, cascode_gm, cascode_source, cascode_drain)
+
+
+def test_fold_factor_by_hand_without_cascode_drains():
+    # Source device gm = kappa I/UT with drain conductance gd, cascode gates kappa Icasc/UT and
+    # sources Icasc/UT, nothing else on the nodes: the closed form of the mirror's two sides.
+    gm, gmc, gsc, gd = 0.8 * 90e-9 / UT_TT, 0.8 * 30e-9 / UT_TT, 30e-9 / UT_TT, 90e-9 / 21 / UT_TT
+    side = stack(gm, gd, gmc, gsc)
     mirror = gm + gd * gmc / gsc
     by_hand = (gmc / mirror + gsc * (1 - (gmc - gm) / mirror) / (gsc + gd)) / 2
-    assert model.fold_factor(source, cascode, gate, drop) == pytest.approx(by_hand, rel=1e-3)
+    fold, _ = model.folded_mirror(side, side, 0.0, 0.0, 0.0)
+    assert fold == pytest.approx(by_hand, rel=1e-9)
     assert 0.8 < by_hand < 0.9
 
 
-def test_fold_factor_is_one_with_a_deep_source_device():
-    source, cascode = weak(i0=1e-15), weak(i0=1e-12)
-    gate, drop = model.stack_with_currents(source, cascode, 90e-9, 30e-9)
-    assert drop > 8 * UT_TT
-    assert model.fold_factor(source, cascode, gate, drop) == pytest.approx(1.0, abs=2e-3)
+def test_fold_factor_is_one_with_a_source_device_of_no_drain_conductance():
+    side = stack(3e-6, 0.0, 0.1e-6, 0.13e-6)
+    assert model.folded_mirror(side, side, 0.0, 0.0, 0.0)[0] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_fold_factor_falls_with_a_cascode_of_a_tenth_of_the_current():
+    # Trial 194 at tt: the source device carries 43.5 nA at 24.6 nS, the cascode 3.6 nA.
+    deep = stack(1.0e-6, 24.6e-9, 0.116e-6, 0.13e-6)
+    fold, _ = model.folded_mirror(deep, deep, 0.0, 0.0, 0.0)
+    assert 0.8 < fold < 0.87
+
+
+def test_output_conductance_by_hand():
+    # With out moved and the pair held, the output side's folding node divides the cascode's drain
+    # conductance against the source device, the pair's drain and the cascode's source.
+    diode = stack(2e-6, 0.1e-6, 1e-6, 1.2e-6, 30e-9)
+    output = stack(2e-6, 0.1e-6, 1e-6, 1.2e-6, 20e-9)
+    pair, top = 1.5e-9, 0.5e-9
+    below = 0.1e-6 + pair
+    by_hand = 20e-9 * below / (1.2e-6 + 20e-9 + below) + top
+    assert model.folded_mirror(diode, output, pair, 0.2e-9, top)[1] == pytest.approx(by_hand, rel=1e-9)
+    assert model.cascode_output(output, pair) == pytest.approx(by_hand - top, rel=1e-9)
+
+
+def test_a_single_pole_loop_by_hand():
+    loop = model.loop_gain(250.0, 150.0, 200.0)
+    assert abs(loop) == pytest.approx(250 / math.sqrt(1 + (200 / 150) ** 2))
+    assert math.degrees(math.atan2(loop.imag, loop.real)) == pytest.approx(-math.degrees(math.atan(200 / 150)))
+
+
+def test_gain_error_of_an_integrator_loop():
+    # |T| = 100 at 200 Hz and -90 degrees: the closed-loop gain is short by 1/(2 T^2) = 5e-5
+    loop = model.loop_gain(1e8, 200 * 100 / 1e8, 200.0)
+    assert abs(loop) == pytest.approx(100, rel=1e-6)
+    assert 1 - abs(loop / (1 + loop)) == pytest.approx(5e-5, rel=1e-3)
+
+
+# The fold probe of the loop bench gives 0.8332 for trial 194 at tt and 0.9174 for the hand-made
+# sizing (runs/model/fold_probe.txt). Without the fitted drain conductance the model gave 0.98.
+@pytest.mark.parametrize("design, probed", [(TRIAL_194, 0.8332), (DESIGN, 0.9174)])
+def test_fold_factor_against_the_fold_probe(data, design, probed):
+    assert model.predict(design, "tt", data)["fold_factor"] == pytest.approx(probed, rel=0.02)
 
 
 def test_divider_load_and_crossover_by_hand(figures):
@@ -152,11 +272,6 @@ def test_gm_below_kappa_i_over_ut_at_the_pair_level(figures):
     weak_gm = figures["pair_kappa"] * figures["pair_current"] / figures["thermal_voltage"]
     assert 0.1 < figures["pair_level"] < 0.3
     assert 0.78 * weak_gm < figures["gm"] < 0.9 * weak_gm
-
-
-def test_gain_error_of_an_integrator_loop():
-    # |T| = 100 at 200 Hz and -90 degrees: the closed-loop gain is short by 1/(2 T^2) = 5e-5
-    assert 1 - 1 / math.sqrt(1 + 100 ** -2) == pytest.approx(5e-5, rel=1e-3)
 
 
 def test_imbalance_of_5_ff():
@@ -205,16 +320,6 @@ def test_gate_current_noise_against_the_noise_split(figures):
     assert figures["gate_current_noise"] * 1e6 == pytest.approx(simulated, rel=0.5)
 
 
-# The optimiser's sizing runs its top sources at 3.6 nA, against 33 nA in the three sizings of
-# the comparison, and the model puts its crossover 17.9% above the loop bench's.
-@pytest.mark.xfail(strict=True, reason="listed miss: the crossover of designs/stage4_optimised.toml is 17.9% "
-                   "high in the model")
-def test_held_figures_of_the_optimised_sizing(tmp_path):
-    rows = compare.compare([ROOT / "designs" / "stage4_optimised.toml"], tmp_path)
-    missed = [row.figure for row in rows if row.held and not row.passed]
-    assert not missed, missed
-
-
 def test_first_stage_share_of_four_gain_4_stages():
     assert model.first_stage_share() == pytest.approx(model.first_stage_share_closed(), rel=1e-12)
     assert round(model.first_stage_share() * 100, 1) == 96.8
@@ -223,37 +328,45 @@ def test_first_stage_share_of_four_gain_4_stages():
 
 
 # COMPARISON VERDICT
-def row(difference, figure="gm", sizing_name="stage4", held=True):
-    return compare.Row(sizing_name, figure, "uS", 1.0 + difference, 1.0, held, "op at tt")
+def row(difference, figure="gm", sizing_name="stage4", held=True, cause=""):
+    return compare.Row(sizing_name, figure, "uS", 1.0 + difference, 1.0, held, "op at tt", cause)
+
+
+def whole(*names):
+    """Rows of sizings that hold every figure of compare.WHOLE exactly."""
+    return [row(0.0, figure, name) for name in names for figure in compare.WHOLE]
+
+
+BASE = whole("a", "b", "c")
 
 
 @pytest.mark.parametrize("difference", [0.1499, -0.1499])
 def test_just_inside_passes(difference):
-    code, line = compare.verdict([row(difference)])
+    code, line = compare.verdict(BASE + [row(difference, "loop_gain_200", "a")])
     assert code == 0 and line.startswith("MODEL CHECK PASS")
 
 
 @pytest.mark.parametrize("difference", [0.1501, -0.1501])
 def test_just_past_fails(difference):
-    code, line = compare.verdict([row(0.0), row(difference, "crossover")])
-    assert code == 1 and "1 of 2" in line and "crossover" in line
+    code, line = compare.verdict(BASE + [row(difference, "loop_gain_200", "a")])
+    assert code == 1 and "1 of 10" in line and "loop_gain_200" in line
 
 
 def test_a_reported_row_never_fails():
-    code, _ = compare.verdict([row(0.0), row(0.9, "fhp", held=False)])
+    code, _ = compare.verdict(BASE + [row(0.9, "fhp", held=False)])
     assert code == 0
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_miss_named_in_both_orders(order):
-    rows = [row(0.2, "gm", "low"), row(-0.3, "crossover", "high")][::order]
+    rows = BASE + [row(0.2, "gm", "low"), row(-0.3, "crossover", "high")][::order]
     code, line = compare.verdict(rows)
     assert code == 1 and "crossover of high at -30.0%" in line
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_pass_named_in_both_orders(order):
-    rows = [row(0.05, "gm", "low"), row(-0.1, "crossover", "high")][::order]
+    rows = BASE + [row(0.05, "gm", "low"), row(-0.1, "crossover", "high")][::order]
     assert "crossover of high at -10.0%" in compare.verdict(rows)[1]
 
 
@@ -261,9 +374,91 @@ def test_no_held_row_fails():
     assert compare.verdict([row(0.0, held=False)])[0] == 1
 
 
+# LISTED MISSES
+def test_a_listed_miss_is_left_out_of_the_verdict():
+    code, line = compare.verdict(BASE + [row(0.3, "loop_gain_200", "a", cause="no output resistance")])
+    assert code == 0 and "1 listed miss" in line
+
+
+def test_a_listed_figure_back_within_the_hold_fails_until_taken_off():
+    for difference in (0.1499, -0.0):
+        code, line = compare.verdict(BASE + [row(difference, "loop_gain_200", "a", cause="x")])
+        assert code == 1 and "take it off the list" in line
+
+
+def test_a_miss_that_is_not_listed_still_fails_beside_a_listed_one():
+    rows = BASE + [row(0.3, "loop_gain_200", "a", cause="x"), row(0.3, "loop_gain_200", "b")]
+    code, line = compare.verdict(rows)
+    assert code == 1 and "loop_gain_200 of b" in line
+
+
+@pytest.mark.parametrize("listed", [["a"], ["a", "b"]])
+def test_fewer_than_three_sizings_whole_fails(listed):
+    rows = whole("a", "b", "c", "d")
+    for item in rows:
+        if item.sizing in listed and item.figure == "crossover":
+            item.simulated, item.cause = 2.0, "x"
+    code, line = compare.verdict(rows)
+    assert code == (0 if len(listed) == 1 else 1)
+    if len(listed) > 1:
+        assert "2 sizings hold" in line
+
+
+def misses_file(tmp_path, text):
+    path = tmp_path / "misses.toml"
+    path.write_text(text)
+    return path
+
+
+ENTRY = '[[miss]]\nsizing = "stage4_trial85"\nfigure = "{figure}"\ncause = "the probe found it"\n'
+
+
+def test_the_committed_list_reads():
+    compare.load_misses(ROOT / compare.MISSES)
+
+
+def test_a_listed_miss_reads_with_its_cause(tmp_path):
+    misses = compare.load_misses(misses_file(tmp_path, ENTRY.format(figure="loop_gain_200")))
+    assert misses == {("stage4_trial85", "loop_gain_200"): "the probe found it"}
+
+
+@pytest.mark.parametrize("figure", compare.NEVER_LISTED)
+def test_supply_gm_and_the_drops_can_never_be_listed(tmp_path, figure):
+    with pytest.raises(compare.CompareError, match="can never be listed"):
+        compare.load_misses(misses_file(tmp_path, ENTRY.format(figure=figure)))
+
+
+@pytest.mark.parametrize("text, words", [
+    ("[[miss]\n", "not TOML"),
+    ('[[miss]]\nsizing = "stage4_trial85"\nfigure = "crossover"\n', "needs a sizing, a figure and a cause"),
+    ('[[miss]]\nsizing = "stage4_trial85"\nfigure = "crossover"\ncause = ""\n', "needs a sizing"),
+    ('[[miss]]\nsizing = "stage4_trial85"\nfigure = "crossover"\ncause = "x"\nseen = "y"\n', "nothing else"),
+    (ENTRY.format(figure="crossover").replace("stage4_trial85", "stage4_other"), "not a sizing of the comparison"),
+    (ENTRY.format(figure="crossover") * 2, "listed twice"),
+    ('[[misses]]\nsizing = "a"\n', "unknown table"),
+])
+def test_a_bad_list_fails(tmp_path, text, words):
+    with pytest.raises(compare.CompareError, match=words):
+        compare.load_misses(misses_file(tmp_path, text))
+
+
+def test_a_missing_list_fails(tmp_path):
+    with pytest.raises(compare.CompareError, match="cannot read"):
+        compare.load_misses(tmp_path / "none.toml")
+
+
+def test_a_listed_figure_that_is_not_held_fails():
+    rows = [row(0.0, "fhp", "stage4_trial85", held=False)]
+    with pytest.raises(compare.CompareError, match="no held figure"):
+        compare.mark_listed(rows, {("stage4_trial85", "fhp"): "x"})
+    marked = compare.mark_listed([row(0.3, "crossover", "stage4_trial85")], {("stage4_trial85", "crossover"): "x",
+                                                                           ("stage4_low", "crossover"): "y"})
+    assert marked[0].cause == "x"
+
+
 def test_a_missing_simulated_figure_fails():
     with pytest.raises(compare.CompareError, match="no simulated figure"):
-        compare.simulated({"op": {"gm_xpair_n": 1e-6}, "loop": {}, "gate_bias": {}})
+        compare.simulated({"op": {"gm_xpair_n": 1e-6}, "ac": {"gain": 3.98}, "loop": {}, "gate_bias": {}}, 4)
 
 
 def test_the_gate_bias_deck_drops_only_the_transient():

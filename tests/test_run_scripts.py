@@ -148,6 +148,41 @@ def test_fold_probe_refuses_a_cell_with_another_drain():
 
 
 def test_fold_probe_deck_measures_at_30_khz():
-    deck = fold_probe.deck(sizing.load(ROOT / "designs" / "stage4.toml"))
+    deck = fold_probe.deck(sizing.load(ROOT / "runs" / "model" / "stage4_hand.toml"))
     assert "meas ac fold_factor find delivered at=30000" in deck
     assert deck.index("meas ac fold_factor") < deck.index("* CURRENT INJECTION")
+
+
+# SIZINGS OF THE MODEL COMPARISON
+trial_sizing = script("trial_sizing", "runs/model/trial_sizing.py")
+
+
+@pytest.mark.parametrize("number", [194, 85])
+def test_each_trial_sizing_is_the_generators(number):
+    committed = (ROOT / "runs" / "model" / f"stage4_trial{number}.toml").read_text()
+    assert trial_sizing.trial_sizing(number) == committed
+
+
+def test_trial_194_is_the_optimisers_best_sizing():
+    written = sizing.load(ROOT / "runs" / "model" / "stage4_trial194.toml")
+    best = sizing.load(ROOT / "designs" / "stage4_optimised.toml")
+    assert sizing.dump(written, "") == sizing.dump(best, "")
+
+
+def test_the_hand_made_copy_is_the_hand_made_sizing():
+    copy = sizing.load(ROOT / "runs" / "model" / "stage4_hand.toml")
+    assert sizing.dump(copy, "") == sizing.dump(sizing.load(ROOT / "designs" / "stage4.toml"), "")
+
+
+@pytest.mark.parametrize("number, words", [(0, "not feasible"), (100000, "0 trials numbered 100000")])
+def test_a_trial_that_is_not_there_or_not_feasible_is_refused(number, words):
+    with pytest.raises(SystemExit, match=words):
+        trial_sizing.trial_sizing(number)
+
+
+def test_a_garbled_trial_is_refused(tmp_path):
+    log = (ROOT / trial_sizing.LOG).read_text().splitlines()
+    header, rows = log[0], [line for line in log[1:] if line.startswith("85,")]
+    (tmp_path / "log.csv").write_text(header + "\n" + rows[0].replace(",0.32,", ",wide,", 1) + "\n")
+    with pytest.raises(SystemExit, match="could not convert string to float: 'wide'"):
+        trial_sizing.trial_sizing(85, log=tmp_path / "log.csv")

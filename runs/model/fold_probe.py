@@ -1,6 +1,7 @@
 """Signal currents of the folded mirror in the loop bench of stage4 at 30 kHz, on the schematic.
 
-Run from the project's root with PDK_ROOT set:  .venv/bin/python runs/model/fold_probe.py [CORNER]
+Run from the project's root with PDK_ROOT set:
+    .venv/bin/python runs/model/fold_probe.py [CORNER [SIZING]]
 """
 
 import sys
@@ -64,8 +65,9 @@ def deck(design):
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    design = sizing.load(ROOT / "designs" / "stage4.toml")
-    folder = ROOT / "build" / "fold_probe" / corner
+    path = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "runs" / "model" / "stage4_hand.toml"
+    design = sizing.load(path)
+    folder = ROOT / "build" / "fold_probe" / path.stem / corner
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder.parent / "stage4.spice"
     cell.write_text(sensed_cell(netlist.emit(design, "runs/model/fold_probe.py")))
@@ -75,7 +77,7 @@ def main():
     except simulate.SimulationError as error:
         raise SystemExit(f"fold_probe: {error}")
     predicted = model.predict(design, corner)
-    print(f"stage4 loop bench at {corner}, {PROBE_HZ / 1e3:g} kHz, with sensing sources in the folded mirror")
+    print(f"{path.stem} loop bench at {corner}, {PROBE_HZ / 1e3:g} kHz, with sensing sources in the folded mirror")
     print(f"{'figure':18s}{'ngspice':>10s}{'model':>10s}")
     print(f"{'feedback_factor':18s}{figures['feedback_factor']:10.4f}{predicted['feedback_factor']:10.4f}")
     print(f"{'mirror_gain':18s}{figures['mirror_gain']:10.4f}{'':>10s}")
