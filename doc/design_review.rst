@@ -306,3 +306,39 @@ A fresh clone of f23eee7 was tried by following the README with an empty HOME.
      - The rows are binding in every configuration and stand in ``signoff/pending`` with
        their schematic figures until the layout exists.
      - ``tests/test_config.py`` and signoff's lock check of the pending list.
+
+Found in the hand model on the optimiser's sizing
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The comparison held the model on three sizings of one shape, scaled in current, so no
+       term that depends on a ratio of devices was tested. On trial 194 the crossover was 17.9%
+       high: its cascode carries a tenth of the source device's current, and the source
+       device's drain conductance, 25 times the EKV figure, takes a third of the signal.
+     - Drain sweeps of the thin-oxide devices stored as gds/ID. The folded mirror is solved
+       with them, which gives the fold factor and the output resistance, and the loop gain at
+       200 Hz is a held figure. The comparison runs five sizings of three shapes from files
+       under ``runs/model/`` that no study writes.
+     - ``make model-check`` in every CI run, the fold probe record and its test in
+       ``tests/test_model.py``, and the stored gds/ID held to a drain sweep by hand.
+   * - 2
+     - ``make model-check`` failed on any held figure outside 15%, so a new sizing that the
+       model misses broke CI and the planted fault's clean build.
+     - A committed list of misses with their causes, printed and left out of the verdict. A
+       listed figure back within 15% fails, and the supply current, gm and the stack voltages
+       can never be listed.
+     - ``tests/test_model.py`` (a listed miss, one back within the hold, an unlisted miss beside
+       a listed one, fewer than three whole sizings, and bad lists).
+   * - 3
+     - The stored gate capacitance was the model's intrinsic ``cgg`` alone, 17% under the gate's
+       ac current for a 1.4 um by 1.3 um input device.
+     - The fits add the overlaps to source and drain.
+     - A test holding the stored figure to the ac current of a one-device deck within 5%.

@@ -306,8 +306,9 @@ The run's verdict was SIGNOFF FAIL, on the faults check alone, for two reasons o
 design. The patch of ``tail_width_doubled`` edits the line ``w = 2.8`` of the hand-made sizing
 file, which the generated file does not hold, so it did not apply. The fault
 ``thermal_voltage_doubled`` needs ``make model-check`` to pass without the fault, and with trial
-194 as ``designs/stage4.toml`` it fails: the hand model's crossover is 17.9% above the loop
-bench's (hand model note). The other six faults were caught.
+194 as ``designs/stage4.toml`` it failed: the hand model's crossover was 17.9% above the loop
+bench's. The other six faults were caught. The model has since been mended with fitted drain
+conductances, and trial 194 is one of the sizings of its comparison (hand model note).
 
 The hand-made sizing stays ``designs/stage4.toml``. Trial 194 meets every row that it meets, at
 56% of its worst-corner current, and is a little better in noise and worse in area. It keeps
