@@ -32,7 +32,11 @@ SLOW = ("tran",)
 # A figure that is missing, garbled or not run counts as this far past its limit.
 MISSING = 1e6
 
-STUDY_KEYS = {"config", "seed", "trials", "samples", "sampled", "objective", "start", "parameter"}
+STUDY_KEYS = {"config", "seed", "trials", "samples", "sampled", "sample_seed", "objective", "objectives", "margin",
+              "budget_na", "start", "parameter"}
+# signoff sim --seed N draws sample k with the seed N * SEED_STRIDE + k; its fixed draw, which
+# signoff run judges, takes the seeds 1 to the row's sample count.
+SEED_STRIDE = 10000
 PARAMETER_KEYS = {"field", "low", "high", "step"}
 START_KEYS = {"candidates", "least_crossover_khz", "least_drop_ut", "least_pair_area_um2", "least_fhp_hz",
               "greatest_fhp_hz"}
@@ -83,6 +87,17 @@ class Study:
     objective: str
     parameters: list
     start: Start | None
+    objectives: tuple = ()       # two or more rows for a study of their front; else the one objective
+    sample_seed: int = 0         # 0: the seeds 1 to samples, which signoff run's fixed draw also takes
+    margins: dict = field(default_factory=dict)
+    budget_na: float | None = None
+
+    @property
+    def seeds(self):
+        """The seed of each mismatch sample: the draw of signoff sim --seed SAMPLE_SEED."""
+        if not self.sample_seed:
+            return list(range(1, self.samples + 1))
+        return [self.sample_seed * SEED_STRIDE + number for number in range(1, self.samples + 1)]
 
 
 def _whole(value, where, least):
@@ -148,9 +163,28 @@ def load_study(path):
     sampled = data.get("sampled", [])
     if not isinstance(sampled, list) or any(bench not in FAST + SLOW for bench in sampled):
         raise OptimiseError(f"{path}: sampled: {sampled!r} is not a list of the study's benches {FAST + SLOW}")
-    objective = data.get("objective")
-    if not isinstance(objective, str):
+    objective, objectives = data.get("objective"), data.get("objectives")
+    if (objective is None) == (objectives is None):
+        raise OptimiseError(f"{path}: give either objective or objectives")
+    if objectives is not None:
+        if not isinstance(objectives, list) or len(objectives) < 2 or len(set(objectives)) != len(objectives) \
+                or not all(isinstance(name, str) for name in objectives):
+            raise OptimiseError(f"{path}: objectives: {objectives!r} is not a list of two or more row names")
+        objective = objectives[0]
+    elif not isinstance(objective, str):
         raise OptimiseError(f"{path}: objective: missing")
+    sample_seed = _whole(data.get("sample_seed", 0), f"{path}: sample_seed", 0)
+    margins = data.get("margin", {})
+    if not isinstance(margins, dict):
+        raise OptimiseError(f"{path}: margin: not a table")
+    for name, value in margins.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise OptimiseError(f"{path}: margin.{name}: {value!r} is not a number of at least 0")
+    if objectives is not None and not margins:
+        raise OptimiseError(f"{path}: a study of a front needs a [margin] for every row")
+    budget = data.get("budget_na")
+    if budget is not None and (isinstance(budget, bool) or not isinstance(budget, (int, float)) or budget <= 0):
+        raise OptimiseError(f"{path}: budget_na: {budget!r} is not a positive number")
     tables = data.get("parameter")
     if not isinstance(tables, list) or not tables:
         raise OptimiseError(f"{path}: no [[parameter]]")
@@ -167,7 +201,9 @@ def load_study(path):
         start = Start(_whole(table.get("candidates"), "start.candidates", 1),
                       *(_real(table, key, "start") for key in ("least_crossover_khz", "least_drop_ut",
                                                               "least_pair_area_um2", "least_fhp_hz", "greatest_fhp_hz")))
-    return Study(config, seed, trials, samples, tuple(sampled), objective, parameters, start)
+    return Study(config, seed, trials, samples, tuple(sampled), objective, parameters, start,
+                 tuple(objectives or ()), sample_seed, {name: float(value) for name, value in margins.items()},
+                 None if budget is None else float(budget))
 
 
 # ROWS AND CORNERS
@@ -185,6 +221,7 @@ class Row:
     unit: str = ""
     samples: int = 0
     statistic: str = ""
+    margin: float = 0.0          # the study's design margin inside each limit, in the row's unit
 
     @property
     def scale(self):
@@ -194,17 +231,17 @@ class Row:
         return abs(limit) or 1.0
 
     def excess(self, least, greatest):
-        """How far the figures LEAST..GREATEST lie past the limits, over the row's scale;
-        positive is infeasible, zero or less feasible. A missing figure is MISSING."""
+        """How far the figures LEAST..GREATEST lie past the limits moved in by the margin, over the
+        row's scale; positive is infeasible, zero or less feasible. A missing figure is MISSING."""
         for value in (least, greatest):
             if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value):
                 return MISSING
         amounts = []
         if self.low is not None:
-            amounts.append(self.low - least)
+            amounts.append(self.low + self.margin - least)
         if self.high is not None:
-            amounts.append(greatest - self.high)
+            amounts.append(greatest - (self.high - self.margin))
         return max(amounts) / self.scale
 
     def worst(self, least, greatest):
@@ -220,8 +257,62 @@ def _read_toml(path):
     return read_toml(path, OptimiseError)
 
 
-def load_rows(config_path, sampled):
-    """(rows the study judges, rows left to signoff sim, corner names) of a signoff configuration."""
+def load_rows(config_path, sampled, margins=None):
+    """(rows the study judges, rows left to signoff sim, corner names) of a signoff configuration.
+    With MARGINS, every row that is not a stretch row must have one, and each is set on its row."""
+    tables, names = _config_tables(config_path)
+    judged, later = [], []
+    for table in tables:
+        if table.get("stretch"):
+            continue
+        row = _row(table, config_path)
+        studied = row.bench in FAST + SLOW and (not row.samples or row.bench in sampled)
+        (judged if studied else later).append(row)
+    if margins:
+        rows = {row.name: row for row in judged + later}
+        for name in margins:
+            if name not in rows:
+                raise OptimiseError(f"margin.{name}: no such row, other than a stretch row, in {config_path}")
+        for name, row in rows.items():
+            if name not in margins:
+                raise OptimiseError(f"margin: row {name} of {config_path} has no margin")
+            row.margin = margins[name]
+    return judged, later, names
+
+
+def objective_rows(config_path, names):
+    """The rows NAMES of the configuration, stretch rows too, each with a max limit to minimise under."""
+    tables, _ = _config_tables(config_path)
+    found = {table.get("name"): table for table in tables}
+    rows = []
+    for name in names:
+        if name not in found:
+            raise OptimiseError(f"objective {name!r} is no row of {config_path}")
+        row = _row(found[name], config_path)
+        if row.samples or row.high is None or row.low is not None:
+            raise OptimiseError(f"objective {name!r} is not a row with a max limit, judged without samples")
+        rows.append(row)
+    return rows
+
+
+def _row(table, config_path):
+    bench, _, figure = str(table.get("figure", "")).partition(".")
+    if not isinstance(table.get("name"), str):
+        raise OptimiseError(f"{config_path}: a [[spec]] row has no name")
+    if not figure:
+        raise OptimiseError(f"{config_path}: row {table.get('name')!r} has no BENCH.FIGURE")
+    row = Row(table["name"], bench, figure, table.get("min"), table.get("max"), table.get("unit", ""),
+              table.get("samples", 0), table.get("statistic", ""))
+    if row.low is None and row.high is None:
+        raise OptimiseError(f"{config_path}: row {row.name} has no limit")
+    if row.statistic not in ("", "3sigma"):
+        raise OptimiseError(f"{config_path}: row {row.name}: statistic {row.statistic!r} is not one the study "
+                            f"estimates")
+    return row
+
+
+def _config_tables(config_path):
+    """([[spec]] tables and corner names of a signoff configuration and the files it includes."""
     config = _read_toml(config_path)
     tables, corners = [], []
     includes = config.get("include", [])
@@ -248,26 +339,7 @@ def load_rows(config_path, sampled):
         names.append(name)
     if not names:
         raise OptimiseError(f"{config_path}: no [[corner]]")
-
-    judged, later = [], []
-    for table in tables:
-        if table.get("stretch"):
-            continue
-        bench, _, figure = str(table.get("figure", "")).partition(".")
-        if not figure:
-            raise OptimiseError(f"{config_path}: row {table.get('name')!r} has no BENCH.FIGURE")
-        if not isinstance(table.get("name"), str):
-            raise OptimiseError(f"{config_path}: a [[spec]] row has no name")
-        row = Row(table["name"], bench, figure, table.get("min"), table.get("max"), table.get("unit", ""),
-                  table.get("samples", 0), table.get("statistic", ""))
-        if row.low is None and row.high is None:
-            raise OptimiseError(f"{config_path}: row {row.name} has no limit")
-        if row.statistic not in ("", "3sigma"):
-            raise OptimiseError(f"{config_path}: row {row.name}: statistic {row.statistic!r} is not one the study "
-                                f"estimates")
-        studied = bench in FAST + SLOW and (not row.samples or bench in sampled)
-        (judged if studied else later).append(row)
-    return judged, later, names
+    return tables, names
 
 
 # SEARCH SPACE
@@ -345,14 +417,15 @@ def _runs(jobs, workers):
         return list(pool.map(guarded, jobs))
 
 
-def evaluate(design, folder, study, rows, corners, workers):
-    """Run the benches of ROWS on DESIGN at CORNERS in FOLDER; the slow ones only if the fast pass."""
+def evaluate(design, folder, study, rows, corners, workers, slow=SLOW):
+    """Run the benches of ROWS on DESIGN at CORNERS in FOLDER; the SLOW ones only if every row of
+    the fast ones is met with its margin."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / f"{design.block}.spice"
     cell.write_text(netlist.emit(design, GENERATOR))
     evaluation = Evaluation()
-    seeds = range(1, study.samples + 1)
+    seeds = study.seeds
 
     def stage(names):
         wanted = [row for row in rows if row.bench in names]
@@ -378,7 +451,7 @@ def evaluate(design, folder, study, rows, corners, workers):
 
     fast = stage(FAST)
     if all(value <= 0 for value in fast):
-        stage(SLOW)
+        stage(slow)
     return evaluation
 
 
@@ -478,10 +551,15 @@ def propose(study, start_design, corners, data=None, log=print):
 
 
 # LOG
+def objective_columns(study):
+    """The log's objective columns: one for a single objective, one for each objective of a front."""
+    return [f"objective.{name}" for name in study.objectives] if study.objectives else ["objective"]
+
+
 def columns(study, rows, corners):
     names = ["trial", "seed"] + [item.field for item in study.parameters]
     names += [f"{row.name}@{corner}" for row in rows for corner in corners]
-    return names + ["benches", "feasible", "objective", "seconds", "error"]
+    return names + ["benches", "feasible", *objective_columns(study), "seconds", "error"]
 
 
 def _number(value):
@@ -489,12 +567,14 @@ def _number(value):
 
 
 def log_line(study, rows, corners, number, values, evaluation, feasible, objective, seconds):
+    """One line of the log; OBJECTIVE is a figure, or a list of them for a front."""
     line = [number, study.seed] + [_number(values.get(item.field)) for item in study.parameters]
     for row in rows:
         for corner in corners:
             least, greatest = evaluation.figures.get((row.name, corner), (None, None))
             line.append(_number(None if least is None else row.worst(least, greatest)))
-    return line + [" ".join(evaluation.benches), "yes" if feasible else "no", _number(objective),
+    objectives = objective if isinstance(objective, (list, tuple)) else [objective]
+    return line + [" ".join(evaluation.benches), "yes" if feasible else "no", *map(_number, objectives),
                    f"{seconds:.1f}", evaluation.error.replace("\n", " ")]
 
 
@@ -514,8 +594,10 @@ def run_study(design_path, study_path, csv_path, build, best_path=None, start=Tr
     warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
 
     study = load_study(study_path)
+    if study.objectives:
+        raise OptimiseError(f"{study_path} names {len(study.objectives)} objectives; its front is run by run_front")
     design = sizing.load(design_path)
-    rows, later, all_corners = load_rows(study.config, study.sampled)
+    rows, later, all_corners = load_rows(study.config, study.sampled, study.margins)
     corners = corners or all_corners
     if any(corner not in all_corners for corner in corners):
         raise OptimiseError(f"corners {corners} are not all in {study.config}")
@@ -547,7 +629,8 @@ def run_study(design_path, study_path, csv_path, build, best_path=None, start=Tr
     log(f"rows judged: {', '.join(row.name for row in rows)}")
     log(f"rows left to signoff sim on the chosen sizing: {', '.join(row.name for row in later) or 'none'}")
     if study.samples:
-        log(f"rows with samples are estimated on {study.samples} mismatch samples (seeds 1 to {study.samples}) of "
+        log(f"rows with samples are estimated on {study.samples} mismatch samples (seeds {study.seeds[0]} to "
+            f"{study.seeds[-1]}) of "
             f"{', '.join(study.sampled)} at each corner: statistic 3sigma as the mean and 3 sample standard "
             f"deviations, the others as the least and greatest sample; the chosen sizing is held to the "
             f"specification's own sample count by signoff sim")
@@ -607,6 +690,123 @@ def run_study(design_path, study_path, csv_path, build, best_path=None, start=Tr
     return best
 
 
+# FRONT OF TWO OR MORE OBJECTIVES
+def front(points):
+    """Indices of the POINTS (tuples of figures to minimise) that no other point dominates."""
+    kept = []
+    for index, point in enumerate(points):
+        if not any(all(a <= b for a, b in zip(other, point)) and any(a < b for a, b in zip(other, point))
+                   for other in points):
+            kept.append(index)
+    return kept
+
+
+def run_front(design_path, study_path, csv_path, build, start=True, trials=None, corners=None, workers=None,
+              log=print):
+    """Run or continue the study of a front; return [(trial number, objective figures)] of its
+    feasible front, in trial order."""
+    import warnings
+
+    import optuna
+    from optuna.trial import TrialState
+    warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
+
+    study = load_study(study_path)
+    if not study.objectives:
+        raise OptimiseError(f"{study_path} names one objective; it is run by run_study")
+    if study.start:
+        raise OptimiseError(f"{study_path}: the hand model's [start] serves a study of one objective")
+    design = sizing.load(design_path)
+    rows, later, all_corners = load_rows(study.config, study.sampled, study.margins)
+    goals = objective_rows(study.config, study.objectives)
+    corners = corners or all_corners
+    if any(corner not in all_corners for corner in corners):
+        raise OptimiseError(f"corners {corners} are not all in {study.config}")
+    slow = SLOW + tuple(sorted({row.bench for row in goals} - set(FAST + SLOW)))
+    logged = rows + [row for row in goals if row.name not in {item.name for item in rows}]
+    trials = trials or study.trials
+    workers = workers or os.cpu_count() or 1
+    build = Path(build)
+    build.mkdir(parents=True, exist_ok=True)
+    csv_path = Path(csv_path)
+
+    name = f"{design.block}-seed{study.seed}-front-{'start' if start else 'nostart'}-{'-'.join(corners)}"
+    storage = f"sqlite:///{build / 'study.db'}"
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    existing = [summary.study_name for summary in optuna.get_all_study_summaries(storage)]
+    if name not in existing and csv_path.exists():
+        raise OptimiseError(f"{csv_path} exists, and {build / 'study.db'} has no study {name} to continue; "
+                            f"move the log away or name another with --csv")
+    optuna_study = optuna.create_study(study_name=name, storage=storage, sampler=sampler(study.seed),
+                                       directions=["minimize"] * len(goals), load_if_exists=True)
+    for trial in optuna_study.get_trials(deepcopy=False, states=(TrialState.RUNNING,)):
+        optuna_study.tell(trial.number, state=TrialState.FAIL)
+        log(f"trial {trial.number}: stopped before it finished, so it is run again")
+
+    log(f"study {name}: {len(study.parameters)} parameters, {trials} trials, corners {' '.join(corners)}")
+    log(f"objectives, each the worst corner: {', '.join(f'{row.name} ({row.unit})' for row in goals)}")
+    log("rows judged, with their margins: " + ", ".join(f"{row.name} {row.margin:g} {row.unit}".rstrip()
+                                                       for row in rows))
+    log(f"rows left to signoff sim on the chosen sizing: {', '.join(row.name for row in later) or 'none'}")
+    log(f"rows with samples are estimated on {study.samples} mismatch samples (seeds {study.seeds[0]} to "
+        f"{study.seeds[-1]}, the draw of signoff sim --seed {study.sample_seed}) of {', '.join(study.sampled)}")
+    log(f"benches after the fast rows are met: {', '.join(slow)}")
+
+    done = [trial for trial in optuna_study.get_trials(deepcopy=False) if trial.state == TrialState.COMPLETE]
+    if not done and not csv_path.exists():
+        csv_path.parent.mkdir(parents=True, exist_ok=True)
+        with csv_path.open("w", newline="") as stream:
+            csv.writer(stream).writerow(columns(study, logged, corners))
+        if start:
+            optuna_study.enqueue_trial(design_values(study, design))
+            log("start: the sizing the study starts from is the first trial")
+
+    while True:
+        done = [trial for trial in optuna_study.get_trials(deepcopy=False) if trial.state == TrialState.COMPLETE]
+        if len(done) >= trials:
+            break
+        trial = optuna_study.ask()
+        began = time.monotonic()
+        values = {item.field: item.suggest(trial) for item in study.parameters}
+        try:
+            candidate = apply(design, values)
+        except sizing.SizingError as error:
+            evaluation = Evaluation(error=f"sizing: {error}")
+        else:
+            evaluation = evaluate(candidate, build / f"trial_{trial.number}", study, logged, corners, workers, slow)
+        limits = constraints(evaluation, rows, corners)
+        figures = [worst_corner(evaluation, row, corners)[0] for row in goals]
+        feasible_trial = all(value <= 0 for value in limits) and None not in figures
+        seconds = time.monotonic() - began
+        for key, value in zip([f"{row.name}@{corner}" for row in rows for corner in corners], limits):
+            trial.set_constraint(key, value)
+        trial.set_constraint("objectives", 0.0 if None not in figures else MISSING)
+        trial.set_user_attr("error", evaluation.error)
+        with csv_path.open("a", newline="") as stream:
+            csv.writer(stream).writerow(log_line(study, logged, corners, trial.number, values, evaluation,
+                                                 feasible_trial, figures, seconds))
+        optuna_study.tell(trial, [MISSING if value is None else value for value in figures])
+        points = feasible_points(optuna_study)
+        shown = ", ".join(f"{value:.1f} {row.unit}" for value, row in zip(figures, goals) if value is not None)
+        state = f"feasible, {shown}" if feasible_trial else \
+            f"infeasible ({_first_miss(rows, corners, limits, evaluation.error)})"
+        log(f"trial {len(done) + 1} of {trials} (number {trial.number}): {state}; front of {len(points)} "
+            f"feasible trials; {seconds:.0f} s")
+
+    points = feasible_points(optuna_study)
+    for number, figures in points:
+        log(f"front: trial {number}, " + ", ".join(f"{value:.1f} {row.unit}" for value, row in zip(figures, goals)))
+    return points
+
+
+def feasible_points(optuna_study):
+    """[(trial number, objective figures)] of the front of the feasible complete trials."""
+    from optuna.trial import TrialState
+    met = [trial for trial in optuna_study.get_trials(deepcopy=False, states=(TrialState.COMPLETE,))
+           if feasible(trial)]
+    return [(met[index].number, tuple(met[index].values)) for index in front([tuple(trial.values) for trial in met])]
+
+
 def _first_miss(rows, corners, limits, error=""):
     """The first row and corner missed by a figure, else the first failed run, else the first
     row and corner whose figure is missing or not run."""
@@ -647,9 +847,17 @@ def write_best(best, design_path, study_path, path):
 
 def main(design_path, study_path, csv_path, build, best_path, start=True, trials=None, corners=None, workers=None,
          stop_at_feasible=False):
+    show = lambda line: print(line, flush=True)  # noqa: E731
     try:
+        if load_study(study_path).objectives:
+            if best_path or stop_at_feasible:
+                raise OptimiseError("a study of a front has no one best trial: --best and --stop-at-feasible "
+                                    "serve a study of one objective")
+            points = run_front(design_path, study_path, csv_path, build, start, trials, corners, workers, log=show)
+            print(f"optimise: {len(points)} feasible trials on the front")
+            return 0 if points else 1
         best = run_study(design_path, study_path, csv_path, build, best_path, start, trials, corners, workers,
-                         stop_at_feasible, log=lambda line: print(line, flush=True))
+                         stop_at_feasible, log=show)
     except (OptimiseError, sizing.SizingError, model.ModelError) as error:
         print(f"crisp optimise: {error}", file=sys.stderr)
         return 2

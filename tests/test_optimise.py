@@ -475,3 +475,204 @@ def test_a_bad_configuration_is_refused(tmp_path, old, new, words):
     (tmp_path / "config.toml").write_text(text.replace(old, new, 1))
     with pytest.raises(optimise.OptimiseError, match=words):
         optimise.load_rows(tmp_path / "config.toml", ("op",))
+
+
+# A STUDY OF THE FRONT
+FRONT = ROOT / "runs" / "optimise" / "stage4_front.study.toml"
+FRONT_SHORT = ROOT / "tests" / "cases" / "optimise_front_short.toml"
+
+
+def front_text(old="", new="", path=FRONT):
+    text = path.read_text()
+    assert old in text, old
+    return text.replace(old, new, 1)
+
+
+def test_the_front_study_names_its_seed_margins_objectives_and_budget():
+    study = optimise.load_study(FRONT)
+    assert study.objectives == ("supply_current", "noise")
+    assert study.sample_seed == 26 and study.budget_na == 300
+    judged, later, _ = optimise.load_rows(study.config, study.sampled, study.margins)
+    assert all(row.margin > 0 for row in judged + later)
+    assert {row.name for row in judged + later} == set(study.margins)
+
+
+def test_the_studys_samples_are_none_of_signoffs_fixed_draw():
+    study = optimise.load_study(FRONT)
+    assert study.seeds == list(range(260001, 260031))
+    assert not set(study.seeds) & set(range(1, 41))
+    assert optimise.load_study(STUDY).seeds == list(range(1, 11))
+
+
+# signoff sim --seed 26 draws the study's samples, and its fixed draw, which signoff run judges,
+# takes the seeds 1 to 40. The study's first sample at tt is signoff's first of --seed 26 and none
+# of its 40 (supply current and offset of the op bench on the schematic, to the printed digits).
+def signoff_samples(seed_words, samples):
+    result = subprocess.run(["signoff", "sim", str(CONFIG), "op", "--schematic", "--corner", "tt", "--samples",
+                             str(samples), *seed_words], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    folder = ROOT / "build" / "signoff" / "stage4.sim.op" / "spec" / "op"
+    found = {}
+    for log in folder.glob("tt_sample_*/run.log"):
+        figures = dict(line.split(" = ") for line in log.read_text().splitlines()
+                       if line.startswith(("supply_current = ", "offset = ")))
+        found[int(log.parent.name.rsplit("_", 1)[1])] = (float(figures["supply_current"]), float(figures["offset"]))
+    assert len(found) == samples
+    return found
+
+
+def test_a_study_sample_is_signoffs_seeded_draw_and_not_its_fixed_one(tmp_path):
+    from crisp import benches, netlist, simulate
+    design = sizing.load(DESIGN)
+    cell = tmp_path / "stage4.spice"
+    cell.write_text(netlist.emit(design, "test"))
+    deck = benches.op_deck(design, "test")
+    seed = optimise.load_study(FRONT).seeds[0]
+    ours = simulate.run(deck, tmp_path / "op", corner="tt", cells=[cell], seed=seed)
+    ours = (ours["supply_current"], ours["offset"])
+    seeded = signoff_samples(["--seed", "26"], 2)
+    assert sorted(seeded) == [seed, seed + 1]
+    assert seeded[seed] == pytest.approx(ours, rel=1e-4, abs=1e-4)
+    fixed = signoff_samples([], 40)
+    assert sorted(fixed) == list(range(1, 41))
+    assert not any(value == pytest.approx(ours, rel=1e-4, abs=1e-4) for value in fixed.values())
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('objectives = ["supply_current", "noise"]', 'objectives = ["noise"]', "two or more"),
+    ('objectives = ["supply_current", "noise"]', 'objectives = ["noise", "noise"]', "two or more"),
+    ('objectives = ["supply_current", "noise"]', 'objectives = ["noise", "supply_current"]\nobjective = "noise"',
+     "either objective or objectives"),
+    ("sample_seed = 26", "sample_seed = -26", "sample_seed"),
+    ("budget_na = 300", "budget_na = 0", "budget_na"),
+    ("budget_na = 300", 'budget_na = "300"', "budget_na"),
+    ("offset = 5.0", "offset = -0.1", "margin.offset"),
+    ("offset = 5.0", 'offset = "5"', "margin.offset"),
+])
+def test_a_bad_front_study_file_is_refused(tmp_path, old, new, words):
+    path = tmp_path / "study.toml"
+    path.write_text(front_text(old, new))
+    with pytest.raises(optimise.OptimiseError, match=words):
+        optimise.load_study(path)
+
+
+def test_a_front_without_margins_is_refused(tmp_path):
+    text = FRONT.read_text()
+    start, end = text.index("[margin]"), text.index("# SEARCH SPACE")
+    path = tmp_path / "study.toml"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(optimise.OptimiseError, match="needs a \\[margin\\]"):
+        optimise.load_study(path)
+
+
+@pytest.mark.parametrize("margins, words", [
+    ({"gain": 0.02}, "row supply_current of .* has no margin"),
+    ({**optimise.load_study(FRONT).margins, "noise": 5.0}, "margin.noise: no such row"),
+    ({**optimise.load_study(FRONT).margins, "gain_at_1k": 5.0}, "margin.gain_at_1k: no such row"),
+])
+def test_margins_must_name_every_row_and_no_other(margins, words):
+    with pytest.raises(optimise.OptimiseError, match=words):
+        optimise.load_rows(CONFIG, ("op",), margins)
+
+
+# A MARGIN, A FIGURE JUST EITHER SIDE
+# (row, margin, figure just past the limit less the margin, figure just inside)
+MARGIN_EDGES = [
+    ("supply_current", 20.0, 330.01, 329.99),
+    ("gain", 0.02, 3.9399, 3.9401),
+    ("gain", 0.02, 4.0601, 4.0599),
+    ("bandwidth", 2.0, 11.999, 12.001),
+    ("offset", 5.0, 15.01, 14.99),
+    ("offset", 5.0, -15.01, -14.99),
+]
+
+
+@pytest.mark.parametrize("name, margin, past, inside", MARGIN_EDGES)
+def test_a_figure_just_past_its_margin_is_infeasible(name, margin, past, inside):
+    judged, _, _ = optimise.load_rows(CONFIG, ("op",), optimise.load_study(FRONT).margins)
+    row = next(item for item in judged if item.name == name)
+    assert row.margin == margin
+    assert row.excess(past, past) > 0
+    assert row.excess(inside, inside) <= 0
+
+
+@pytest.mark.parametrize("names, words", [
+    (["gain"], "not a row with a max limit"),
+    (["supply_current_mismatch"], "not a row with a max limit"),
+    (["noise_at_1k"], "no row"),
+])
+def test_an_objective_must_be_a_row_to_minimise(names, words):
+    with pytest.raises(optimise.OptimiseError, match=words):
+        optimise.objective_rows(CONFIG, names)
+
+
+def test_the_noise_stretch_row_can_be_an_objective():
+    (row,) = optimise.objective_rows(CONFIG, ["noise"])
+    assert (row.bench, row.figure, row.high) == ("noise", "input_noise", 40)
+
+
+# FRONT
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_front_keeps_the_points_that_none_dominates(order):
+    points = [(100.0, 90.0), (120.0, 80.0), (110.0, 95.0), (130.0, 80.0), (100.0, 90.0), (90.0, 120.0)][::order]
+    kept = sorted(points[index] for index in optimise.front(points))
+    assert kept == [(90.0, 120.0), (100.0, 90.0), (100.0, 90.0), (120.0, 80.0)]
+
+
+@pytest.mark.parametrize("first, second", [((1.0, 2.0), (2.0, 1.0)), ((2.0, 1.0), (1.0, 2.0))])
+def test_two_points_that_trade_are_both_on_the_front(first, second):
+    assert optimise.front([first, second]) == [0, 1]
+
+
+def test_a_point_worse_in_one_figure_and_equal_in_the_other_is_off_the_front():
+    assert optimise.front([(1.0, 2.0), (1.0, 2.5)]) == [0]
+    assert optimise.front([(1.5, 2.0), (1.0, 2.0)]) == [1]
+
+
+def front_stand_in(candidate, folder, study, rows, corners, workers, slow=optimise.SLOW):
+    """The stand-in of the study of one objective, with noise that falls as the reference rises."""
+    evaluation = stand_in(candidate, folder, study, [row for row in rows if row.name != "noise"], corners, workers)
+    if not evaluation.error:
+        for corner in corners:
+            evaluation.figures[("noise", corner)] = (2000 / candidate.reference_na,) * 2
+    return evaluation
+
+
+def test_front_on_the_stand_in(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", front_stand_in)
+    points = optimise.run_front(DESIGN, FRONT_SHORT, tmp_path / "log.csv", tmp_path / "build", trials=10,
+                                log=lambda line: None)
+    records = optimise.read_log(tmp_path / "log.csv")
+    assert [int(record["trial"]) for record in records] == list(range(10))
+    assert "objective.supply_current" in records[0] and "objective.noise" in records[0] and "noise@tt" in records[0]
+    feasible = [record for record in records if record["feasible"] == "yes"]
+    for record in feasible:
+        # 10 nA a nanoampere of reference, within 330 nA with the margin; bandwidth 4 tail.w at least 12 kHz
+        assert 12 <= float(record["bias.reference_na"]) <= 33 and 4 * float(record["device.tail.w"]) >= 12
+    figures = {int(record["trial"]): (float(record["objective.supply_current"]), float(record["objective.noise"]))
+               for record in feasible}
+    expected = [list(figures)[index] for index in optimise.front(list(figures.values()))]
+    assert [number for number, _ in points] == expected
+    # the first trial is the sizing the study starts from, whose stand-in bandwidth of 11.2 kHz
+    # meets the row but not its margin
+    assert float(records[0]["bias.reference_na"]) == 20 and float(records[0]["device.tail.w"]) == 2.8
+    assert records[0]["feasible"] == "no" and float(records[0]["bandwidth@tt"]) == pytest.approx(11.2)
+
+
+def test_a_front_study_continues_from_its_storage(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", front_stand_in)
+    run = lambda trials: optimise.run_front(DESIGN, FRONT_SHORT, tmp_path / "log.csv",  # noqa: E731
+                                            tmp_path / "build", trials=trials, log=lambda line: None)
+    run(4)
+    run(7)
+    assert [int(record["trial"]) for record in optimise.read_log(tmp_path / "log.csv")] == list(range(7))
+
+
+def test_a_front_study_refuses_best_and_one_objective_runs(tmp_path):
+    assert optimise.main(str(DESIGN), str(FRONT_SHORT), str(tmp_path / "log.csv"), str(tmp_path / "build"),
+                         str(tmp_path / "best.toml")) == 2
+    assert not (tmp_path / "best.toml").exists()
+    with pytest.raises(optimise.OptimiseError, match="run_front"):
+        optimise.run_study(DESIGN, FRONT_SHORT, tmp_path / "log.csv", tmp_path / "build")
+    with pytest.raises(optimise.OptimiseError, match="run_study"):
+        optimise.run_front(DESIGN, SHORT, tmp_path / "log.csv", tmp_path / "build")
