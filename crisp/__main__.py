@@ -67,6 +67,9 @@ def main(argv=None):
                        help="repeat for more; default every corner of the configuration")
     study.add_argument("--workers", type=int, help="ngspice runs at once, default one a core")
     study.add_argument("--stop-at-feasible", action="store_true", help="stop after the first feasible trial")
+    study.add_argument("--trial", type=int, help="run nothing: write the sizing of this feasible trial of the log "
+                                                 "to --out")
+    study.add_argument("--out", help="where --trial writes its sizing")
 
     corner_tables = commands.add_parser("corners", help="the tables of a recorded signoff run, for the docs")
     corner_tables.add_argument("record", help="the run's record, runs/BLOCK/signoff/")
@@ -81,6 +84,18 @@ def main(argv=None):
         return compare.main(args.designs, args.build, args.csv, misses_path=args.misses)
     if args.command == "optimise":
         block = Path(args.design).stem
+        if args.trial is not None or args.out:
+            if args.trial is None or not args.out:
+                print("crisp optimise: --trial and --out go together", file=sys.stderr)
+                return 2
+            try:
+                optimise.write_trial(args.design, args.study or f"runs/optimise/{block}.study.toml",
+                                     args.csv or f"runs/optimise/{block}.csv", args.trial, args.out)
+            except (optimise.OptimiseError, sizing.SizingError) as error:
+                print(f"crisp optimise: {error}", file=sys.stderr)
+                return 2
+            print(f"wrote {args.out}")
+            return 0
         return optimise.main(args.design, args.study or f"runs/optimise/{block}.study.toml",
                              args.csv or f"runs/optimise/{block}.csv", args.build or f"build/optimise/{block}",
                              args.best, args.start, args.trials, args.corners, args.workers, args.stop_at_feasible)

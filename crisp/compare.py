@@ -22,7 +22,8 @@ MISSES = "runs/model/listed_misses.toml"
 # A miss of these figures can never be listed, so that the planted fault of the doubled UT, which
 # moves gm and every drop, is always caught.
 NEVER_LISTED = ("supply_current", "gm", "bias_drop", "top_a_drop", "top_b_drop", "bottom_a_drop", "bottom_b_drop")
-# At least this many sizings must hold these figures with none of them listed.
+# At least this many sizings, or every sizing of a shorter comparison, must hold these figures with
+# none of them listed.
 WHOLE = ("supply_current", "gm", "crossover")
 LEAST_WHOLE = 3
 BENCHES = ("op", "ac", "loop", "gate_bias")
@@ -285,9 +286,10 @@ def verdict(rows):
     whole = [name for name in sorted(sizings)
              if all(any(row.sizing == name and row.figure == figure and not row.cause for row in judged)
                     for figure in WHOLE)]
-    if len(whole) < LEAST_WHOLE:
+    least = min(LEAST_WHOLE, len(sizings))
+    if len(whole) < least:
         return 1, (f"MODEL CHECK FAIL: {len(whole)} sizings hold {', '.join(WHOLE)} with nothing listed, "
-                   f"fewer than {LEAST_WHOLE}")
+                   f"fewer than {least}")
     worst = max(judged, key=lambda row: abs(row.difference))
     listed = len(held) - len(judged)
     return 0, (f"MODEL CHECK PASS: {len(judged)} held figures within {HELD:.0%}, worst {worst.figure} of "

@@ -404,6 +404,13 @@ def test_fewer_than_three_sizings_whole_fails(listed):
         assert "2 sizings hold" in line
 
 
+@pytest.mark.parametrize("listed, code", [(False, 0), (True, 1)])
+def test_a_comparison_of_one_sizing_needs_it_whole(listed, code):
+    rows = whole("a")
+    rows[2].simulated, rows[2].cause = (2.0, "x") if listed else (1.0, "")
+    assert compare.verdict(rows)[0] == code
+
+
 def misses_file(tmp_path, text):
     path = tmp_path / "misses.toml"
     path.write_text(text)

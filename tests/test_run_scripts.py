@@ -184,5 +184,5 @@ def test_a_garbled_trial_is_refused(tmp_path):
     log = (ROOT / trial_sizing.LOG).read_text().splitlines()
     header, rows = log[0], [line for line in log[1:] if line.startswith("85,")]
     (tmp_path / "log.csv").write_text(header + "\n" + rows[0].replace(",0.32,", ",wide,", 1) + "\n")
-    with pytest.raises(SystemExit, match="could not convert string to float: 'wide'"):
+    with pytest.raises(SystemExit, match="trial 85 has no figure for device.top_source.w"):
         trial_sizing.trial_sizing(85, log=tmp_path / "log.csv")
