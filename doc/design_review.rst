@@ -342,3 +342,35 @@ Found in the hand model on the optimiser's sizing
        ac current for a 1.4 um by 1.3 um input device.
      - The fits add the overlaps to source and drain.
      - A test holding the stored figure to the ac current of a one-device deck within 5%.
+
+Found before the study of the front
+-----------------------------------
+
+Both were found on the schematic in a scratch clone of f23eee7 with trial 194 copied over
+``designs/stage4.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The optimiser's study judged its mismatch rows on the seeds 1 to 10, which are samples 1
+       to 10 of signoff's fixed draw, so a sizing chosen on them was partly fitted to the
+       40-sample row that judges it.
+     - The study file names a sample seed. The study of the front draws the seeds 260001 to
+       260030, the draw of ``signoff sim --seed 26``, which signoff run never takes.
+     - ``tests/test_optimise.py``: the study's seeds against signoff's 1 to 40, and its first
+       sample at tt run beside ``signoff sim`` with ``--seed 26`` (equal) and with the fixed
+       draw (none of 40 equal).
+   * - 2
+     - Trial 194 held the offset row by the draw: 3 sigma of -19.0 mV on signoff's 40 samples at
+       ff_hot, while one of the seven 40-sample sets of a 300-sample draw gave 23.2 mV.
+     - The study holds every row inside its limit by a design margin named in the study file.
+       The offset margin of 5 mV follows from the standard error of a 40-sample sigma (11%)
+       and of the study's own 30 samples (13%).
+     - The margin tests of ``tests/test_optimise.py`` (just past and just inside each kind), and
+       the 300-sample draws of the front's points when the sizing is chosen.

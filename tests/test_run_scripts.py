@@ -1,4 +1,6 @@
+import csv
 import importlib.util
+import statistics
 import tomllib
 from pathlib import Path
 
@@ -186,3 +188,62 @@ def test_a_garbled_trial_is_refused(tmp_path):
     (tmp_path / "log.csv").write_text(header + "\n" + rows[0].replace(",0.32,", ",wide,", 1) + "\n")
     with pytest.raises(SystemExit, match="trial 85 has no figure for device.top_source.w"):
         trial_sizing.trial_sizing(85, log=tmp_path / "log.csv")
+
+
+# 300-SAMPLE DRAWS OF THE OFFSET
+draw = script("draw", "runs/optimise/draw.py")
+
+
+def test_each_40_sample_set_is_its_mean_and_3_sample_sigmas():
+    values = [float(number % 7) for number in range(95)]
+    bounds = draw.sets(values)
+    assert len(bounds) == 2
+    part = values[40:80]
+    mean = sum(part) / 40
+    sigma = (sum((value - mean) ** 2 for value in part) / 39) ** 0.5
+    assert bounds[1] == pytest.approx((mean - 3 * sigma, mean + 3 * sigma))
+
+
+@pytest.mark.parametrize("bounds, expected", [
+    ((-19.99, 5.0), True), ((-20.01, 5.0), False), ((-5.0, 19.99), True), ((-5.0, 20.01), False),
+])
+def test_a_set_is_held_within_the_row_at_either_end(bounds, expected):
+    assert draw.held(bounds) is expected
+
+
+# The draw of trial 194 at seed 20261225 gives a 300-sample mean - 3 sigma at ff_hot that signoff's
+# own row line of the same run prints as -18.9668 mV.
+def test_the_recorded_draw_agrees_with_signoffs_row_line():
+    with open(ROOT / "runs" / "optimise" / "draws" / "trial194_seed20261225.csv", newline="") as stream:
+        values = [float(row["offset_mv"]) for row in csv.DictReader(stream) if row["corner"] == "ff_hot"]
+    assert len(values) == 300
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    assert mean - 3 * sigma == pytest.approx(-18.9668, abs=2e-3)
+
+
+def write_sample(folder, corner, number, text):
+    path = folder / f"{corner}_sample_{number}" / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+
+
+def test_offsets_are_read_in_seed_order(tmp_path):
+    for number, value in ((100002, 2.0), (100010, 3.0), (100001, 1.0)):
+        write_sample(tmp_path, "tt", number, f"supply_current = 240\noffset = {value}\n")
+    values, seeds = draw.read_offsets(tmp_path, "tt", 3)
+    assert values == [1.0, 2.0, 3.0] and seeds == [100001, 100002, 100010]
+
+
+@pytest.mark.parametrize("text, words", [("supply_current = 240\n", "prints 0 offsets"),
+                                         ("offset = low\n", "is not a number"),
+                                         ("offset = 1\noffset = 2\n", "prints 2 offsets")])
+def test_a_garbled_sample_fails(tmp_path, text, words):
+    write_sample(tmp_path, "tt", 1, text)
+    with pytest.raises(SystemExit, match=words):
+        draw.read_offsets(tmp_path, "tt", 1)
+
+
+def test_a_short_draw_fails(tmp_path):
+    write_sample(tmp_path, "tt", 1, "offset = 1\n")
+    with pytest.raises(SystemExit, match="1 samples at tt"):
+        draw.read_offsets(tmp_path, "tt", 300)

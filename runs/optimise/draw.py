@@ -1,0 +1,117 @@
+"""Draw 300 mismatch samples of the op bench for one sizing at chosen corners, on the schematic,
+and hold the output offset of each disjoint 40-sample set of the draw to the offset row.
+
+The sizing is copied over designs/BLOCK.toml in a clone of HEAD beside the project, and the
+draw is signoff sim's with --seed SEED, which signoff run never takes. Each set is judged as the
+offset row is, by its mean plus and minus 3 sample standard deviations within +-20 mV.
+
+    .venv/bin/python runs/optimise/draw.py SIZING CORNER,CORNER SEED OUTPUT
+
+OUTPUT.csv gets every sample's offset, OUTPUT.txt the command, signoff's own row lines and the sets.
+"""
+
+import csv
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+SAMPLES = 300
+SET = 40
+LIMIT_MV = 20.0
+OFFSET = re.compile(r"^offset = (\S+)$", re.M)
+USAGE = ".venv/bin/python runs/optimise/draw.py SIZING CORNER,CORNER SEED OUTPUT"
+
+
+def sets(values, size=SET):
+    """(mean - 3 sigma, mean + 3 sigma) of each disjoint run of SIZE values, in order."""
+    found = []
+    for start in range(0, len(values) - size + 1, size):
+        part = values[start:start + size]
+        mean, sigma = statistics.fmean(part), statistics.stdev(part)
+        found.append((mean - 3 * sigma, mean + 3 * sigma))
+    return found
+
+
+def held(bounds, limit=LIMIT_MV):
+    return -limit <= bounds[0] and bounds[1] <= limit
+
+
+def read_offsets(folder, corner, samples):
+    """The offset (mV) of each sample at CORNER, in seed order, from signoff sim's run logs."""
+    logs = sorted(Path(folder).glob(f"{corner}_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if len(logs) != samples:
+        raise SystemExit(f"draw: {len(logs)} samples at {corner} in {folder}, not {samples}")
+    values = []
+    for log in logs:
+        found = OFFSET.findall(log.read_text())
+        if len(found) != 1:
+            raise SystemExit(f"draw: {log} prints {len(found)} offsets")
+        try:
+            values.append(float(found[0]))
+        except ValueError:
+            raise SystemExit(f"draw: {log}: offset {found[0]!r} is not a number") from None
+    return values, [int(log.parent.name.rsplit("_", 1)[1]) for log in logs]
+
+
+def report(name, corner, values):
+    lines = [f"{name} at {corner}: {len(values)} samples, mean {statistics.fmean(values):.2f} mV, "
+             f"sigma {statistics.stdev(values):.2f} mV"]
+    for number, bounds in enumerate(sets(values), 1):
+        lines.append(f"  set {number} (samples {SET * (number - 1) + 1} to {SET * number}): "
+                     f"{bounds[0]:.2f} to {bounds[1]:.2f} mV, {'held' if held(bounds) else 'missed'}")
+    return lines
+
+
+def main(sizing_path, corners, seed, output):
+    sizing_path, output = Path(sizing_path).resolve(), Path(output)
+    text = sizing_path.read_text()
+    block = re.search(r'^block = "(\w+)"$', text, re.M)
+    if not block:
+        raise SystemExit(f"draw: {sizing_path} names no block")
+    block = block.group(1)
+    corners = corners.split(",")
+    command = (f"signoff sim signoff/{block}.toml op --schematic --samples {SAMPLES} --seed {seed} "
+               f"--corner {','.join(corners)}")
+    clone = Path(tempfile.mkdtemp(prefix=f"draw-{block}-", dir=ROOT.parent))
+    try:
+        subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=clone, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        shutil.copy(sizing_path, clone / "designs" / f"{block}.toml")
+        subprocess.run(["make", "-s", "netlist", "benches", "config", f"PYTHON={ROOT / '.venv' / 'bin' / 'python'}"],
+                       cwd=clone, check=True, capture_output=True)
+        result = subprocess.run(command.split(), cwd=clone, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise SystemExit(f"draw: {command} exited {result.returncode}: {result.stdout[-500:]}{result.stderr[-500:]}")
+        folder = clone / "build" / "signoff" / f"{block}.sim.op" / "spec" / "op"
+        drawn = {corner: read_offsets(folder, corner, SAMPLES) for corner in corners}
+    finally:
+        shutil.rmtree(clone, ignore_errors=True)
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    with output.with_suffix(".csv").open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["corner", "seed", "offset_mv"])
+        for corner, (values, seeds) in drawn.items():
+            writer.writerows((corner, number, f"{value:.6g}") for number, value in zip(seeds, values))
+    lines = [f"{command}, with {sizing_path.relative_to(ROOT)} over designs/{block}.toml in a clone of {commit}", ""]
+    lines += [line for line in result.stdout.splitlines() if line.startswith("row offset")]
+    lines.append("")
+    for corner, (values, _) in drawn.items():
+        lines += report(sizing_path.stem, corner, values)
+    every = all(held(bounds) for values, _ in drawn.values() for bounds in sets(values))
+    lines.append(f"offset row held on every {SET}-sample set: {'yes' if every else 'no'}")
+    output.with_suffix(".txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 5:
+        raise SystemExit(f"usage: {USAGE}")
+    sys.exit(main(*sys.argv[1:]))
