@@ -98,6 +98,17 @@ fits: | $(PYTHON)
 model-check: | $(PYTHON)
 	$(PYTHON) -m crisp compare --csv build/model/comparison.csv
 
+# BEHAVIOURAL MODEL
+# OpenVAF compiles for the host's own CPU unless told otherwise, so the target CPU is generic.
+# The check compares the model with the transistor netlist at every corner, two ngspice runs at once.
+.PHONY: veriloga-check
+build/veriloga/stage4.osdi: veriloga/stage4.va
+	@mkdir -p build/veriloga
+	openvaf --target_cpu generic -o $@ $<
+
+veriloga-check: build/veriloga/stage4.osdi | $(PYTHON)
+	$(PYTHON) -m crisp veriloga --check --osdi $<
+
 # OPTIMISER
 # The whole study runs outside CI and continues from build/optimise/ where it was stopped. The
 # tests run a two-trial study at tt. make optimise STUDY=stage16 runs the other block's.
@@ -128,6 +139,14 @@ corners: | $(PYTHON)
 	for block in $(BLOCKS); do \
 		$(PYTHON) -m crisp corners runs/$$block/signoff/ -o doc/$${block}_corners.rst || exit 1; \
 	done
+
+# DATASHEET
+# The plots come from the ac, loop and tran benches at tt on the netlist of signoff extract, which
+# make quality writes, and the layout picture of make picture must be in doc/. Neither is made here,
+# because both are slow and the picture is committed.
+.PHONY: datasheet
+datasheet: | $(PYTHON)
+	$(PYTHON) -m crisp datasheet --record runs/stage4/signoff/ -o doc/stage4_datasheet.rst
 
 # SIGN-OFF
 signoff: build

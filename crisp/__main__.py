@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, blocks, compare, config, fits, margins, netlist, optimise, parasitics, records, simulate, sizing, symbol
+from crisp import benches, blocks, compare, config, datasheet, fits, margins, netlist, optimise, parasitics, records, simulate, sizing, symbol, veriloga
 
 
 def main(argv=None):
@@ -75,7 +75,39 @@ def main(argv=None):
     corner_tables.add_argument("record", help="the run's record, runs/BLOCK/signoff/")
     corner_tables.add_argument("-o", "--out", help="default standard output")
 
+    behavioural = commands.add_parser("veriloga", help="parameters of stage4's Verilog-A model at every corner from a "
+                                                       "recorded signoff run; with --check, the model against the "
+                                                       "transistor netlist (make veriloga-check)")
+    behavioural.add_argument("--record", default=veriloga.RECORD, help=f"the run's record, default {veriloga.RECORD}")
+    behavioural.add_argument("--design", default=veriloga.DESIGN, help=f"the sizing, default {veriloga.DESIGN}")
+    behavioural.add_argument("--margins", default=veriloga.WINDOW,
+                             help=f"the CSV of python -m crisp margins --csv, for the output window; default {veriloga.WINDOW}")
+    behavioural.add_argument("--parameters", default=veriloga.PARAMETERS,
+                             help=f"written here, and read by --check; default {veriloga.PARAMETERS}")
+    behavioural.add_argument("--check", action="store_true",
+                             help="write no parameters: run the ac and op benches at every corner on the model and on the "
+                                  "transistor netlist, and hold gain and bandwidth to 10%%")
+    behavioural.add_argument("--osdi", default=veriloga.OSDI, help=f"the compiled model for --check, default {veriloga.OSDI}")
+    behavioural.add_argument("--build", default=veriloga.BUILD, help=f"run folders of --check, default {veriloga.BUILD}/")
+    behavioural.add_argument("--workers", type=int, default=2, help="ngspice runs at once for --check, default 2")
+
+    sheet = commands.add_parser("datasheet", help="stage4's datasheet from a recorded signoff run, with Bode and THD "
+                                                  "plots from the ac, loop and tran benches at tt on the extracted netlist")
+    sheet.add_argument("--record", default=datasheet.RECORD, help=f"the run's record, default {datasheet.RECORD}")
+    sheet.add_argument("-o", "--out", default=datasheet.OUT,
+                       help=f"default {datasheet.OUT}; the plots are written beside it and the layout picture must be there")
+    sheet.add_argument("--design", default=datasheet.DESIGN, help=f"the sizing, default {datasheet.DESIGN}")
+    sheet.add_argument("--extracted", default=datasheet.EXTRACTED,
+                       help=f"the netlist of signoff extract, default {datasheet.EXTRACTED}")
+    sheet.add_argument("--build", default=datasheet.BUILD, help=f"run folders, default {datasheet.BUILD}/")
+
     args = parser.parse_args(argv)
+    if args.command == "datasheet":
+        return datasheet.main(args.record, args.design, args.extracted, args.out, args.build)
+    if args.command == "veriloga":
+        if args.check:
+            return veriloga.check(args.design, args.parameters, args.osdi, args.build, args.workers)
+        return veriloga.main(args.record, args.design, args.margins, args.parameters)
     if args.command == "corners":
         return records.main(args.record, args.out)
     if args.command == "fits":

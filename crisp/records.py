@@ -196,6 +196,31 @@ def read(folder):
     return Record(spec["name"], command, commit, exit_status, verdict, netlist, rows, corners)
 
 
+FIGURE_HEADER = ["bench", "corner", "figure", "value"]
+
+
+def read_figures(path):
+    """{(bench, corner, figure): value} of a record's figures.csv, as keep writes it."""
+    reader = csv.DictReader(_read(path).splitlines())
+    if reader.fieldnames != FIGURE_HEADER:
+        raise RecordError(f"{path}: not the figures of a record (columns {', '.join(FIGURE_HEADER)})")
+    figures = {}
+    for number, line in enumerate(reader, 2):
+        where = f"{path}:{number}"
+        if None in line or None in line.values():
+            raise RecordError(f"{where}: not four columns")
+        if line["corner"] not in CORNERS:
+            raise RecordError(f"{where}: {line['corner']!r} names no corner")
+        key = (line["bench"], line["corner"], line["figure"])
+        value = _number(line["value"], where)
+        if figures.get(key, value) != value:
+            raise RecordError(f"{where}: {key[0]} {key[2]} at {key[1]} is given twice with different values")
+        figures[key] = value
+    if not figures:
+        raise RecordError(f"{path}: no figures")
+    return figures
+
+
 # KEEPING A RUN
 ECHO = re.compile(r"^(\w+) = (\S+)$")
 

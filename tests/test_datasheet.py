@@ -1,0 +1,251 @@
+import shutil
+import struct
+from pathlib import Path
+
+import docutils.core
+import numpy as np
+import pytest
+
+from crisp import __main__ as command
+from crisp import datasheet, netlist, records, sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "runs" / "stage4" / "signoff"
+DESIGN = sizing.load(ROOT / "designs" / "stage4.toml")
+STAND_IN = ROOT / "tests" / "cases" / "stand_in_stage4.spice"
+COMMITTED = ROOT / datasheet.OUT
+RECORDED = datasheet.recorded(records.read_figures(RECORD / "figures.csv"))
+HELD = {name: (relative, absolute, about) for name, _, relative, absolute, _, about in datasheet.HELD}
+
+
+@pytest.fixture
+def record(tmp_path):
+    folder = tmp_path / "signoff"
+    shutil.copytree(RECORD, folder)
+    return folder
+
+
+@pytest.fixture
+def doc(tmp_path):
+    """A document folder with a layout picture and an extracted netlist beside it."""
+    folder = tmp_path / "doc"
+    folder.mkdir()
+    (folder / datasheet.PICTURE).write_bytes((ROOT / "doc" / datasheet.PICTURE).read_bytes())
+    (tmp_path / "extracted.spice").write_text("* stand-in, never simulated\n")
+    return folder
+
+
+def edit(folder, name, old, new):
+    path = folder / name
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new))
+
+
+def renders(path):
+    docutils.core.publish_doctree(Path(path).read_text(), source_path=str(path),
+                                  settings_overrides={"halt_level": 2})
+
+
+# SYNTHETIC SWEEPS
+def sweeps(gain=RECORDED["gain"], bandwidth=RECORDED["bandwidth"], crossover=RECORDED["crossover"],
+           distortion=RECORDED["thd"]):
+    """Sweeps of a band-pass closed loop, a one-pole loop and a sine with a third harmonic."""
+    frequency = np.logspace(-1, 7, 801)
+    low, high = 2.0, bandwidth * 1e3
+
+    def band(hertz):
+        s = 1j * hertz
+        return (s / low) / (1 + s / low) / (1 + s / high)
+
+    closed = gain * band(frequency) / abs(band(datasheet.benches.FIGURE_HZ))
+    loop_frequency = np.logspace(-3, 7, 1001)
+    dc_gain = 1e3
+    loop = dc_gain / (1 + 1j * loop_frequency * np.sqrt(dc_gain ** 2 - 1) / (crossover * 1e3))
+    time = np.arange(60001) * 20e-6
+    angle = 2 * np.pi * 200 * time
+    out = 0.6 + 0.35 * np.sin(angle) + 0.35 * distortion / 100 * np.sin(3 * angle)
+    return {
+        "ac": (frequency, {"closed_magnitude": np.abs(closed), "closed_phase": np.degrees(np.angle(closed))}),
+        "loop": (loop_frequency, {"loop_magnitude": np.abs(loop), "loop_phase": np.degrees(np.angle(loop))}),
+        "tran": (time, {"out": out}),
+    }
+
+
+def read_figures(**changes):
+    return datasheet.read_off(sweeps(**changes))[0]
+
+
+# PINS AND ROWS
+def test_the_pin_table_follows_the_ports_in_order():
+    table = datasheet.pins(DESIGN)
+    assert [pin for pin, _, _ in table] == list(netlist.PORTS)
+    assert [kind for _, kind, _ in table] == ["supply", "supply", "input", "output", "input", "input", "input"]
+    functions = dict((pin, function) for pin, _, function in table)
+    assert "1.2 V" in functions["vdd"] and "substrate" in functions["vss"]
+    assert "4 non-inverting units" in functions["in"] and "1 pF" in functions["out"]
+    assert "0.6 V" in functions["vref"] and "20 nA sunk to ``vss``" in functions["ibias"]
+
+
+def test_a_port_without_a_pin_row_fails(monkeypatch):
+    monkeypatch.setattr(netlist, "PORTS", (*netlist.PORTS, "spare"))
+    with pytest.raises(datasheet.DatasheetError, match="does not match the ports"):
+        datasheet.pins(DESIGN)
+
+
+def test_rows_other_than_met_are_listed_with_signoffs_words(record):
+    assert datasheet.unmet(records.read(record)) == [
+        ("input-referred noise, 1 Hz to 10 kHz", "missed (stretch)"),
+        ("supply rejection at 1 kHz", "met (stretch)"),
+        ("layout area, bounding box", "missed (stretch)"),
+    ]
+
+
+def test_a_row_not_measured_is_listed(record):
+    edit(record, "table.md", "| 119.69 | uV | ff_hot | 93.592 | 119.69 | missed (stretch) |",
+         "|  | uV |  |  |  | not measured (stretch) |")
+    values = record / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("noise,")))
+    assert ("input-referred noise, 1 Hz to 10 kHz", "not measured (stretch)") in datasheet.unmet(records.read(record))
+
+
+def test_a_record_with_every_row_met_gives_no_list(record, tmp_path):
+    edit(record, "table.md", "| missed (stretch) |", "| met |")
+    edit(record, "table.md", "| met (stretch) |", "| met |")
+    loaded = records.read(record)
+    assert datasheet.unmet(loaded) == []
+    text = datasheet.document(loaded, "x/", records.read_spec(record / "spec.json"), DESIGN, read_figures(),
+                              RECORDED, "extracted.spice")
+    assert "Every row is met." in text
+    assert not [line for line in text.splitlines() if line.startswith("- ")]
+
+
+# FAILING INPUTS
+def test_a_missing_record_fails(tmp_path, doc, capsys):
+    out = doc / "stage4_datasheet.rst"
+    assert command.main(["datasheet", "--record", str(tmp_path / "none"), "-o", str(out)]) == 2
+    assert "run.md: cannot read" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("figures.csv", "bench,corner,figure,value", "bench,corner,value", "not the figures of a record"),
+    ("figures.csv", "ac,tt,gain,3.97898", "ac,tt,gain,high", "'high' is not a number"),
+    ("figures.csv", "loop,tt,crossover,", "loop,ss_cold,crossover_hz,", "no loop figure crossover at tt"),
+    ("table.md", "| Row |", "| Rows |", "not signoff's table of rows"),
+    ("spec.json", '"version": "1.6c",', "", "no version of signoff"),
+])
+def test_a_garbled_record_fails(record, doc, tmp_path, capsys, name, old, new, words):
+    edit(record, name, old, new)
+    out = doc / "stage4_datasheet.rst"
+    assert datasheet.main(record, extracted=tmp_path / "extracted.spice", out=out, build=tmp_path / "build") == 2
+    assert words in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_a_missing_layout_picture_fails(record, doc, tmp_path, capsys):
+    (doc / datasheet.PICTURE).unlink()
+    assert datasheet.main(record, extracted=tmp_path / "extracted.spice", out=doc / "sheet.rst") == 2
+    assert "no layout picture (make picture draws it)" in capsys.readouterr().err
+
+
+def test_a_missing_extracted_netlist_says_how_to_make_it(record, doc, tmp_path, capsys):
+    assert datasheet.main(record, extracted=tmp_path / "none.spice", out=doc / "sheet.rst") == 2
+    assert "signoff extract signoff/stage4.toml writes it" in capsys.readouterr().err
+
+
+# FIGURES OF THE SWEEPS
+def test_figures_of_known_responses():
+    read = read_figures()
+    assert read["gain"] == pytest.approx(RECORDED["gain"], rel=1e-5)
+    assert read["bandwidth"] == pytest.approx(RECORDED["bandwidth"], rel=1e-3)
+    assert read["low_corner"] == pytest.approx(2.0, rel=1e-2)
+    assert read["crossover"] == pytest.approx(RECORDED["crossover"], rel=1e-3)
+    assert read["loop_gain_200"] == pytest.approx(20 * np.log10(1e3 / np.hypot(1, 200 / 28.47)), abs=0.01)
+    assert read["phase_margin"] == pytest.approx(90.06, abs=0.01)
+    assert read["thd"] == pytest.approx(RECORDED["thd"], rel=1e-9)
+
+
+def test_thd_of_a_known_waveform():
+    angle = 2 * np.pi * np.arange(250) / 250
+    period = np.sin(angle) + 0.01 * np.sin(2 * angle) + 0.005 * np.cos(9 * angle)
+    assert datasheet.thd(datasheet.harmonics(period)) == pytest.approx(100 * np.hypot(0.01, 0.005))
+
+
+def test_a_transient_of_another_length_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not 60001"):
+        datasheet.last_period(np.zeros(60000))
+
+
+def test_an_unparsed_sweep_line_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" frequency a b\n 1 2 3\n 2 3 nan\n")
+    with pytest.raises(datasheet.DatasheetError, match=r"sweep.txt:3: not 3 numbers"):
+        datasheet.read_sweep(path, ["a", "b"])
+
+
+# AGREEMENT WITH THE RECORD
+@pytest.mark.parametrize("name", list(HELD))
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share, agrees", [(0.99, True), (1.01, False)])
+def test_each_figure_is_held_to_its_tolerance(name, sign, share, agrees):
+    relative, absolute, about = HELD[name]
+    read = dict(RECORDED)
+    read[name] += sign * share * (relative * RECORDED[name] if relative else absolute)
+    problems = datasheet.disagreements(read, RECORDED)
+    if agrees:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and problems[0].startswith(about)
+
+
+@pytest.mark.parametrize("share, agrees", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_thd_of_the_spectrum_is_held_to_ten_percent(share, agrees, sign):
+    read = read_figures(distortion=RECORDED["thd"] * (1 + sign * share * 0.10))
+    assert (datasheet.disagreements(read, RECORDED) == []) is agrees
+
+
+def test_a_figure_missing_from_the_record_is_a_disagreement():
+    recorded = dict(RECORDED)
+    del recorded["crossover"]
+    assert datasheet.disagreements(read_figures(), recorded) == ["no loop-gain crossover to compare"]
+
+
+# WRITING
+def test_the_datasheet_and_its_plots_from_agreeing_sweeps(record, doc, tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "_runs", lambda design, extracted, build: sweeps())
+    out = doc / "stage4_datasheet.rst"
+    assert datasheet.main(record, extracted=tmp_path / "extracted.spice", out=out) == 0
+    text = out.read_text()
+    assert text.startswith(f".. Generated by {datasheet.GENERATOR} from {record}/; do not edit.\n")
+    assert "- input-referred noise, 1 Hz to 10 kHz: missed (stretch)" in text
+    assert "covers 42,042 um2" in text and "at most 40,000 um2" in text
+    for name in datasheet.PLOTS.values():
+        assert struct.unpack(">II", (doc / name).read_bytes()[16:24]) == (700, 400)
+    renders(out)
+
+
+def test_sweeps_that_contradict_the_record_write_nothing(record, doc, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(datasheet, "_runs", lambda design, extracted, build: sweeps(bandwidth=RECORDED["bandwidth"] * 1.03))
+    out = doc / "stage4_datasheet.rst"
+    assert datasheet.main(record, extracted=tmp_path / "extracted.spice", out=out) == 2
+    assert "contradict the record: upper -3 dB point" in capsys.readouterr().err
+    assert sorted(path.name for path in doc.iterdir()) == [datasheet.PICTURE]
+
+
+def test_the_committed_datasheet_renders():
+    text = COMMITTED.read_text()
+    assert text.startswith(f".. Generated by {datasheet.GENERATOR} from {datasheet.RECORD}; do not edit.\n")
+    for name in [*datasheet.PLOTS.values(), datasheet.PICTURE]:
+        assert (COMMITTED.parent / name).is_file(), name
+    renders(COMMITTED)
+
+
+# ONE SHORT NGSPICE RUN
+def test_the_written_sweep_gives_the_decks_own_figures(tmp_path):
+    printed, (frequency, vectors) = datasheet.run_sweep("ac", DESIGN, STAND_IN, tmp_path / "ac")
+    read = datasheet.closed_loop_figures(frequency, vectors["closed_magnitude"])
+    assert read["gain"] == pytest.approx(printed["gain"], rel=1e-5)
+    assert read["bandwidth"] == pytest.approx(printed["bandwidth"], rel=1e-5)
+    assert vectors["closed_phase"][np.searchsorted(frequency, 200)] == pytest.approx(0, abs=10)

@@ -51,11 +51,12 @@ This runs `signoff sim` on one bench at one corner, without mismatch samples unl
 
 | Path | Holds |
 |---|---|
-| `crisp/` | the tool (`python -m crisp` with the subcommands netlist, benches, symbol, config, check, margins, quality, fits, compare and optimise), the hand model, the optimiser, the layout generator and the LEF script |
+| `crisp/` | the tool (`python -m crisp` with the subcommands netlist, benches, symbol, config, check, margins, quality, fits, compare, optimise, corners, veriloga and datasheet), the hand model, the optimiser, the layout generator and the LEF script |
 | `blocks.toml` | the block table |
 | `model/` | the device fits of the hand model, written by `make fits` |
 | `designs/` | sizings, one file a block, and the optimiser's sizings beside the hand-made ones |
 | `netlist/`, `benches/`, `lef/` | emitted netlists, decks and LEF, committed; `make update` renews them from `build/` |
+| `veriloga/` | the behavioural model of stage4 and its parameters at every corner, written by `python -m crisp veriloga` from the sign-off record; `make veriloga-check` compiles it with OpenVAF and holds it to the transistor benches |
 | `xschem/` | each block's symbol, emitted by `python -m crisp symbol` and committed, and stage4's ac testbench schematic, which places the symbol |
 | `rules/` | own layout checks in KLayout Python (`make guard-ring`, `make latchup`, `make wide-metal`), which read their GDS through `rules/check_input.py` |
 | `signoff/` | configurations, emitted by `python -m crisp config` and committed; the locked limits; stage4's planted faults, which its configuration includes; `pending` |
