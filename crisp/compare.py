@@ -14,10 +14,11 @@ from crisp import benches, margins, model, netlist, simulate, sizing
 CORNER = "tt"
 HELD = 0.15
 GENERATOR = "python -m crisp compare"
-# Sizings of different shape, each a file that no study writes: the hand-made sizing, two trials of
-# the optimiser's study, and the hand-made sizing at a quarter and 2.5 times its bias current.
-SIZINGS = ("runs/model/stage4_hand.toml", "runs/model/stage4_trial194.toml", "runs/model/stage4_trial85.toml",
-           "runs/model/stage4_low.toml", "runs/model/stage4_high.toml")
+# Sizings of different shape, each a file that no study writes: the hand-made sizing, the signed-off
+# sizing (trial 249 of the study of the front), two trials of the study of record, and the
+# hand-made sizing at a quarter and 2.5 times its bias current.
+SIZINGS = ("designs/stage4_hand.toml", "runs/model/stage4_front249.toml", "runs/model/stage4_trial194.toml",
+           "runs/model/stage4_trial85.toml", "runs/model/stage4_low.toml", "runs/model/stage4_high.toml")
 MISSES = "runs/model/listed_misses.toml"
 # A miss of these figures can never be listed, so that the planted fault of the doubled UT, which
 # moves gm and every drop, is always caught.

@@ -332,6 +332,131 @@ tt twice side by side, which must give identical parameters. That last test take
 ``runs/optimise/mutate.py`` breaks the constraint code in 16 ways in copies of the project and
 runs the tests on each. At 3b76b88 (``runs/optimise/mutations.txt``) every one was caught.
 
+Front of current against noise
+------------------------------
+
+The study of record minimises current alone, judges the offset on seeds 1 to 10 (samples 1 to
+10 of signoff's fixed draw) and holds every row at its bare limit. The second study,
+``runs/optimise/stage4_front.study.toml``, draws the front of two objectives instead: the
+worst-corner supply current and the worst-corner input noise of the noise bench (1 Hz to
+10 kHz). Its samples, margins and budget are named in the study file.
+
+- The op bench runs 30 mismatch samples a corner with the seeds 260001 to 260030, the draw of
+  ``signoff sim --seed 26``. signoff run's fixed draw takes the seeds 1 to 40, so the sizing is
+  chosen on samples that its sign-off never sees. A test runs the study's first sample beside
+  signoff sim with and without ``--seed 26``.
+- Every binding and project row is held inside its limit by a design margin, for example 20 nA
+  of supply current, 2 kHz of bandwidth, 0.3% of THD and 5 mV of offset. The limits themselves
+  are the specification's. The offset margin follows from the standard error of a 3 sigma taken
+  on 40 samples (11%) and on the study's own 30 (13%). A sizing whose true mean plus 3 sigma is
+  16 mV holds every 40-sample set of a 300-sample draw with about 90% chance, and 15 mV covers
+  the study's estimate to one standard error.
+- The noise bench, like the tran bench, runs only for a trial that meets the fast rows with
+  their margins. The gp and gn settling rows and the gain of every sample are left to signoff
+  sim on the chosen sizing.
+- The search space adds the bottom mirror's length and a longer pair to the eight widths of the
+  study of record. The gate bias, the reference current and the unit capacitor are held.
+- The budget is 300 nA at the worst corner, 14% under the row.
+
+Before the study one trial of each kind was timed on 8 cores with nothing else running: 11.0 s
+with the fast benches alone (the hand-made sizing, which misses the offset margin at ff_hot) and
+29.0 s with the tran and noise benches too (the same sizing with the margins set to zero). The
+trial count was set to 250 from these. The study (seed 26, code of f8753df) ran from 07:58 to
+10:00, about two hours, while other runs shared the machine, so its median trials took 14.1 s
+and 40.3 s. Its log is ``runs/optimise/stage4_front.csv``, its progress lines
+``runs/optimise/stage4_front_progress.txt``.
+
+Of the 250 trials 135 were feasible, the first at trial 12. Of the 115 others, 77 had a run
+that failed, mostly one mismatch sample whose gmin stepping failed or whose ngspice exited 1,
+which the project's runner counts as a failed trial even where the transient fallback
+converged. The rest missed the offset margin (most often at ff_hot), the bandwidth margin or
+the supply margin.
+
+.. image:: ../runs/optimise/stage4_front.png
+   :alt: worst-corner supply current against worst-corner input noise of every trial
+
+The plot is made by ``runs/optimise/plot_front.py`` from the log. The front is flat: from
+136.4 nA to 180.2 nA the worst-corner noise falls only from 103.0 uVrms to 95.5 uVrms, and no
+feasible trial reaches under 95 uVrms. The pair of the front grows from the hand-made 2 um by
+1 um per finger to about 1.4 um by 2.8 um, no further, so the noise that the searched devices
+can move is small beside the rest. The noise split of the stretch rows takes this up.
+
+All 16 trials of the front lie under the budget. ``runs/optimise/front_check.py`` runs the
+hand model's comparison on each (``runs/optimise/stage4_front_model_check.txt``), and every one
+passes with nothing listed. This is a record, not a gate.
+
+.. list-table:: Front of the study, in order of current
+   :header-rows: 1
+
+   * - Trial
+     - Worst-corner current (nA)
+     - Worst-corner noise (uVrms)
+     - Model check
+   * - 136
+     - 136.4
+     - 103.0
+     - pass
+   * - 248
+     - 141.2
+     - 99.3
+     - pass
+   * - 198
+     - 141.6
+     - 99.1
+     - pass
+   * - 219
+     - 143.7
+     - 97.8
+     - pass
+   * - 214
+     - 147.0
+     - 97.6
+     - pass
+   * - 217
+     - 149.3
+     - 97.1
+     - pass
+   * - 197
+     - 150.5
+     - 97.0
+     - pass
+   * - 181
+     - 151.3
+     - 96.9
+     - pass
+   * - 170
+     - 156.0
+     - 96.6
+     - pass
+   * - 222
+     - 164.3
+     - 96.6
+     - pass
+   * - 208
+     - 166.4
+     - 96.5
+     - pass
+   * - 232
+     - 168.3
+     - 96.1
+     - pass
+   * - 247
+     - 172.1
+     - 96.0
+     - pass
+   * - 230
+     - 175.6
+     - 95.8
+     - pass
+   * - 228
+     - 179.3
+     - 95.8
+     - pass
+   * - 249
+     - 180.2
+     - 95.5
+     - pass
+
 stage16
 -------
 

@@ -121,7 +121,7 @@ def test_a_committed_file_that_is_not_the_generated_one_is_found(clean_copy, tmp
     copy = tmp_path / "copy"
     shutil.copytree(clean_copy, copy, ignore=shutil.ignore_patterns("build"))
     netlist = copy / "netlist" / "stage4.spice"
-    netlist.write_text(netlist.read_text().replace("w=2.8u", "w=2.9u", 1))
+    netlist.write_text(netlist.read_text().replace(" l=10u", " l=9u", 1))
     subprocess.run(["git", "-c", "user.name=crisp", "-c", "user.email=crisp@localhost", "commit", "-q", "-am",
                     "stale"], cwd=copy, check=True)
     assert "netlist/stage4.spice" in changed_by("python -m crisp netlist designs/stage4.toml", copy)

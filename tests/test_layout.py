@@ -98,7 +98,7 @@ def test_missing_sizing_fails(tmp_path):
 
 
 def test_bad_size_names_the_field(tmp_path):
-    text = (ROOT / "designs" / "stage4.toml").read_text().replace("w = 0.4\n", "w = 0.1\n", 1)
+    text = (ROOT / "designs" / "stage4_hand.toml").read_text().replace("w = 0.4\n", "w = 0.1\n", 1)
     sizing = tmp_path / "bad.toml"
     sizing.write_text(text)
     result = draw(sizing, tmp_path / "x.gds")
@@ -144,7 +144,7 @@ def test_bad_finger_count_refused(tmp_path):
 # The sizing reader refuses a finger that the PCell would leave without contacts, before the
 # generator's own check on the drawn cell (test_bad_finger_count_refused) is reached.
 def test_finger_without_contacts_fails(tmp_path):
-    text = (ROOT / "designs" / "stage4.toml").read_text()
+    text = (ROOT / "designs" / "stage4_hand.toml").read_text()
     pair = "[device.pair]                # n-well on the tail node\nmodel = \"sg13_lv_pmos\"\nw = 2.0\n"
     assert pair in text
     sizing_path = tmp_path / "narrow.toml"
@@ -156,7 +156,7 @@ def test_finger_without_contacts_fails(tmp_path):
 
 
 def test_gate_on_the_bottom_plate_is_refused(tmp_path):
-    text = (ROOT / "designs" / "stage4.toml").read_text()
+    text = (ROOT / "designs" / "stage4_hand.toml").read_text()
     assert "\n[capacitor]\n" in text
     sizing_path = tmp_path / "bottom.toml"
     sizing_path.write_text(text.replace("\n[capacitor]\n", '\n[capacitor]\ngate_plate = "bottom"\n'))

@@ -84,9 +84,10 @@ def test_swing_is_the_thd_row():
 
 
 def test_ratios_from_the_sizing():
-    assert margins.stack_ratio(DESIGN, "xbias_source", "xbias_cascode") == pytest.approx(20)
-    assert margins.stack_ratio(DESIGN, "xtop_source_b", "xtop_cascode_b") == pytest.approx(20)
-    assert margins.stack_ratio(DESIGN, "xbottom_source_b", "xbottom_cascode_b") == pytest.approx(7)
+    hand = sizing.load(ROOT / "designs" / "stage4_hand.toml")
+    assert margins.stack_ratio(hand, "xbias_source", "xbias_cascode") == pytest.approx(20)
+    assert margins.stack_ratio(hand, "xtop_source_b", "xtop_cascode_b") == pytest.approx(20)
+    assert margins.stack_ratio(hand, "xbottom_source_b", "xbottom_cascode_b") == pytest.approx(7)
 
 
 # LIMITS

@@ -8,7 +8,7 @@ import pytest
 from crisp import compare, fits, model, simulate, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = sizing.load(ROOT / "runs" / "model" / "stage4_hand.toml")
+DESIGN = sizing.load(ROOT / "designs" / "stage4_hand.toml")
 TRIAL_194 = sizing.load(ROOT / "runs" / "model" / "stage4_trial194.toml")
 UT_TT = model.thermal_voltage(27)
 BOLTZMANN_300 = 1.380649e-23 * 300.15

@@ -150,7 +150,7 @@ def test_fold_probe_refuses_a_cell_with_another_drain():
 
 
 def test_fold_probe_deck_measures_at_30_khz():
-    deck = fold_probe.deck(sizing.load(ROOT / "runs" / "model" / "stage4_hand.toml"))
+    deck = fold_probe.deck(sizing.load(ROOT / "designs" / "stage4_hand.toml"))
     assert "meas ac fold_factor find delivered at=30000" in deck
     assert deck.index("meas ac fold_factor") < deck.index("* CURRENT INJECTION")
 
@@ -169,11 +169,6 @@ def test_trial_194_is_the_optimisers_best_sizing():
     written = sizing.load(ROOT / "runs" / "model" / "stage4_trial194.toml")
     best = sizing.load(ROOT / "designs" / "stage4_optimised.toml")
     assert sizing.dump(written, "") == sizing.dump(best, "")
-
-
-def test_the_hand_made_copy_is_the_hand_made_sizing():
-    copy = sizing.load(ROOT / "runs" / "model" / "stage4_hand.toml")
-    assert sizing.dump(copy, "") == sizing.dump(sizing.load(ROOT / "designs" / "stage4.toml"), "")
 
 
 @pytest.mark.parametrize("number, words", [(0, "not feasible"), (100000, "0 trials numbered 100000")])

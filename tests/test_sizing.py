@@ -5,7 +5,7 @@ import pytest
 from crisp import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = (ROOT / "designs" / "stage4.toml").read_text()
+DESIGN = (ROOT / "designs" / "stage4_hand.toml").read_text()
 
 
 def edited(old, new):

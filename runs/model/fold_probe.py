@@ -65,7 +65,7 @@ def deck(design):
 
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    path = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "runs" / "model" / "stage4_hand.toml"
+    path = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "designs" / "stage4_hand.toml"
     design = sizing.load(path)
     folder = ROOT / "build" / "fold_probe" / path.stem / corner
     folder.mkdir(parents=True, exist_ok=True)

@@ -16,7 +16,7 @@ from crisp import optimise, sizing  # noqa: E402
 
 LOG = "runs/optimise/stage4.csv"
 STUDY = "runs/optimise/stage4.study.toml"
-START = "runs/model/stage4_hand.toml"
+START = "designs/stage4_hand.toml"
 
 
 def trial_sizing(number, log=ROOT / LOG, start=ROOT / START):

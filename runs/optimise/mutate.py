@@ -18,14 +18,14 @@ campaign.RESULTS = ROOT / "runs" / "optimise" / "mutations.txt"
 campaign.MUTATIONS = [
     # limits
     ("low_limit_ignored", "a row's minimum is never checked",
-     "        if self.low is not None:\n            amounts.append(self.low - least)",
-     "        if False:\n            amounts.append(self.low - least)"),
+     "        if self.low is not None:\n            amounts.append(self.low + self.margin - least)",
+     "        if False:\n            amounts.append(self.low + self.margin - least)"),
     ("high_limit_ignored", "a row's maximum is never checked",
-     "        if self.high is not None:\n            amounts.append(greatest - self.high)",
-     "        if False:\n            amounts.append(greatest - self.high)"),
+     "        if self.high is not None:\n            amounts.append(greatest - (self.high - self.margin))",
+     "        if False:\n            amounts.append(greatest - (self.high - self.margin))"),
     ("low_limit_on_greatest", "the minimum is held against the greatest figure",
-     "amounts.append(self.low - least)",
-     "amounts.append(self.low - greatest)"),
+     "amounts.append(self.low + self.margin - least)",
+     "amounts.append(self.low + self.margin - greatest)"),
     ("limit_slack", "a figure 1% of the row's scale past a limit counts as met",
      "        return max(amounts) / self.scale",
      "        return max(amounts) / self.scale - 0.01"),
@@ -72,6 +72,33 @@ campaign.MUTATIONS = [
     ("mean_left_out", "the estimate is centred on zero",
      "return mean - 3 * sigma, mean + 3 * sigma",
      "return -3 * sigma, 3 * sigma"),
+
+    # design margins
+    ("low_margin_ignored", "a row's minimum is held without its margin",
+     "amounts.append(self.low + self.margin - least)",
+     "amounts.append(self.low - least)"),
+    ("high_margin_ignored", "a row's maximum is held without its margin",
+     "amounts.append(greatest - (self.high - self.margin))",
+     "amounts.append(greatest - self.high)"),
+    ("high_margin_outward", "the margin moves a maximum out instead of in",
+     "amounts.append(greatest - (self.high - self.margin))",
+     "amounts.append(greatest - (self.high + self.margin))"),
+    ("margin_not_set", "the study's margins never reach the rows",
+     "            row.margin = margins[name]",
+     "            pass"),
+
+    # the study's own samples
+    ("sample_seed_ignored", "the study draws the seeds 1 to samples, signoff's fixed draw",
+     "        if not self.sample_seed:",
+     "        if True:"),
+
+    # the front
+    ("front_keeps_dominated", "a point worse in one figure and equal in the other stays on the front",
+     "any(a < b for a, b in zip(other, point))",
+     "all(a < b for a, b in zip(other, point))"),
+    ("front_drops_trades", "a point that trades one figure for the other is dropped",
+     "if not any(all(a <= b for a, b in zip(other, point))",
+     "if not any(any(a <= b for a, b in zip(other, point))"),
 
     # feasibility of a stored trial
     ("stored_feasible_without_constraints", "a stored trial with no constraints counts as feasible",
