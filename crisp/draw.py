@@ -24,6 +24,7 @@ STUB = 0.16
 GATE_STUB = 0.16
 VIA_PAD = 0.29
 CUT = 0.19
+VIA_PITCH = CUT + 0.22             # Via1 width and V1.b space
 TIE = 0.5
 CHANNEL_MARGIN = 0.7
 CLEAR = 0.41
@@ -193,9 +194,11 @@ class Device:
         return self.gates[int(pin[1:] or 0)]
 
     def pin_x(self, pin):
+        """The pin's centre on the grid. A centre between grid points, as a length of an odd
+        number of grid steps gives, would leave a stub one grid step narrower once its edges snap."""
         if pin[0] == "G":
-            return self.x + self.gate_of(pin).center().x
-        return self.x + self.strip(pin).center().x
+            return snap(self.x + self.gate_of(pin).center().x)
+        return snap(self.x + self.strip(pin).center().x)
 
     def pin_end(self, pin, direction):
         """Where a stub leaves the pin, in the device's own y."""
@@ -210,7 +213,7 @@ class Device:
             if pin[0] != "G":
                 continue
             gate = self.gate_of(pin)
-            x = self.x + gate.center().x
+            x = self.pin_x(pin)
             if direction == "up":
                 base = self.y + self.activ.top
                 canvas.box("GatPoly", self.x + gate.left, self.y + gate.top - 0.01, self.x + gate.right, base + 0.56)
@@ -305,11 +308,16 @@ class Channel:
         for net, (low, high) in self.spans.items():
             y = self.track_y(net)
             canvas.box("Metal2", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
-        for stub in self.below + self.above:
+        # Two stubs of one net that land closer than the via pitch share the first one's via, to
+        # which the Metal1 bar below joins the second.
+        landed = sorted(self.below + self.above, key=lambda stub: stub.x)
+        last = {}
+        for stub in landed:
             y = self.track_y(stub.net)
             run(canvas, stub.x, stub.y, y, stub.width, stub.bridges)
-            via(canvas, "Via1", stub.x, y)
-        landed = sorted(self.below + self.above, key=lambda stub: stub.x)
+            if stub.net not in last or stub.x - last[stub.net] >= VIA_PITCH:
+                via(canvas, "Via1", stub.x, y)
+                last[stub.net] = stub.x
         for a, b in zip(landed, landed[1:]):
             if a.net == b.net and b.x - a.x < 0.8:
                 y = self.track_y(a.net)
@@ -343,7 +351,8 @@ def stubs(device, channel_up, channel_down, bridges_up=(), bridges_down=(), skip
         if net == skip:
             continue
         width = GATE_STUB if pin[0] == "G" else STUB
-        stub = Stub(device.pin_x(pin), None, net, width, bridges_up if direction == "up" else bridges_down, device, device.pin_end(pin, direction))
+        stub = Stub(device.pin_x(pin), None, net, width, bridges_up if direction == "up" else bridges_down, device,
+                    device.pin_end(pin, direction))
         if direction == "up" and channel_up is not None:
             channel_up.below.append(stub)
         elif direction == "down" and channel_down is not None:

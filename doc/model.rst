@@ -4,7 +4,7 @@ Hand model
 The hand model predicts what ngspice gives for a sizing of the capacitive-feedback stage, from
 device fits that are stored with the project. It is the part of the tool that sizes by
 reasoning, and the optimiser and the stretch studies lean on it, so it is held to ngspice on
-five sizings of three shapes, whose supply currents differ by more than a factor of six.
+six sizings of four shapes, whose supply currents differ by more than a factor of six.
 
 Device fits
 -----------
@@ -65,7 +65,7 @@ The figures are from ``model/fits.json`` as written by ``make fits`` with the co
 thin-oxide PMOS devices show a strong narrow-width effect: the tail (2.8 um by 10 um) carries
 5.96 times the bias stack's current, where W/L gives 7 (119.36 nA against 20.04 nA at tt in
 ``runs/currents/``). The stored Ispec per square carries it, and the model finds the tail
-within 1.3% on all five sizings.
+within 1.3% on all six sizings.
 
 ``tests/test_model.py`` holds kappa to a slope taken by hand from two points of a gate sweep,
 the stored gds/ID to a slope of ln ID taken by hand from two points of a drain sweep (1 um by
@@ -121,8 +121,8 @@ From a sizing and a corner, ``crisp.model.predict`` works through the block in t
 Comparison with ngspice
 -----------------------
 
-``make model-check`` runs ``python -m crisp compare`` on five sizings, each a file under
-``runs/model/`` that no study writes.
+``make model-check`` runs ``python -m crisp compare`` on six sizings, each a file that no study
+writes.
 
 .. list-table:: Sizings of the comparison
    :header-rows: 1
@@ -130,7 +130,11 @@ Comparison with ngspice
    * - Sizing
      - Shape
    * - ``stage4_hand``
-     - the hand-made sizing of stage4, copied from ``designs/stage4.toml``
+     - the hand-made sizing of stage4, ``designs/stage4_hand.toml``
+   * - ``stage4_front249``
+     - the signed-off sizing, trial 249 of the study of the front (optimiser note), written by
+       ``python -m crisp optimise --trial 249``: pair 1.42 um by 2.845 um a finger, bottom mirror
+       0.45 um by 10 um
    * - ``stage4_trial194``
      - trial 194 of the optimiser's study (``designs/stage4_optimised.toml``): pair 1.29 um by
        2.275 um a finger, top sources at a ninth of their cascode's W/L share of the current,
@@ -156,11 +160,11 @@ A held figure that analysis shows the model cannot reach on one sizing may stand
 its verdict, and fails once the figure comes back within 15%, until it is taken off the list.
 The supply current, gm and the stack voltages can never be listed, so the planted fault of the
 doubled UT is always judged on them, and at least three sizings must hold the supply current,
-gm and the crossover with nothing listed. The list is empty at de3e222, and
+gm and the crossover with nothing listed. The list is empty at 45290b1, and
 ``crisp:model:listed_misses`` stands in ``signoff/pending`` only while it holds an entry.
 
 The table is the run recorded in ``runs/model/comparison.csv`` and ``runs/model/comparison.txt``
-(``python -m crisp compare --csv runs/model/comparison.csv`` at de3e222, the build folders
+(``python -m crisp compare --csv runs/model/comparison.csv`` at 45290b1, the build folders
 named in its last column). Each cell gives the model, ngspice and the difference.
 
 .. list-table:: Held figures at tt, model against ngspice
@@ -168,60 +172,70 @@ named in its last column). Each cell gives the model, ngspice and the difference
 
    * - Figure
      - stage4_hand
+     - stage4_front249
      - stage4_trial194
      - stage4_trial85
      - stage4_low
      - stage4_high
    * - supply current (nA)
      - 243.3 / 242.8, +0.2%
+     - 169.1 / 169.6, -0.3%
      - 131.8 / 131.9, -0.0%
      - 190.7 / 191.2, -0.2%
      - 86.36 / 86.91, -0.6%
      - 554.6 / 551.2, +0.6%
    * - gm of an input device (uS)
      - 1.724 / 1.735, -0.7%
+     - 1.432 / 1.437, -0.4%
      - 1.045 / 1.048, -0.3%
      - 1.546 / 1.554, -0.6%
      - 0.4401 / 0.446, -1.3%
      - 3.846 / 3.864, -0.5%
    * - loop crossover (kHz)
      - 30.2 / 30.11, +0.3%
+     - 24.23 / 24.28, -0.2%
      - 16.59 / 16.58, +0.0%
      - 25.21 / 25.23, -0.1%
      - 7.609 / 7.646, -0.5%
      - 67.69 / 67.5, +0.3%
    * - loop gain at 200 Hz
      - 129 / 126.3, +2.1%
+     - 119.8 / 119.6, +0.2%
      - 82.23 / 81.84, +0.5%
      - 122.9 / 121.8, +0.9%
      - 37.56 / 37.65, -0.2%
      - 193.5 / 184, +5.2%
    * - bias stack source V_DS (mV)
      - 111.6 / 105.1, +6.2%
+     - 103.3 / 96.36, +7.3%
      - 93.32 / 85.8, +8.8%
      - 96.29 / 88.89, +8.3%
      - 89.08 / 81.7, +9.0%
      - 140.9 / 136.6, +3.1%
    * - top source V_DS, ``a`` side (mV)
      - 111.7 / 105.5, +5.9%
+     - 158.3 / 147.2, +7.6%
      - 113.8 / 103.7, +9.8%
      - 92.23 / 84.75, +8.8%
      - 89.17 / 81.85, +8.9%
      - 141.1 / 137.2, +2.8%
    * - top source V_DS, ``b`` side (mV)
      - 111.7 / 105.3, +6.2%
+     - 158.3 / 147.1, +7.7%
      - 113.8 / 103.6, +9.9%
      - 92.23 / 84.62, +9.0%
      - 89.17 / 81.74, +9.1%
      - 141.1 / 136.8, +3.1%
    * - bottom source V_DS, ``a`` side (mV)
      - 115.7 / 108.3, +6.8%
+     - 165.3 / 154.5, +7.0%
      - 192.6 / 178, +8.2%
      - 187.1 / 176.2, +6.2%
      - 103.5 / 96.54, +7.2%
      - 130.8 / 123.7, +5.7%
    * - bottom source V_DS, ``b`` side (mV)
      - 115.7 / 116.3, -0.5%
+     - 165.3 / 162.2, +1.9%
      - 192.6 / 191.7, +0.5%
      - 187.1 / 186.8, +0.2%
      - 103.5 / 106.3, -2.7%
@@ -274,7 +288,7 @@ corner as the bench does.
      - 0.002623
      - a factor of 60
 
-The DC feedback factor is low by 1% to 11%, most on trial 85, because the stored gate slope,
+The DC feedback factor is low by 1% to 13%, most on the signed-off sizing, because the stored gate slope,
 taken with the drain 0.6 V from the source, is larger than the slope that the gate_bias bench
 implies at the pair's own bias.
 
@@ -299,8 +313,8 @@ output-side folding node swings about twelve times the pair's signal current ove
 microsiemens. The source device's drain conductance at that node was 24.6 nS in ngspice (an
 op-point probe), where the EKV form gave about 1 nS at its 190 mV V_DS, and it takes a third of
 the signal. With the fitted drain conductance the model's fold factor is 0.8323 against 0.8332,
-0.9178 against 0.9174 on the hand-made sizing and 0.8572 against 0.8548 on trial 85
-(``runs/model/fold_probe.txt``), and the crossover of trial 194 is within 0.1%.
+0.9178 against 0.9174 on the hand-made sizing, 0.8572 against 0.8548 on trial 85 and 0.8912
+against 0.9001 on the signed-off sizing (``runs/model/fold_probe.txt``), and the crossover of trial 194 is within 0.1%.
 
 Fault
 ~~~~~
