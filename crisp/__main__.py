@@ -101,7 +101,12 @@ def main(argv=None):
                        help=f"the netlist of signoff extract, default {datasheet.EXTRACTED}")
     sheet.add_argument("--build", default=datasheet.BUILD, help=f"run folders, default {datasheet.BUILD}/")
 
+    efficiency = commands.add_parser("nef", help="noise efficiency factor at every corner of a recorded signoff run")
+    efficiency.add_argument("record", help="the run's record, runs/BLOCK/signoff/")
+
     args = parser.parse_args(argv)
+    if args.command == "nef":
+        return records.nef_main(args.record)
     if args.command == "datasheet":
         return datasheet.main(args.record, args.design, args.extracted, args.out, args.build)
     if args.command == "veriloga":

@@ -221,6 +221,56 @@ def read_figures(path):
     return figures
 
 
+# NOISE EFFICIENCY FACTOR
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+
+def noise_efficiency(noise_uv, supply_na, celsius, band=(1.0, 10e3)):
+    """NEF = Vni sqrt(2 Itot / (pi UT 4kT B)) of an input noise NOISE_UV (uVrms over BAND, Hz) at a
+    supply current SUPPLY_NA and a temperature CELSIUS."""
+    if noise_uv <= 0 or supply_na <= 0 or band[1] <= band[0]:
+        raise RecordError(f"no noise efficiency of {noise_uv:g} uVrms at {supply_na:g} nA over {band}")
+    kelvin = celsius + KELVIN
+    thermal = BOLTZMANN * kelvin / CHARGE
+    return noise_uv * 1e-6 * math.sqrt(2 * supply_na * 1e-9 / (math.pi * thermal * 4 * BOLTZMANN * kelvin
+                                                               * (band[1] - band[0])))
+
+
+def noise_efficiencies(figures):
+    """{corner: (input noise uVrms, supply current nA, NEF)} from a record's bench figures."""
+    found = {}
+    for corner, (_, _, celsius) in CORNERS.items():
+        noise = figures.get(("noise", corner, "input_noise"))
+        supply = figures.get(("op", corner, "supply_current"))
+        if noise is None or supply is None:
+            raise RecordError(f"no {'input_noise of the noise bench' if noise is None else 'supply_current of the op bench'}"
+                              f" at {corner}")
+        found[corner] = (noise, supply, noise_efficiency(noise, supply, celsius))
+    return found
+
+
+def nef_main(folder):
+    import sys
+    try:
+        found = noise_efficiencies(read_figures(Path(folder) / "figures.csv"))
+    except RecordError as error:
+        print(f"crisp nef: {error}", file=sys.stderr)
+        return 2
+    print(f"{'corner':10s}{'noise uVrms':>13s}{'supply nA':>11s}{'NEF':>8s}")
+    for corner, (noise, supply, factor) in found.items():
+        print(f"{corner:10s}{noise:13.2f}{supply:11.1f}{factor:8.2f}")
+    corner = worst_efficiency(found)
+    print(f"worst NEF {found[corner][2]:.2f} at {corner}")
+    return 0
+
+
+def worst_efficiency(found):
+    """The corner of the greatest noise efficiency factor."""
+    return max(found, key=lambda name: found[name][2])
+
+
 # KEEPING A RUN
 ECHO = re.compile(r"^(\w+) = (\S+)$")
 

@@ -9,9 +9,19 @@ layout.
 .. image:: stage4_layout.png
    :alt: stage4 layout, capacitor array above the transistor rows
 
-The cell is 223.2 um by 188.4 um (42,042 um2). It passes the kit's DRC deck, LVS with device
-sizes, and every binding row on the netlist extracted with resistance, in the signoff run at
-ae23000 (SIGNOFF PASS, figures in the stage note).
+The cell drawn from the signed-off sizing (trial 249 of the study of the front) is 229.6 um by
+189.1 um (43,425 um2). It passes the kit's DRC deck, LVS with device sizes, and every binding row
+on the netlist extracted with resistance, in the sign-off run at 904c510 (``runs/stage4/signoff/``,
+figures in the stage note). Its longer bottom sources and pair widen the transistor rows by
+6.4 um against the hand-made sizing's 223.2 um by 188.4 um (42,042 um2). The figures of the
+sections below, up to the layout checks, were taken on the hand-made sizing at the commits they
+name, and ``make quality`` on the signed-off layout is given at the end of the next section.
+
+Two faults of the generator showed first on this sizing and were mended at 904c510. A pin
+whose centre fell between grid points, as a length of an odd number of 5 nm steps puts it
+(the pair's 2.845 um), gave a Metal1 stub of 0.155 um once its edges snapped (M1.a). Two stubs
+of one net (``vfeed``) that landed 0.335 um apart each took a via, 0.145 um apart (V1.b). Pin
+centres are now on the grid, and stubs of one net closer than the via pitch share a via.
 
 Gate nets
 ---------
@@ -74,6 +84,12 @@ terms are the wiring beside the input units, which raises the gain by 0.15%, and
 beside the feedback unit, which lowers it by 0.14%. They nearly cancel. The imbalance and the
 two cross couplings move the gain by less than 0.03% each, far inside their 0.5% and 0.3%
 budget lines.
+
+On the signed-off layout ``make quality`` at 904c510 gives 98.41 fF of wiring on ``gp`` and
+99.77 fF on ``gn`` (1.36 fF apart against the 5 fF limit), 0.13 fF from ``out`` and ``fb`` to
+``gp``, 0.38 fF from ``in`` to ``gn``, and a predicted gain error of +0.028%. The array and its
+wiring are those of the hand-made layout, so these are within a few attofarads of the figures at
+ae23000.
 
 The gain formula is held by a test against ngspice (``tests/test_parasitics.py``), on a divider
 with an ideal amplifier and parasitics of tens of femtofarads, where the two agree within

@@ -236,3 +236,44 @@ def test_a_build_without_figures_or_a_report_is_not_kept(build, tmp_path):
     (build / "report.json").unlink()
     with pytest.raises(records.RecordError, match="report.json: cannot read"):
         records.keep(build, tmp_path / "kept")
+
+
+# NOISE EFFICIENCY FACTOR
+def test_noise_efficiency_by_hand():
+    # 91.7 uVrms over 1 Hz to 10 kHz at 180 nA and 85 C: UT = 30.86 mV, 4kT = 1.978e-20 J,
+    # 2 I / (pi UT 4kT B) = 3.6e-7 / 1.9175e-17 = 1.877e10, so NEF = 91.7e-6 * 1.3702e5 = 12.56
+    assert records.noise_efficiency(91.7, 180.0, 85.0) == pytest.approx(12.56, rel=2e-3)
+    # NEF grows with the square root of the current and in proportion to the noise
+    assert records.noise_efficiency(91.7, 720.0, 85.0) == pytest.approx(2 * 12.56, rel=2e-3)
+    assert records.noise_efficiency(45.85, 180.0, 85.0) == pytest.approx(12.56 / 2, rel=2e-3)
+
+
+@pytest.mark.parametrize("noise, supply", [(0.0, 180.0), (91.7, -1.0)])
+def test_noise_efficiency_of_a_bad_figure_fails(noise, supply):
+    with pytest.raises(records.RecordError, match="no noise efficiency"):
+        records.noise_efficiency(noise, supply, 27.0)
+
+
+def corner_figures(noise=100.0, supply=200.0):
+    figures = {}
+    for corner in CORNERS:
+        figures[("noise", corner, "input_noise")] = noise
+        figures[("op", corner, "supply_current")] = supply
+    return figures
+
+
+@pytest.mark.parametrize("first, second", [(120.0, 90.0), (90.0, 120.0)])
+def test_the_worst_efficiency_is_the_greatest_in_either_order(first, second):
+    figures = corner_figures()
+    figures[("noise", "tt", "input_noise")] = first
+    figures[("noise", "ss_cold", "input_noise")] = second
+    found = records.noise_efficiencies(figures)
+    assert records.worst_efficiency(found) == ("tt" if first > second else "ss_cold")
+
+
+@pytest.mark.parametrize("key", [("noise", "ff_hot", "input_noise"), ("op", "sf_cold", "supply_current")])
+def test_a_missing_figure_gives_no_efficiency(key):
+    figures = corner_figures()
+    del figures[key]
+    with pytest.raises(records.RecordError, match=f"at {key[1]}"):
+        records.noise_efficiencies(figures)
