@@ -154,7 +154,7 @@ signoff: build
 
 test: build
 	$(PYTHON) -m pytest -q
-	$(MAKE) guard-ring latchup wide-metal quality model-check
+	$(MAKE) guard-ring latchup wide-metal quality model-check veriloga-check
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
@@ -379,7 +380,25 @@ def _tolerance(relative, absolute, unit):
     return f"{relative:.1%}".replace(".0%", "%") if relative is not None else f"{absolute:g} {unit}"
 
 
-def document(record, source, spec, design, read, record_figures, extracted):
+OPEN_LINE = re.compile(r"^\s+fail (\S+): .*\[open: (.*)\]$")
+CHECK_LINE = re.compile(r"^(PASS|FAIL|OPEN|N/A|ERROR)\s+(\w+)\s")
+
+
+def open_items(run_text):
+    """(check, item, pending reason) of every item that the run failed and the pending list held."""
+    items, check = [], None
+    for line in run_text.splitlines():
+        heading = CHECK_LINE.match(line)
+        if heading:
+            check = heading.group(2)
+            continue
+        found = OPEN_LINE.match(line)
+        if found:
+            items.append((check, found.group(1), found.group(2)))
+    return items
+
+
+def document(record, source, spec, design, read, record_figures, extracted, record_folder_text=""):
     """The datasheet as reStructuredText. READ holds the figures of the sweeps, RECORD_FIGURES the
     record's held figures at tt."""
     run = f"``{record.command}`` at {record.commit}"
@@ -448,6 +467,14 @@ def document(record, source, spec, design, read, record_figures, extracted):
                         f"(figure ``{record.block}.area_um2`` of signoff's report). The {kind} allows at most "
                         f"{records.number(row.high, row.unit)} {row.unit}, and signoff reports it as {row.status}.")
 
+    # OPEN ITEMS
+    items = open_items(record_folder_text)
+    if items:
+        lines += _heading("Open items", "-")
+        lines += _paragraph(f"The run's verdict is ``{' '.join(record.verdict.split()[:2])}``. signoff failed these "
+                            f"items, and each stands in ``signoff/pending`` with the reason quoted.")
+        lines += [f"- {check} {item}: {reason}" for check, item, reason in items] + [""]
+
     # RUN
     lines += _heading("Run", "-")
     lines += _list_table(f"The sign-off run of the record ``{source}``", ["Item", "Value"], [
@@ -505,7 +532,8 @@ def write(record_folder=RECORD, design_path=DESIGN, extracted=EXTRACTED, out=OUT
     plot_loop_gain(out.parent / PLOTS["loop_gain"], loop_frequency, loop["loop_magnitude"], loop["loop_phase"],
                    read, source)
     plot_spectrum(out.parent / PLOTS["spectrum"], amplitudes, read["thd"], source)
-    out.write_text(document(record, source, spec, design, read, record_figures, extracted))
+    run_text = (Path(record_folder) / "run.md").read_text()
+    out.write_text(document(record, source, spec, design, read, record_figures, extracted, run_text))
     return out, read, record_figures
 
 

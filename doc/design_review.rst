@@ -374,3 +374,29 @@ Both were found on the schematic in a scratch clone of f23eee7 with trial 194 co
        and of the study's own 30 samples (13%).
      - The margin tests of ``tests/test_optimise.py`` (just past and just inside each kind), and
        the 300-sample draws of the front's points when the sizing is chosen.
+
+Found when the tool's sizing was adopted
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The kit's ``w`` is a device's total width over ``ng`` fingers. A patch that doubled ``w``
+       alone gave most tails of the study a finger over 10 um, which the sizing reader refuses,
+       so the fault's build crashed, and a crash is no catch.
+     - The patch of ``tail_width_doubled`` doubles ``w`` and ``ng`` together (3.77 um in one
+       finger becomes 7.54 um in two).
+     - signoff's faults check, which builds the patched sizing in every run.
+   * - 2
+     - Whether the doubled tail fails the supply row depends on the sizing. On trial 249 it
+       draws 298.8 nA at ss_hot, inside the 350 nA row.
+     - The sizing was chosen for noise and margins only. The miss stands in
+       ``signoff/pending`` with its figures, and the design is not made weaker to catch it.
+     - The pending row ``stage4:faults:tail_width_doubled``, which signoff fails to hold once
+       the fault is caught.

@@ -329,8 +329,9 @@ failed figure, each of which makes the trial infeasible. It runs the study on a 
 its storage left untouched, the model's start as trial 0), and two trials of the real block at
 tt twice side by side, which must give identical parameters. That last test takes about 50 s.
 
-``runs/optimise/mutate.py`` breaks the constraint code in 16 ways in copies of the project and
-runs the tests on each. At 3b76b88 (``runs/optimise/mutations.txt``) every one was caught.
+``runs/optimise/mutate.py`` breaks the constraint code in copies of the project and runs the
+tests on each. At 3b76b88 every one of 16 was caught. With the margins, the study's own samples
+and the front, at 151892a, every one of 23 was caught (``runs/optimise/mutations.txt``).
 
 Front of current against noise
 ------------------------------
@@ -377,8 +378,8 @@ the supply margin.
 
 The plot is made by ``runs/optimise/plot_front.py`` from the log. The front is flat: from
 136.4 nA to 180.2 nA the worst-corner noise falls only from 103.0 uVrms to 95.5 uVrms, and no
-feasible trial reaches under 95 uVrms. The pair of the front grows from the hand-made 2 um by
-1 um per finger to about 1.4 um by 2.8 um, no further, so the noise that the searched devices
+feasible trial reaches under 95 uVrms. The pair of the front grows from the hand-made fingers
+of 1 um by 1 um to about 1.4 um by 2.8 um, no further, so the noise that the searched devices
 can move is small beside the rest. The noise split of the stretch rows takes this up.
 
 All 16 trials of the front lie under the budget. ``runs/optimise/front_check.py`` runs the
@@ -456,6 +457,142 @@ passes with nothing listed. This is a record, not a gate.
      - 180.2
      - 95.5
      - pass
+
+The chosen point
+----------------
+
+The point of least worst-corner noise under the budget was taken first and held to both tests
+of the choice, so no other was drawn. It is trial 249: 180.2 nA and 95.5 uVrms at the worst
+corner on the schematic.
+
+- Its 300-sample draw of ``signoff sim --seed 27``, a seed that neither the study nor signoff run
+  takes, at its two worst offset corners in the study (ff_hot and ff_cold), holds the offset
+  row on every one of the seven disjoint 40-sample sets: the worst set gives -14.73 mV at
+  ff_hot, and the 300 samples -12.80 mV (``runs/optimise/draws/front_trial249_seed27.txt``,
+  made by ``runs/optimise/draw.py``). Trial 23, drawn first while the study was still
+  running, also held (worst set -14.99 mV).
+- ``runs/optimise/judge.sh sim`` with the samples of the same seed meets every binding and
+  project row on the schematic at every corner (``runs/optimise/judge_front_trial249.txt``).
+  The judgement takes seed 27 instead of signoff's fixed draw, so the sizing is not chosen on
+  the samples that sign it off.
+- The hand model's comparison passes on it with nothing listed, and it joins the sizings of
+  that comparison as ``runs/model/stage4_front249.toml``.
+
+``python -m crisp optimise designs/stage4_hand.toml --study runs/optimise/stage4_front.study.toml
+--trial 249 --out designs/stage4.toml`` writes it as ``designs/stage4.toml``, naming the command
+and the study in its first line. The configuration that the tool emits from it is the committed
+``signoff/stage4.toml`` unchanged. The hand-made sizing moves to ``designs/stage4_hand.toml``.
+
+The planted fault that doubles the tail (its width and finger count together, 7.54 um in two
+fingers) raises the supply current to 298.8 nA at ss_hot on the schematic, inside the 350 nA
+row, so signoff's faults check misses it. It stands in ``signoff/pending`` with these figures.
+The sizing was chosen for noise and margins alone, and is not made weaker to catch the fault.
+
+The output window of the 4 UT rule (stage note, Headroom) is shorter on this sizing than on
+the hand-made one: 0.333 V to 0.890 V at ss_hot against the 0.25 V to 0.95 V that the THD row
+swings. The study held THD with its margin but not this rule. THD stays at or under 0.17% after
+extraction, and the shortfall stands in ``signoff/pending`` as ``crisp:margins:stage4``.
+
+Side by side
+~~~~~~~~~~~~
+
+Each cell gives signoff's worst figure of the row and its distance to the nearer limit, after
+extraction. The signed-off sizing is from ``runs/stage4/signoff/``, the hand-made one from
+``runs/stage4/signoff_hand/`` (the sign-off run at d630f6b, when it was ``designs/stage4.toml``)
+and trial 194 from ``runs/optimise/signoff_stage4_optimised.md`` (a clone of 20f637a).
+
+.. list-table:: Three sizings after extraction
+   :header-rows: 1
+
+   * - Row
+     - trial 249, signed off
+     - hand-made
+     - trial 194, least current
+   * - supply current, reference current included (nA)
+     - 180.2, margin 169.8
+     - 257.9, margin 92.1
+     - 144.1, margin 205.9
+   * - closed-loop gain at 200 Hz (V/V)
+     - 3.987, margin 0.067
+     - 3.970, margin 0.050
+     - 3.987, margin 0.067
+   * - closed-loop -3 dB bandwidth (kHz)
+     - 18.76, margin 8.76
+     - 22.48, margin 12.48
+     - 13.15, margin 3.15
+   * - loop-gain phase margin, from a probe at the feedback pin (deg)
+     - 88.7, margin 33.7
+     - 89.5, margin 34.5
+     - 88.5, margin 33.5
+   * - THD at 0.7 Vpp output, 200 Hz (%)
+     - 0.161, margin 0.839
+     - 0.140, margin 0.860
+     - 0.170, margin 0.830
+   * - output offset, mean plus and minus 3 sigma of 40 mismatch samples (mV)
+     - -13.016, margin 6.984
+     - -14.988, margin 5.012
+     - -16.962, margin 3.038
+   * - input-referred noise, 1 Hz to 10 kHz (uV)
+     - 91.7, margin -51.7
+     - 119.7, margin -79.7
+     - 110.9, margin -70.9
+   * - supply rejection at 1 kHz (dB)
+     - 88.5, margin 48.5
+     - 80.4, margin 40.4
+     - 82.1, margin 42.1
+   * - layout area, bounding box (um2)
+     - 43,425, margin -3,425
+     - 42,042, margin -2,042
+     - 42,459, margin -2,459
+   * - closed-loop gain at 200 Hz, every mismatch sample (V/V)
+     - 3.977, margin 0.057
+     - 3.966, margin 0.046
+     - 3.976, margin 0.056
+   * - supply current with the reference current and any current out of vref, every mismatch sample (nA)
+     - 189.4, margin 160.6
+     - 268.6, margin 81.4
+     - 152.5, margin 197.5
+   * - drift of the cycle mean of out over the last 40 periods at 0.7 Vpp (mV)
+     - 0.050, margin 0.950
+     - 0.082, margin 0.918
+     - 0.040, margin 0.960
+   * - drift of the cycle mean of gp over the last 40 periods at 0.7 Vpp (mV)
+     - 0.004, margin 0.996
+     - 0.012, margin 0.988
+     - 0.007, margin 0.993
+   * - drift of the cycle mean of gn over the last 40 periods at 0.7 Vpp (mV)
+     - 0.004, margin 0.996
+     - 0.012, margin 0.988
+     - 0.007, margin 0.993
+
+
+.. list-table:: 300-sample draws of the offset at each sizing's two worst corners, on the schematic
+   :header-rows: 1
+
+   * - Sizing
+     - Draw
+     - Worst 40-sample set (mV)
+     - Sets past 20 mV
+   * - trial 249
+     - ``--seed 27``, ff_hot and ff_cold
+     - -14.73 (ff_hot)
+     - none of 14
+   * - hand-made
+     - ``--seed 27``, ff_hot and fs_hot
+     - -22.80 (ff_hot)
+     - 3 of 14
+   * - trial 194
+     - ``--seed 20261225``, ff_hot and fs_hot
+     - -23.24 (ff_hot)
+     - 1 of 14
+
+The hand-made sizing passed the offset row on signoff's fixed draw (-14.99 mV after extraction)
+but misses it on three of seven fresh 40-sample sets at ff_hot on the schematic, where its 300
+samples give -19.60 mV. The signed-off sizing keeps 6.98 mV of offset margin after extraction
+and holds every fresh set. It spends 77.7 nA less than the hand-made sizing at its worst
+corner and 36.2 nA more than trial 194, and its noise is 28 uVrms lower than the hand-made
+sizing's at ff_hot. The bandwidth margin falls from 12.5 kHz to 8.8 kHz and the area grows by
+1,383 um2, because the longer bottom sources and the larger pair widen the transistor rows.
 
 stage16
 -------

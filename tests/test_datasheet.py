@@ -10,7 +10,8 @@ from crisp import __main__ as command
 from crisp import datasheet, netlist, records, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-RECORD = ROOT / "runs" / "stage4" / "signoff"
+# The record of the hand-made sizing stays as it is, so the figures the tests edit stay put.
+RECORD = ROOT / "runs" / "stage4" / "signoff_hand"
 DESIGN = sizing.load(ROOT / "designs" / "stage4.toml")
 STAND_IN = ROOT / "tests" / "cases" / "stand_in_stage4.spice"
 COMMITTED = ROOT / datasheet.OUT
@@ -249,3 +250,24 @@ def test_the_written_sweep_gives_the_decks_own_figures(tmp_path):
     assert read["gain"] == pytest.approx(printed["gain"], rel=1e-5)
     assert read["bandwidth"] == pytest.approx(printed["bandwidth"], rel=1e-5)
     assert vectors["closed_phase"][np.searchsorted(frequency, 200)] == pytest.approx(0, abs=10)
+
+
+# OPEN ITEMS
+RUN_TEXT = """signoff run signoff/stage4.toml at 151892a, in a clone of the project, exit 0
+
+```
+PASS  spec         12 of 12 items passed, 333 s
+OPEN  faults       7 of 8 items passed, 689 s
+        fail tail_width_doubled: no item of spec:supply_current went from pass to fail; see x [open: stays inside the row]
+        fail other: a failure with no pending row
+SIGNOFF OPEN stage4 (not signed off): 7 passed; open: faults
+```
+"""
+
+
+def test_the_open_items_are_those_the_pending_list_held():
+    assert datasheet.open_items(RUN_TEXT) == [("faults", "tail_width_doubled", "stays inside the row")]
+
+
+def test_a_run_with_nothing_open_lists_nothing():
+    assert datasheet.open_items("PASS  spec  12 of 12 items passed\nSIGNOFF PASS stage4\n") == []

@@ -7,10 +7,12 @@ campaign = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(campaign)
 
 # The two-trial study on the block takes most of a minute and checks repeatability, not the
-# constraints, so it is left out of every copy.
+# constraints, and the samples' test runs signoff sim on a build that a copy does not have, so
+# both are left out of every copy.
 campaign.TITLE = "Constraint mutations"
 campaign.TARGET = "crisp/optimise.py"
-campaign.TESTS = "tests/test_optimise.py --deselect tests/test_optimise.py::test_two_trials_at_tt_repeat"
+campaign.TESTS = ("tests/test_optimise.py --deselect tests/test_optimise.py::test_two_trials_at_tt_repeat "
+                  "--deselect tests/test_optimise.py::test_a_study_sample_is_signoffs_seeded_draw_and_not_its_fixed_one")
 campaign.RESULTS = ROOT / "runs" / "optimise" / "mutations.txt"
 
 # MUTATIONS

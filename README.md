@@ -9,7 +9,7 @@ On a machine of the project's kind (ngspice 45, KLayout, Magic, netgen, xschem, 
 ```
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]"
 make          # emit the netlists, benches and signoff configurations from designs/, draw the layouts and LEF, run signoff on each block
-make test     # the tests, the own layout checks, the gate-net quality, the hand model's comparison, signoff run on every block, then signoff/pending
+make test     # the tests, the own layout checks, the gate-net quality, the hand model's comparison, the behavioural model's check, signoff run on every block, then signoff/pending
 ```
 
 `.ci/run` does both steps from a fresh clone.
