@@ -400,3 +400,32 @@ Found when the tool's sizing was adopted
        ``signoff/pending`` with its figures, and the design is not made weaker to catch it.
      - The pending row ``stage4:faults:tail_width_doubled``, which signoff fails to hold once
        the fault is caught.
+
+Found in the plan of the stretch attempts
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - An attempt with its own sizing file would be judged on the old design: the planted
+       faults' patches and builds name ``designs/stage4.toml``, and runs side by side in one
+       tree empty each other's ``build/signoff/``.
+     - ``runs/stretch/attempt.sh`` judges each attempt by a whole sign-off run in a clone of
+       its own beside the project, with the attempt's sizing copied over
+       ``designs/stage4.toml``, its generator patch applied, the views rebuilt and a
+       ``TMPDIR`` of its own.
+     - The records under ``runs/stretch/``, each with the command, the change and signoff's
+       own tables.
+   * - 2
+     - Noise can be bought with area: doubling the units lowers the noise and adds about
+       29,000 um2, and would be adopted because the old sizing misses the area row too.
+     - Every attempt records both stretch rows. An attempt is adopted only if it meets its row,
+       passes every row that the signed-off sizing passes and leaves the other stretch row no
+       worse; a trade is stated with both figures in the stretch-row note.
+     - The table of attempts in the stretch-row note.

@@ -10,7 +10,8 @@ from crisp import __main__ as command
 from crisp import simulate, sizing, veriloga
 
 ROOT = Path(__file__).resolve().parent.parent
-RECORD = ROOT / "runs" / "stage4" / "signoff"
+# The record of the hand-made sizing stays as it is, so the figures the tests edit stay put.
+RECORD = ROOT / "runs" / "stage4" / "signoff_hand"
 WINDOW = ROOT / "runs" / "margins" / "stage4.csv"
 DESIGN_PATH = ROOT / "designs" / "stage4.toml"
 DESIGN = sizing.load(DESIGN_PATH)
