@@ -16,7 +16,7 @@ def fail(message):
 
 try:
     from crisp import netlist, sizing as sizing_module
-    from crisp.draw import (CHANNEL_MARGIN, GATE_STUB, STUB, TIE, TRACK_PITCH, Canvas, Channel, Device, LayoutError, Stub, check_stubs,
+    from crisp.draw import (CHANNEL_MARGIN, GATE_STUB, LAYERS, LIBRARY, STUB, TIE, TRACK_PITCH, Canvas, Channel, Device, LayoutError, Stub, check_stubs,
                             dummy_tie, plan_trunks, ring, snap, stack, stubs, tie, trunk, via)
 except ImportError as error:
     fail(f"cannot import crisp from {ROOT} ({error})")
@@ -27,6 +27,12 @@ THICK_GAP = 1.6              # beside a thick-oxide device, so that ThickGateOx 
 ARRAY_GAP = 2.0              # between a dummy and its neighbour
 FENCED_GAP = 4.2             # between core units: room for a TopMetal1 fence with its space on each side
 FENCE = 1.64                 # TopMetal1 fence on vss between core units, at its least width
+TM1_SPACE = 1.64             # TM1.b: TopMetal1 space
+TIE_TM1 = 1.3                # the dummy tie's TopMetal1 starts this far outside the MIM edge (draw.dummy_tie)
+# the least inset of a unit's TopMetal1 plate from its MIM edge, so that the plate keeps TM1.b to the fences in the
+# fenced gaps and to the dummy ties: 0.36 um
+PLATE_INSET = max(TM1_SPACE - (FENCED_GAP - FENCE) / 2, TM1_SPACE - TIE_TM1)
+MIM_LAYER = (36, 0)
 ARRAY_MARGIN = 10.0          # array edge to the cell edge: supply trunks, in strap and dummy ties
 CORE_ROWS = 2                # one unit of each gate a column
 TOP_STRAP = 2.0              # TopMetal2 gate straps, at their least width
@@ -157,6 +163,13 @@ def place_array(plan):
     cap = plan.cap
     if cap.w < 16.0 or cap.l < 16.0:
         fail(f"capacitor: {cap.w:g} x {cap.l:g} um units leave no room for the gate straps and dummy ties; draw 16 um or more")
+    for key, side in (("w", cap.w), ("l", cap.l)):
+        inset = plate_inset(side)
+        if inset < PLATE_INSET - 1e-6:
+            below, above = nearest_sides(side)
+            where = "inside" if inset >= 0 else "outside"
+            fail(f"capacitor.{key}: the kit's cmim of {side:g} um draws its TopMetal1 plate {abs(inset):.3f} um {where} the MIM edge, "
+                 f"and the fences and dummy ties need it {PLATE_INSET:.2f} um inside to keep TM1.b; {below:g} um and {above:g} um do")
     plan.columns, plan.rows = cap.units + 2, CORE_ROWS + 2
     plan.column_x, plan.row_y0 = offsets(cap.w, plan.columns), offsets(cap.l, plan.rows)
     plan.array_width = plan.column_x[-1] + cap.w
@@ -190,6 +203,38 @@ def place_array(plan):
     for key in plan.gate_units[gn]:
         plan.bottoms[key] = plan.vss
     plan.bottoms[gn_keys[0]] = plan.fb_net
+
+
+def plate_inset(side):
+    """Least inset of the TopMetal1 plate from the MIM edge of the kit's cmim, along a side of this length.
+
+    The PCell centres its grid of TopVia1 on the MIM and draws the plate around that grid, so the inset
+    changes with the length, from below zero to about 0.9 um. The probe cells go in a layout of their own,
+    so that none of them is written with the block."""
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cmim", LIBRARY, {"w": f"{side:g}u", "l": f"{side:g}u"})
+    if cell is None:
+        fail(f"capacitor: the kit's library {LIBRARY} has no PCell cmim; is KLAYOUT_PATH set to the kit's klayout folder?")
+    boxes = [pya.Region(cell.begin_shapes_rec(layout.layer(*layer))).bbox().to_dtype(layout.dbu) for layer in (MIM_LAYER, LAYERS["TopMetal1"])]
+    mim, plate = boxes
+    if mim.empty() or plate.empty():
+        fail(f"capacitor: the kit's cmim of {side:g} um has no MIM or no TopMetal1 shape")
+    return round(min(plate.left - mim.left, mim.right - plate.right), 4)
+
+
+def nearest_sides(side):
+    """The nearest unit sides on the 5 nm grid, below and above, whose plate keeps PLATE_INSET."""
+    found = []
+    for sign in (-1, 1):
+        for step in range(1, 400):
+            trial = round(side + sign * step * 0.005, 3)
+            if plate_inset(trial) >= PLATE_INSET - 1e-6:
+                found.append(trial)
+                break
+        else:
+            fail(f"capacitor: no unit side within 2 um of {side:g} um keeps the TopMetal1 plate {PLATE_INSET:.2f} um inside the MIM")
+    return found
 
 
 def offsets(size, count):

@@ -166,6 +166,39 @@ def test_gate_on_the_bottom_plate_is_refused(tmp_path):
     assert not (tmp_path / "x.gds").exists()
 
 
+# The kit's cmim draws its TopMetal1 plate around a grid of vias centred on the MIM, so the plate's
+# inset from the MIM edge changes with the side. Units of 44 um drew the plate 0.05 um outside the
+# edge and failed TM1.b in 52 places in a sign-off run; 30.955 um (inset 0.355 um) failed it in 12
+# places when drawn by the generator before this check. 30.96 um is the least side above 30.115 um
+# whose inset reaches 0.36 um.
+def unit_sizing(tmp_path, w, l):
+    text = (ROOT / "designs" / "stage4.toml").read_text()
+    assert "\nw = 31\nl = 31\n" in text
+    path = tmp_path / f"unit_{w}_{l}.toml"
+    path.write_text(text.replace("\nw = 31\nl = 31\n", f"\nw = {w}\nl = {l}\n"))
+    return path
+
+
+@pytest.mark.parametrize("w, l, field, inset, sides", [
+    (30.955, 31, "capacitor.w", "0.355 um inside", "30.115 um and 30.96 um do"),
+    (31, 44, "capacitor.l", "0.050 um outside", "43.975 um and 44.82 um do"),
+])
+def test_unit_whose_plate_breaks_the_fence_space_is_refused(tmp_path, w, l, field, inset, sides):
+    gds = tmp_path / "x.gds"
+    result = draw(unit_sizing(tmp_path, w, l), gds)
+    assert result.returncode != 0
+    assert f"layout: {field}: the kit's cmim" in result.stderr
+    assert inset in result.stderr and sides in result.stderr
+    assert not gds.exists()
+
+
+def test_unit_at_the_least_plate_inset_is_drawn(tmp_path):
+    gds = tmp_path / "x.gds"
+    result = draw(unit_sizing(tmp_path, 30.96, 31), gds)
+    assert result.returncode == 0, result.stderr
+    assert gds.exists()
+
+
 # LEF
 MAGICRC = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 
