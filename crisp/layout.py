@@ -25,6 +25,7 @@ except ImportError as error:
 DEVICE_GAP = 1.0
 THICK_GAP = 1.6              # beside a thick-oxide device, so that ThickGateOx keeps its own space
 ARRAY_GAP = 2.0              # between a dummy and its neighbour
+DUMMY_L = 16.0               # height of the dummy rows above and below the core, plate inset 0.44 um
 FENCED_GAP = 4.2             # between core units: room for a TopMetal1 fence with its space on each side
 FENCE = 1.64                 # TopMetal1 fence on vss between core units, at its least width
 TM1_SPACE = 1.64             # TM1.b: TopMetal1 space
@@ -84,13 +85,13 @@ class Floorplan:
 
     def unit_box(self, c, r):
         x, y = self.x_array + self.column_x[c], self.y_array + self.row_y0[r]
-        return (x, y, x + self.cap.w, y + self.cap.l)
+        return (x, y, x + self.cap.w, y + self.row_l[r])
 
     def unit_x(self, c):
         return self.x_array + self.column_x[c] + self.cap.w / 2
 
     def row_y(self, r):
-        return self.y_array + self.row_y0[r] + self.cap.l / 2
+        return self.y_array + self.row_y0[r] + self.row_l[r] / 2
 
     def gap_x(self, c):
         """Centre of the gap right of column c."""
@@ -98,7 +99,7 @@ class Floorplan:
 
     def gap_y(self, r):
         """Centre of the gap above row r."""
-        return self.unit_box(0, r)[3] + (self.row_y0[r + 1] - self.row_y0[r] - self.cap.l) / 2
+        return self.unit_box(0, r)[3] + (self.row_y0[r + 1] - self.row_y0[r] - self.row_l[r]) / 2
 
 
 def hook(device, left, right, gate):
@@ -171,7 +172,8 @@ def place_array(plan):
             fail(f"capacitor.{key}: the kit's cmim of {side:g} um draws its TopMetal1 plate {abs(inset):.3f} um {where} the MIM edge, "
                  f"and the fences and dummy ties need it {PLATE_INSET:.2f} um inside to keep TM1.b; {below:g} um and {above:g} um do")
     plan.columns, plan.rows = cap.units + 2, CORE_ROWS + 2
-    plan.column_x, plan.row_y0 = offsets(cap.w, plan.columns), offsets(cap.l, plan.rows)
+    plan.row_l = [DUMMY_L] + [cap.l] * CORE_ROWS + [DUMMY_L]
+    plan.column_x, plan.row_y0 = offsets([cap.w] * plan.columns), offsets(plan.row_l)
     plan.array_width = plan.column_x[-1] + cap.w
     plan.x_array = 0.0
     plan.centre = plan.x_array + plan.array_width / 2
@@ -209,7 +211,7 @@ def plate_inset(side):
     """Least inset of the TopMetal1 plate from the MIM edge of the kit's cmim, along a side of this length.
 
     The PCell centres its grid of TopVia1 on the MIM and draws the plate around that grid, so the inset
-    changes with the length, from below zero to about 0.9 um. The probe cells go in a layout of their own,
+    changes with the length, from 0.06 um outside the edge to 0.57 um inside. The probe cells go in a layout of their own,
     so that none of them is written with the block."""
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -237,10 +239,10 @@ def nearest_sides(side):
     return found
 
 
-def offsets(size, count):
+def offsets(sizes):
     """Unit offsets along one axis: plain gaps beside the dummies, fenced gaps between core units."""
-    at, out = 0.0, []
-    for k in range(count):
+    at, out, count = 0.0, [], len(sizes)
+    for k, size in enumerate(sizes):
         out.append(at)
         inner = 1 <= k < count - 2
         at += size + (FENCED_GAP if inner else ARRAY_GAP)
@@ -503,7 +505,7 @@ def stack_rows(plan):
         one.y = side_y + 0.8 + (0.36 if one.gate_pins("down") else 0)
     side_top = max(one.y + one.activ.top for one in plan.gate_bias) + WELL_MARGIN
     plan.y_array = max(side_y + 4.0, side_top + 1.0)
-    array_top = plan.y_array + plan.row_y0[-1] + plan.cap.l
+    array_top = plan.y_array + plan.row_y0[-1] + plan.row_l[-1]
     plan.top_edge = array_top + 5.0
     plan.rail_top, plan.nmos_y, plan.pmos_y, plan.pmos_top = rail_top, nmos_y, pmos_y, pmos_top
     plan.pair_y, plan.side_y = pair_y, side_y
@@ -667,10 +669,10 @@ def draw_array(plan):
 
 def draw_units(plan):
     canvas, cap = plan.canvas, plan.cap
-    cell = canvas.pcell("cmim", w=f"{cap.w:g}u", l=f"{cap.l:g}u")
     for c in range(plan.columns):
         for r in range(plan.rows):
             x, y, _, _ = plan.unit_box(c, r)
+            cell = canvas.pcell("cmim", w=f"{cap.w:g}u", l=f"{plan.row_l[r]:g}u")
             canvas.place(cell, x, y)
 
     # dummy ring: Metal5 plates joined, each top plate tied to its own bottom plate outside the MIM
