@@ -72,7 +72,10 @@ def _fixture(sizing, generator, title, input_source, supply="{vdd}", feedback="o
         "* A 1e14 ohm shunt on every node lets gmin stepping converge in more mismatch",
         "* samples. It draws about 6 fA from each gate and enlarges the gate drops by 0.6 mV",
         "* to 1.2 mV at ff_hot over 40 mismatch samples, and the offset by under 0.5 mV.",
-        ".option gmin=1e-15 itl1=1000 rshunt=1e14",
+        "* Magic numbers the nodes of an extraction differently from run to run, and with some",
+        "* orders the default pivot tolerance of 1e-13 left the operating point at NaN in a",
+        "* mismatch sample. The tolerance is cut to 1e-20 (runs/solver/).",
+        ".option gmin=1e-15 itl1=1000 rshunt=1e14 pivtol=1e-20",
     ]
 
 
