@@ -429,14 +429,26 @@ Found in the plan of the stretch attempts
        passes every row that the signed-off sizing passes and leaves the other stretch row no
        worse; a trade is stated with both figures in the stretch-row note.
      - The table of attempts in the stretch-row note.
-   * - 3
+
+Found in the stretch attempts
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
      - The kit's ``cmim`` draws its TopMetal1 plate around a grid of vias centred on the MIM, so
        the plate's inset from the MIM edge changes with the side, from 0.05 um outside the edge
        (44 um) to about 0.57 um inside. The fences and the dummy ties assume 0.36 um. The first
        try of the noise_cap attempt, with 44 um units, failed TM1.b in 52 places in its
        sign-off run.
      - ``crisp/layout.py`` reads the plate's inset from the PCell and refuses a side that leaves
-       less than 0.36 um, naming the nearest sides that do not. The attempt was run again with
+       less than 0.36 um, naming the nearest sides that keep it. The attempt was run again with
        43.9 um units.
      - ``tests/test_layout.py``: 30.955 um (inset 0.355 um, 12 places of TM1.b under the old
        generator) and a 44 um length are refused, 30.96 um is drawn.

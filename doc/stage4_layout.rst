@@ -10,12 +10,15 @@ layout.
    :alt: stage4 layout, capacitor array above the transistor rows
 
 The cell drawn from the signed-off sizing (trial 249 of the study of the front) is 229.6 um by
-189.1 um (43,425 um2). It passes the kit's DRC deck, LVS with device sizes, and every binding row
-on the netlist extracted with resistance, in the sign-off run at 904c510 (``runs/stage4/signoff/``,
-figures in the stage note). Its longer bottom sources and pair widen the transistor rows by
-6.4 um against the hand-made sizing's 223.2 um by 188.4 um (42,042 um2). The figures of the
-sections below, up to the layout checks, were taken on the hand-made sizing at the commits they
-name, and ``make quality`` on the signed-off layout is given at the end of the next section.
+159.1 um (36,536 um2). It passes the kit's DRC deck, LVS with device sizes, and every binding row
+on the netlist extracted with resistance, in the sign-off run at 097b345 (``runs/stage4/signoff/``,
+figures in the stage note). The dummy rows above and below the capacitor core have been 16 um
+tall since 6533132, which took 30 um off the height of 189.1 um (stage4 stretch rows, Area).
+Trial 249's longer bottom sources and pair widen the transistor rows by 6.4 um against the
+hand-made sizing's 223.2 um (its cell was 223.2 um by 188.4 um, 42,042 um2, with full dummy
+rows). The figures of the sections below, up to the layout checks, were taken on the hand-made
+sizing at the commits they name, and ``make quality`` on the signed-off layout is given at the
+end of the next section.
 
 Two faults of the generator showed first on this sizing and were mended at 904c510. A pin
 whose centre fell between grid points, as a length of an odd number of 5 nm steps puts it
@@ -85,11 +88,12 @@ beside the feedback unit, which lowers it by 0.14%. They nearly cancel. The imba
 two cross couplings move the gain by less than 0.03% each, far inside their 0.5% and 0.3%
 budget lines.
 
-On the signed-off layout ``make quality`` at 904c510 gives 98.41 fF of wiring on ``gp`` and
-99.77 fF on ``gn`` (1.36 fF apart against the 5 fF limit), 0.13 fF from ``out`` and ``fb`` to
-``gp``, 0.38 fF from ``in`` to ``gn``, and a predicted gain error of +0.028%. The array and its
-wiring are those of the hand-made layout, so these are within a few attofarads of the figures at
-ae23000.
+On the signed-off layout ``make quality`` at 6533132 gives 96.40 fF of wiring on ``gp`` and
+97.76 fF on ``gn`` (1.36 fF apart against the 5 fF limit), 0.13 fF from ``out`` and ``fb`` to
+``gp``, 0.38 fF from ``in`` to ``gn``, and a predicted gain error of +0.028%. With full dummy
+rows at 904c510 the same run gave 98.41 fF and 99.77 fF and the same couplings. The shorter
+bottom dummy row shortens the vertical gate straps. The core and its strap rows are those
+of the hand-made layout.
 
 The gain formula is held by a test against ngspice (``tests/test_parasitics.py``), on a divider
 with an ideal amplifier and parasitics of tens of femtofarads, where the two agree within
@@ -223,7 +227,8 @@ Two groups of the kit are left out, and every run says so in its own words:
   this issue, the block alone fails the minimum of every layer it barely uses (Metal1 1.17%
   against 35%), and also the maximum of Metal5, at 62.47% against 60% (M5.k), because the MIM
   plates cover most of the cell. Fill cannot lower that figure, so the tile around the block
-  must carry less Metal5.
+  must carry less Metal5. The same run on the GDS at 6533132, with the shorter dummy rows, gives
+  Metal5 at 55.15%, inside the maximum, and Metal1 at 1.44%.
 - "antenna rules are not run". Antenna ratios follow the wiring of the whole tile, which
   reaches the block's pins. Run once outside signoff with ``run_drc.py --antenna_only`` on the
   same GDS, the block alone gave no violation.

@@ -3,11 +3,17 @@ stage4 stretch rows
 
 Two rows of the specification of ``stage4`` are stretch rows. The input-referred noise from 1 Hz
 to 10 kHz, ngspice's ``inoise_total`` integrated by the noise bench, must be at most 40 uVrms,
-and the bounding box at most 40,000 um2. The signed-off sizing (trial 249) misses both in the
-sign-off run at 151892a (``runs/stage4/signoff/``), the same as at 904c510. Its noise is 62.9 uVrms (ss_cold) to
-91.7 uVrms (ff_hot), and its cell is 229.6 um by 189.1 um (43,425 um2).
+and the bounding box at most 40,000 um2. The signed-off sizing (trial 249) missed both in the
+sign-off run at 151892a, the same as at 904c510. Its noise was 62.9 uVrms (ss_cold) to
+91.7 uVrms (ff_hot), and its cell 229.6 um by 189.1 um (43,425 um2).
 
-The runs below were made at 151892a, which carries the sizing and the layout of that sign-off
+We analysed both rows first and then judged three attempts on noise and one on area by whole
+sign-off runs (Attempts). The area row has been met since 6533132, where the dummy rows above
+and below the capacitor core were cut to 16 um (36,536 um2). The noise row is out of reach at
+ff_hot. The best attempt reached 65.1 uVrms there at twice the area, and every change that
+lowers the noise either fails a binding row or costs the area row.
+
+The analysis below was made at 151892a, which carries the sizing and the layout of that sign-off
 run. Figures called hand estimates are worked out by ``runs/stretch/hand_noise.py`` and
 ``runs/stretch/area_shares.py`` from measured figures, the hand model and the dimensions of the
 drawn cell. Nothing was simulated or drawn for them.
@@ -475,6 +481,10 @@ width.
      - 229.6 by 123.1
      - 28,270
      - 15,156
+   * - top and bottom dummy rows 16 um tall
+     - 229.6 by 159.1
+     - 36,536
+     - 6,889
    * - side dummy columns left out
      - 229.6 by 189.1
      - 43,425
@@ -509,7 +519,10 @@ rows that move the islands keep the generator's 4 um between the top channel and
 
 What each lever costs:
 
-- The dummy ring gives every core unit the same neighbours. Without the top row the upper edges
+- The dummy ring gives every core unit the same neighbours. Dummy rows 16 um tall keep a dummy
+  plate beside each upper and lower core edge and keep their ties, the fence ends and the
+  ``vss`` hook, so the core sees the same neighbours out to 16 um. The least side of the
+  generator is 16 um, so a shorter dummy would need other ties. Without the top row the upper edges
   of the top core row face the cell edge. That row holds two ``in`` units of ``gp`` and two
   ``vss`` units of ``gn``, and the feedback unit sits in the lower row, so the two gates keep
   equal totals and the gain falls by about half the edge effect on one unit. The kit's MIM model
@@ -538,7 +551,102 @@ What each lever costs:
   wide-metal checks must still pass on the new rows.
 
 The area row can be met by leaving out one dummy row, at a matching cost that no run here can
-size, or by a unit 23% smaller in capacitance, which costs the noise row directly. Changes to
-the floorplan that keep the array and its fences save up to about 2,900 um2, short of the
-3,425 um2 asked. Every noise lever except the element's corner adds capacitance or area, so the
-two stretch rows pull against each other.
+size, by dummy rows of the generator's least side, or by a unit 23% smaller in capacitance,
+which costs the noise row directly. Changes to the floorplan that keep the array and its fences
+save up to about 2,900 um2, short of the 3,425 um2 asked. Every noise lever except the element's
+corner adds capacitance or area, so the two stretch rows pull against each other.
+
+Attempts
+--------
+
+Each attempt is a sizing file under ``designs/`` and, for the layout, a patch of the generator.
+``runs/stretch/attempt.sh`` judges it by a whole ``signoff run signoff/stage4.toml`` in a clone of
+its own, with the sizing copied over ``designs/stage4.toml``, the patch applied, the views rebuilt
+and the configuration left as it is. Its record under ``runs/stretch/`` gives the commit it
+started from, the change, the command, signoff's output and every row's worst figure. The noise
+efficiency factor is from ``python -m crisp nef`` on the record, worst over the corners.
+
+.. list-table:: Attempts, extracted netlist, worst over the corners
+   :header-rows: 1
+
+   * - Record
+     - Change
+     - Noise (uVrms)
+     - NEF
+     - Area (um2)
+     - Binding rows
+   * - ``runs/stage4/signoff/`` at 151892a
+     - trial 249, full dummy rows
+     - 91.7, ff_hot
+     - 14.09
+     - 43,425
+     - every row met
+   * - ``runs/stretch/area_dummy_rows/`` at 0362a62
+     - dummy rows above and below the core 16 um tall
+       (``runs/stretch/area_dummy_rows.patch``)
+     - 91.7, ff_hot
+     - 14.09
+     - 36,536
+     - every row met
+   * - ``runs/stretch/noise_corner/`` at 0362a62
+     - replica sink of half the width (``designs/stage4_noise_corner.toml``), half the element's
+       conductance
+     - 77.2, ff_hot
+     - 11.12
+     - 43,425
+     - offset -20.63 mV at ff_hot and drift of ``out`` 3.63 mV at sf_cold, both missed
+   * - ``runs/stretch/noise_pair/`` at 097b345
+     - input pair of four times the gate area, 2.84 um by 5.69 um a finger
+       (``designs/stage4_noise_pair.toml``)
+     - 107.2, ff_hot
+     - 16.61
+     - 36,863
+     - offset -30.09 mV at sf_cold, missed
+   * - ``runs/stretch/noise_cap/`` at 097b345
+     - units of 43.9 um by 43.9 um (``designs/stage4_noise_cap.toml``), twice the capacitance
+       on each gate with the element unchanged
+     - 65.1, ff_hot
+     - 9.73
+     - 55,584
+     - met where measured; bandwidth 12.65 kHz and supply rejection 70.8 dB. The offset and the
+       two mismatch rows have no figure, because ngspice found no operating point in sample 32
+       at ss_cold
+
+The area attempt met its row and every row that the sizing met before, and left the noise as it
+was (91.68 uVrms against 91.69 uVrms at ff_hot). Its faults were not all judged, because the
+patches of the two feedback-unit faults name the lines that it moved. It was adopted at
+6533132, with those patches following the new lines, and the sign-off run of the adopted
+layout at 097b345 (``runs/stage4/signoff/``) met every row and caught seven of the eight faults,
+SIGNOFF OPEN on the listed tail fault as before. The dummy rows still cover 16 um beyond each
+upper and lower core edge, with the fences, ties and ``vss`` hook as before. What a core unit
+loses is the dummy plate from 16 um to 31 um away. The kit's MIM model has no term for it and
+the extraction sees only the wiring, so its effect on the gain's matching is not measured here.
+
+Each noise attempt lands near its hand estimate in the Levers table, which was worked out before
+any of them ran:
+
+- Half the element's conductance puts the gate corner near 1.2 Hz at tt. The estimate for a
+  1 Hz corner was 55.3 uVrms at tt and 77.8 uVrms at ff_hot, and the run gave 58.4 uVrms and
+  77.2 uVrms. The weaker element let the offset and the drift of ``out`` past their rows, as
+  the costs table warned.
+- The larger pair was estimated at 74.6 uVrms at tt and 109.9 uVrms at ff_hot, and gave
+  76.4 uVrms and 107.2 uVrms. It lowers the noise at the cold corners and raises it at the hot
+  ones, where the gate-current noise grows faster than the flicker noise falls. The larger gate
+  current also moves the gate drops, and the offset misses at sf_cold.
+- Twice the capacitance with the element kept halves the gate corner, so it lies between two
+  rows of the Levers table: twice the capacitance with fhp kept (63.5 and 76.3 uVrms) and the
+  same with a 1 Hz corner (49.0 and 60.1 uVrms). The run gave 54.6 uVrms at tt and 65.1 uVrms
+  at ff_hot, the lowest of the three, while the cell grew by 19,048 um2 past the area row and
+  the bandwidth at ff_hot fell from 18.78 kHz to 12.65 kHz.
+
+Two runs were no attempts and were made again. The first noise_cap run, with 44 um units,
+failed the kit's DRC, because the kit's ``cmim`` of that side puts its TopMetal1 plate outside
+the MIM edge (Design review of stage4, Found in the stretch attempts). The first
+noise_pair run, at 0362a62, had no operating point at ss_cold without mismatch, a failure of
+ngspice that the cut pivot tolerance of 097b345 mends (stage4 gate bias, Simulation hazard).
+Both records are in the history of ``runs/stretch/``.
+
+The noise row stays missed. The best attempt reached 65.1 uVrms at ff_hot by buying the noise
+with the area row, and the analysis puts the amplifier alone at 51.8 uVrms there with the
+present pair and 40.4 uVrms with the larger one, before the gate bias adds anything. The row
+stays in ``signoff/pending`` with that figure and the three records.
