@@ -73,9 +73,11 @@ def _fixture(sizing, generator, title, input_source, supply="{vdd}", feedback="o
         "* samples. It draws about 6 fA from each gate and enlarges the gate drops by 0.6 mV",
         "* to 1.2 mV at ff_hot over 40 mismatch samples, and the offset by under 0.5 mV.",
         "* Magic numbers the nodes of an extraction differently from run to run, and with some",
-        "* orders the default pivot tolerance of 1e-13 left the operating point at NaN in a",
-        "* mismatch sample. The tolerance is cut to 1e-20 (runs/solver/).",
-        ".option gmin=1e-15 itl1=1000 rshunt=1e14 pivtol=1e-20",
+        "* orders the default pivoting left the operating point at NaN in a few mismatch",
+        "* samples at ss_cold. The matrix holds the 18 S of the MIM model's plate resistors",
+        "* beside the picosiemens of the gate nodes, and a pivot must now be at least 1e-2 of",
+        "* its column rather than 1e-3 (runs/solver/).",
+        ".option gmin=1e-15 itl1=1000 rshunt=1e14 pivrel=1e-2",
     ]
 
 

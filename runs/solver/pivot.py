@@ -1,10 +1,11 @@
-"""Operating points of the op bench with and without a pivot tolerance, over an own draw of mismatch samples.
+"""Operating points of the op bench under three pivot settings of ngspice, over an own draw of mismatch samples.
 
 Each deck is benches/stage4/op.sp with a corner's model lines (copied from signoff's run folders into
 corners/), a seed and one netlist. Runs one ngspice a core with one thread; a run that prints no supply
 current is counted as a failure.
 
-Usage: python runs/solver/pivot.py OUT.csv NAME=NETLIST... [--seeds FIRST:COUNT] [-j CORES]
+Usage: python runs/solver/pivot.py OUT.csv NAME=NETLIST... [--seeds FIRST:COUNT] [--corners C,...] [--variants V,...]
+       [-j CORES]
 """
 import argparse
 import csv
@@ -19,19 +20,20 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot")
-OPTION = ".option gmin=1e-15 itl1=1000 rshunt=1e14 pivtol=1e-20"
-VARIANTS = {"pivtol=1e-13": OPTION.replace(" pivtol=1e-20", ""), "pivtol=1e-20": OPTION}
+BASE = ".option gmin=1e-15 itl1=1000 rshunt=1e14"
+VARIANTS = {"pivtol=1e-13": BASE, "pivtol=1e-20": BASE + " pivtol=1e-20", "pivrel=1e-2": BASE + " pivrel=1e-2"}
+COMMITTED = VARIANTS["pivrel=1e-2"]
 FIGURES = ("supply_current", "offset", "gp_drop", "gn_drop")
 TIME_OUT = 600
 
 
 def deck(corner, seed, netlist, option):
     bench = (ROOT / "benches" / "stage4" / "op.sp").read_text()
-    if OPTION not in bench or ".include ../../netlist/stage4.spice" not in bench:
+    if COMMITTED not in bench or ".include ../../netlist/stage4.spice" not in bench:
         sys.exit("pivot: benches/stage4/op.sp has no option line or netlist include to replace")
     head = (HERE / "corners" / f"{corner}.txt").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     body = bench.split("\n", 1)[1].replace(".include ../../netlist/stage4.spice", f".include {netlist}")
-    return head + f".option seed={seed}\n.param vdd=1.2\n" + body.replace(OPTION, option)
+    return head + f".option seed={seed}\n.param vdd=1.2\n" + body.replace(COMMITTED, option)
 
 
 def run(job):
@@ -59,15 +61,21 @@ def main():
     parser.add_argument("out")
     parser.add_argument("netlists", nargs="+", help="NAME=NETLIST")
     parser.add_argument("--seeds", default="1001:40")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--variants", default=",".join(VARIANTS))
     parser.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
     first, count = (int(part) for part in args.seeds.split(":"))
     netlists = [item.split("=", 1) for item in args.netlists]
+    corners, variants = args.corners.split(","), args.variants.split(",")
+    for name in corners + variants:
+        if name not in CORNERS and name not in VARIANTS:
+            sys.exit(f"pivot: no corner or option set {name}")
     for name, path in netlists:
         if not Path(path).is_file():
             sys.exit(f"pivot: no netlist {path} for {name}")
-    jobs = [(corner, seed, name, str(Path(path).resolve()), variant) for corner in CORNERS
-            for seed in range(first, first + count) for name, path in netlists for variant in VARIANTS]
+    jobs = [(corner, seed, name, str(Path(path).resolve()), variant) for corner in corners
+            for seed in range(first, first + count) for name, path in netlists for variant in variants]
     rows = []
     with ThreadPoolExecutor(args.j) as pool:
         for done, row in enumerate(pool.map(run, jobs), 1):
@@ -81,9 +89,9 @@ def main():
 
     # failures of each netlist and option set
     for name, _ in netlists:
-        for variant in VARIANTS:
+        for variant in variants:
             failed = [row for row in rows if row[2] == name and row[3] == variant and not row[4]]
-            print(f"{name:12s} {variant:14s} {len(failed)} of {len(jobs) // len(netlists) // len(VARIANTS)} failed"
+            print(f"{name:12s} {variant:14s} {len(failed)} of {len(jobs) // len(netlists) // len(variants)} failed"
                   + (": " + ", ".join(f"{row[0]} {row[1]}" for row in failed[:12]) if failed else ""))
 
 
