@@ -249,3 +249,33 @@ then stopped at a point that was not a DC solution (the feed mirror off, the gai
 the supply current negative). Every deck therefore lengthens that fallback to 2 s in 1 ms
 steps and shunts every node with 1e14 ohm. Over 40 samples at every corner the op, ac and
 gate_bias benches then gave no such point (``runs/gate_bias/mismatch/``).
+
+Magic numbers the internal nodes of an extraction differently from one run to the next, and the
+order of the nodes sets ngspice's pivots. In the sign-off run at 6533132
+(``runs/solver/record_6533132.md``) one order left sample 38 at ss_cold at NaN through gmin
+stepping, source stepping and the transient fallback, while another extraction of the same GDS
+solved it by gmin stepping. The matrix holds the 18 S of the MIM model's plate resistors beside
+the picosiemens of the gate nodes. ``runs/solver/pivot.py`` ran the op bench at ss_cold on 500 samples of our own draw
+(seeds 3001 to 3500) for four extractions of the stage4 layout and for the extraction of the
+noise_cap attempt, under three pivot settings (``runs/solver/ss_cold_3001.txt``):
+
+.. list-table:: Operating points that failed at ss_cold, of 2,500
+   :header-rows: 1
+
+   * - Setting
+     - Failed
+   * - ngspice's default (pivtol 1e-13, pivrel 1e-3)
+     - 5
+   * - pivtol=1e-20
+     - 3
+   * - pivrel=1e-2
+     - 0
+
+Every bench now sets ``pivrel=1e-2`` (since 0c32e0c). Where both settings solve a sample, the
+figures differ by at most 0.57 nA of supply current and 0.15 mV of offset, small against the
+350 nA and 20 mV rows. At every corner, 40 samples (seeds 1001 to 1040) of the four extractions
+and of the schematic solved under both the default and ``pivrel=1e-2``, within 0.034 nA and
+0.18 mV of each other (``runs/solver/corners_1001.txt``). The sign-off run at 097b345 used
+pivtol=1e-20. A sample that no setting
+solves would still void a sign-off run, because signoff fails a row with a run that gave no
+value.

@@ -497,9 +497,12 @@ Side by side
 ~~~~~~~~~~~~
 
 Each cell gives signoff's worst figure of the row and its distance to the nearer limit, after
-extraction. The signed-off sizing is from ``runs/stage4/signoff/``, the hand-made one from
-``runs/stage4/signoff_hand/`` (the sign-off run at d630f6b, when it was ``designs/stage4.toml``)
-and trial 194 from ``runs/optimise/signoff_stage4_optimised.md`` (a clone of 20f637a).
+extraction. The signed-off sizing is from its sign-off run at 151892a (``runs/stage4/signoff/``
+as committed there), the hand-made one from ``runs/stage4/signoff_hand/`` (the sign-off run at
+d630f6b, when it was ``designs/stage4.toml``) and trial 194 from
+``runs/optimise/signoff_stage4_optimised.md`` (a clone of 20f637a). All three layouts have full
+dummy rows. The dummy rows were cut to 16 um at 6533132, and the stage note gives the sign-off
+run of that layout.
 
 .. list-table:: Three sizings after extraction
    :header-rows: 1

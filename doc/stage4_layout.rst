@@ -11,7 +11,7 @@ layout.
 
 The cell drawn from the signed-off sizing (trial 249 of the study of the front) is 229.6 um by
 159.1 um (36,536 um2). It passes the kit's DRC deck, LVS with device sizes, and every binding row
-on the netlist extracted with resistance, in the sign-off run at 097b345 (``runs/stage4/signoff/``,
+on the netlist extracted with resistance, in the sign-off run at 0c32e0c (``runs/stage4/signoff/``,
 figures in the stage note). The dummy rows above and below the capacitor core have been 16 um
 tall since 6533132, which took 30 um off the height of 189.1 um (stage4 stretch rows, Area).
 Trial 249's longer bottom sources and pair widen the transistor rows by 6.4 um against the

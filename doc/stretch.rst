@@ -615,9 +615,11 @@ efficiency factor is from ``python -m crisp nef`` on the record, worst over the 
 The area attempt met its row and every row that the sizing met before, and left the noise as it
 was (91.68 uVrms against 91.69 uVrms at ff_hot). Its faults were not all judged, because the
 patches of the two feedback-unit faults name the lines that it moved. It was adopted at
-6533132, with those patches following the new lines, and the sign-off run of the adopted
-layout at 097b345 (``runs/stage4/signoff/``) met every row and caught seven of the eight faults,
-SIGNOFF OPEN on the listed tail fault as before. The dummy rows still cover 16 um beyond each
+6533132, with those patches following the new lines. The first sign-off run of the adopted
+layout, at 6533132, lost one mismatch sample to ngspice (stage4 gate bias, Simulation hazard).
+After the benches' pivoting was changed, the runs at 097b345 and at 0c32e0c
+(``runs/stage4/signoff/``) met every row and caught seven of the eight faults, SIGNOFF OPEN on
+the listed tail fault as before. The dummy rows still cover 16 um beyond each
 upper and lower core edge, with the fences, ties and ``vss`` hook as before. What a core unit
 loses is the dummy plate from 16 um to 31 um away. The kit's MIM model has no term for it and
 the extraction sees only the wiring, so its effect on the gain's matching is not measured here.

@@ -9,6 +9,7 @@ Usage: python runs/solver/pivot.py OUT.csv NAME=NETLIST... [--seeds FIRST:COUNT]
 """
 import argparse
 import csv
+import math
 import os
 import re
 import subprocess
@@ -49,11 +50,22 @@ def run(job):
             text = result.stdout + result.stderr
         except subprocess.TimeoutExpired:
             text = ""
-    values = {}
+    return [corner, seed, name, variant] + figures_of(text)
+
+
+def figures_of(text):
+    """The bench's figures as printed, or blanks for all of them where any is missing or not a finite number."""
+    values = []
     for figure in FIGURES:
         found = re.search(rf"^{figure} = (\S+)$", text, re.M)
-        values[figure] = found.group(1) if found else ""
-    return [corner, seed, name, variant] + [values[figure] for figure in FIGURES]
+        try:
+            value = float(found.group(1)) if found else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            return [""] * len(FIGURES)
+        values.append(found.group(1))
+    return values
 
 
 def main():
@@ -68,15 +80,20 @@ def main():
     first, count = (int(part) for part in args.seeds.split(":"))
     netlists = [item.split("=", 1) for item in args.netlists]
     corners, variants = args.corners.split(","), args.variants.split(",")
-    for name in corners + variants:
-        if name not in CORNERS and name not in VARIANTS:
-            sys.exit(f"pivot: no corner or option set {name}")
+    for name in corners:
+        if name not in CORNERS:
+            sys.exit(f"pivot: no corner {name}; the corners are {', '.join(CORNERS)}")
+    for name in variants:
+        if name not in VARIANTS:
+            sys.exit(f"pivot: no option set {name}; the sets are {', '.join(VARIANTS)}")
     for name, path in netlists:
         if not Path(path).is_file():
             sys.exit(f"pivot: no netlist {path} for {name}")
     jobs = [(corner, seed, name, str(Path(path).resolve()), variant) for corner in corners
             for seed in range(first, first + count) for name, path in netlists for variant in variants]
     rows = []
+    for corner, seed, name, netlist, variant in jobs[:1]:
+        deck(corner, seed, netlist, VARIANTS[variant])
     with ThreadPoolExecutor(args.j) as pool:
         for done, row in enumerate(pool.map(run, jobs), 1):
             rows.append(row)
