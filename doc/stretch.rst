@@ -602,15 +602,14 @@ efficiency factor is from ``python -m crisp nef`` on the record, worst over the 
      - 16.61
      - 36,863
      - offset -30.09 mV at sf_cold, missed
-   * - ``runs/stretch/noise_cap/`` at 097b345
+   * - ``runs/stretch/noise_cap/`` at 0c32e0c
      - units of 43.9 um by 43.9 um (``designs/stage4_noise_cap.toml``), twice the capacitance
        on each gate with the element unchanged
      - 65.1, ff_hot
      - 9.73
      - 55,584
-     - met where measured; bandwidth 12.65 kHz and supply rejection 70.8 dB. The offset and the
-       two mismatch rows have no figure, because ngspice found no operating point in sample 32
-       at ss_cold
+     - every row met; bandwidth 12.65 kHz at ff_hot, offset -14.35 mV at ff_hot, supply
+       rejection 70.8 dB at ff_cold
 
 The area attempt met its row and every row that the sizing met before, and left the noise as it
 was (91.68 uVrms against 91.69 uVrms at ff_hot). Its faults were not all judged, because the
@@ -641,12 +640,14 @@ any of them ran:
   at ff_hot, the lowest of the three, while the cell grew by 19,048 um2 past the area row and
   the bandwidth at ff_hot fell from 18.78 kHz to 12.65 kHz.
 
-Two runs were no attempts and were made again. The first noise_cap run, with 44 um units,
-failed the kit's DRC, because the kit's ``cmim`` of that side puts its TopMetal1 plate outside
-the MIM edge (Design review of stage4, Found in the stretch attempts). The first
-noise_pair run, at 0362a62, had no operating point at ss_cold without mismatch, a failure of
-ngspice that the cut pivot tolerance of 097b345 mends (stage4 gate bias, Simulation hazard).
-Both records are in the history of ``runs/stretch/``.
+Four runs were no attempts and were made again, each for a reason other than the design. The
+first noise_cap run, with 44 um units, failed the kit's DRC, because the kit's ``cmim`` of that
+side puts its TopMetal1 plate outside the MIM edge (Design review of stage4, Found in the stretch
+attempts). It was stopped before its record was written. The noise_cap runs at 4e711b8 and at
+097b345 and the first noise_pair run, at 0362a62, each lost an operating point at ss_cold to
+ngspice's pivoting (stage4 gate bias, Simulation hazard), and the runs at 097b345 and 0c32e0c
+found them. Those records are in the history of ``runs/stretch/``. The noise_corner run, at
+0362a62, lost none and stands, with full dummy rows and the benches of that commit.
 
 The noise row stays missed. The best attempt reached 65.1 uVrms at ff_hot by buying the noise
 with the area row, and the analysis puts the amplifier alone at 51.8 uVrms there with the

@@ -1,29 +1,26 @@
-signoff run signoff/stage4.toml at 097b345, in a clone of the project, exit 1
+signoff run signoff/stage4.toml at 0c32e0c, in a clone of the project, exit 0
 
-Started from designs/stage4.toml at 097b345. Change: capacitor units of 43.9 um by 43.9 um, twice the capacitance on each gate.
+Started from designs/stage4.toml at 0c32e0c. Change: capacitor units of 43.9 um by 43.9 um, twice the capacitance on each gate.
 Sizing: designs/stage4_noise_cap.toml copied over designs/stage4.toml, views rebuilt by make update.
 
 ```
 signoff 1.6c: stage4 (analog, ihp-sg13g2); logs in build/signoff/stage4
 PASS  lock         3 of 3 items passed, 0 s
-PASS  rebuilt      11 of 11 items passed, 0 s
 PASS  lef          3 of 3 items passed, 0 s
+PASS  rebuilt      11 of 11 items passed, 0 s
 PASS  lvs          2 of 2 items passed, 1 s
 PASS  pex          1 of 1 items passed, 4 s
 PASS  drc          1 of 1 items passed, 9 s
         note: density rules run only on cells with density = true
         note: antenna rules are not run
-ERROR spec         9 of 12 items passed, 762 s
-        error offset: 1 of 280 runs gave no value: at ss_cold sample 32, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/signoff/stage4/spec/op/ss_cold_sample_32/run.log
-        error gain_mismatch: 1 of 280 runs gave no value: at ss_cold sample 32, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/signoff/stage4/spec/ac/ss_cold_sample_32/run.log
-        error supply_current_mismatch: 1 of 280 runs gave no value: at ss_cold sample 32, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/signoff/stage4/spec/op/ss_cold_sample_32/run.log
+PASS  spec         12 of 12 items passed, 725 s
         note: stretch row noise, missed: 65.1218 uV (at most 40) at ff_hot; 7 values from 48.211 to 65.122, 7 outside
-        note: stretch row psrr, met: 70.8133 dB (at least 40) at ff_cold; 7 values from 70.813 to 72.7
+        note: stretch row psrr, met: 70.8135 dB (at least 40) at ff_cold; 7 values from 70.814 to 72.701
         note: stretch row area, missed: 55583.95 um2 (at most 40000) at the bounding box of stage4
         note: decks with kit devices that are in no layout: gate_bias (1)
 N/A   goals        no [[goal]] has a bound
-OPEN  faults       7 of 8 items passed, 531 s
+OPEN  faults       7 of 8 items passed, 509 s
         fail tail_width_doubled: no item of spec:supply_current went from pass to fail; see build/signoff/stage4/faults/tail_width_doubled [open: the doubled tail (7.54 um in two fingers) stays inside the supply current row on trial 249: 240.9 to 298.8 nA over the corners, worst ss_hot, against 350 nA (signoff sim op on the patched schematic at 904c510; the clean block draws 180.2 nA at ss_hot); the design is not made weaker to catch it]
 figures: stage4.area_um2=55584
-SIGNOFF FAIL stage4 (not signed off): 6 passed; failed: spec; open: faults; not applicable: goals
+SIGNOFF OPEN stage4 (not signed off): 7 passed; open: faults; not applicable: goals
 ```
