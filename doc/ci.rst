@@ -60,6 +60,14 @@ stage4's spec check 962 s and its faults check, 8 of 8 caught, 677 s, and stage1
 324 s. The optimiser's study of stage16 and other runs were using the six other cores at the
 time.
 
+The Verilog-A check, the stretch attempts' 16 um dummy rows and the benches' pivoting came
+after that. A fresh clone of c12830a on two cores of this machine (``taskset -c 0,1``), with an
+empty HOME, ended with exit code 0 after 1627 s, SIGNOFF OPEN for stage4 on its listed tail
+fault and SIGNOFF OPEN for stage16 on its listed rows: ``make test`` took 1609 s, the tests (711
+passed and one expected failure) 210 s, stage4's spec check 716 s and its faults check, 7 of 8
+caught, 453 s, and stage16's spec check 204 s. An attempt's sign-off run was using two of the
+other cores at the time.
+
 Failures on record
 ------------------
 
