@@ -452,3 +452,13 @@ Found in the stretch attempts
        43.9 um units.
      - ``tests/test_layout.py``: 30.955 um (inset 0.355 um, 12 places of TM1.b under the old
        generator) and a 44 um length are refused, 30.96 um is drawn.
+   * - 2
+     - Magic numbers the internal nodes of an extraction differently from run to run, and the
+       order sets ngspice's pivots. The sign-off run at 6533132 lost ss_cold sample 38 to an
+       operating point at NaN that another extraction of the same GDS solved, so a run could
+       fail or pass by chance.
+     - Every bench sets ``pivrel=1e-2``. On 500 own ss_cold samples of four extraction orders
+       and the noise_cap extraction it failed none of 2,500 operating points, against 5 for
+       ngspice's default pivoting and 3 for ``pivtol=1e-20``.
+     - ``runs/solver/ss_cold_3001.txt`` and ``runs/solver/corners_1001.txt``; the sign-off
+       runs at 0c32e0c. A sample that no setting solves would still fail a sign-off run.
