@@ -621,10 +621,11 @@ After the benches' pivoting was changed, the runs at 097b345 and at 0c32e0c
 the listed tail fault as before. The dummy rows still cover 16 um beyond each
 upper and lower core edge, with the fences, ties and ``vss`` hook as before. What a core unit
 loses is the dummy plate from 16 um to 31 um away. The kit's MIM model has no term for it and
-the extraction sees only the wiring, so its effect on the gain's matching is not measured here. A second area attempt with a smaller unit
-(27.2 um, 0.77 of the capacitance) was prepared and not run, because the dummy rows met the row
-without a cost to the noise. The generator at 4e711b8 drew its cell at 229.6 um by 173.9 um
-(39,935 um2), and its sizing file was removed.
+the extraction sees only the wiring, so its effect on the gain's matching is not measured here.
+
+A second area attempt with a smaller unit (27.2 um, 0.77 of the capacitance) was prepared and
+not run, because the dummy rows met the row without a cost to the noise. The generator at
+4e711b8 drew its cell at 229.6 um by 173.9 um (39,935 um2), and its sizing file was removed.
 
 Each noise attempt lands near its hand estimate in the Levers table, which was worked out before
 any of them ran:
