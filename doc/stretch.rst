@@ -575,7 +575,7 @@ efficiency factor is from ``python -m crisp nef`` on the record, worst over the 
      - NEF
      - Area (um2)
      - Binding rows
-   * - ``runs/stage4/signoff/`` at 151892a
+   * - ``runs/stage4/signoff/`` as committed at 151892a
      - trial 249, full dummy rows
      - 91.7, ff_hot
      - 14.09
@@ -647,10 +647,11 @@ any of them ran:
 Four runs were no attempts and were made again, each for a reason other than the design. The
 first noise_cap run, with 44 um units, failed the kit's DRC, because the kit's ``cmim`` of that
 side puts its TopMetal1 plate outside the MIM edge (Design review of stage4, Found in the stretch
-attempts). It was stopped before its record was written. The noise_cap runs at 4e711b8 and at
-097b345 and the first noise_pair run, at 0362a62, each lost an operating point at ss_cold to
-ngspice's pivoting (stage4 gate bias, Simulation hazard), and the runs at 097b345 and 0c32e0c
-found them. Those records are in the history of ``runs/stretch/``. The noise_corner run, at
+attempts). It was stopped before its record was written. Three runs lost an operating point at
+ss_cold to ngspice: noise_cap at 0362a62 (the gate_bias bench without mismatch) and at 097b345
+(sample 32), and noise_pair at 0362a62 (every bench without mismatch). The runs of noise_pair at
+097b345 and of noise_cap at 0c32e0c solved every point (stage4 gate bias, Simulation hazard).
+The records of the lost runs are in the history of ``runs/stretch/``. The noise_corner run, at
 0362a62, lost none and stands, with full dummy rows and the benches of that commit.
 
 The noise row stays missed. The best attempt reached 65.1 uVrms at ff_hot by buying the noise
