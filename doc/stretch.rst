@@ -650,8 +650,8 @@ side puts its TopMetal1 plate outside the MIM edge (Design review of stage4, Fou
 attempts). It was stopped before its record was written. Three runs lost an operating point at
 ss_cold to ngspice: noise_cap at 0362a62 (the gate_bias bench without mismatch) and at 097b345
 (sample 32), and noise_pair at 0362a62 (the op, ac, loop, tran, noise and psrr benches without
-mismatch). The runs of noise_pair at
-097b345 and of noise_cap at 0c32e0c solved every point (stage4 gate bias, Simulation hazard).
+mismatch). The runs of noise_pair at 097b345 and of noise_cap at 0c32e0c solved every point
+(stage4 gate bias, Simulation hazard).
 The records of the lost runs are in the history of ``runs/stretch/``. The noise_corner run, at
 0362a62, lost none and stands, with full dummy rows and the benches of that commit.
 
