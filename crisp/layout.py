@@ -16,7 +16,7 @@ def fail(message):
 
 try:
     from crisp import netlist, sizing as sizing_module
-    from crisp.draw import (CHANNEL_MARGIN, GATE_STUB, LAYERS, LIBRARY, STUB, TIE, TRACK_PITCH, Canvas, Channel, Device, LayoutError, Stub, check_stubs,
+    from crisp.draw import (CHANNEL_MARGIN, GATE_STUB, STUB, TIE, TRACK_PITCH, Canvas, Channel, Device, LayoutError, Stub, check_stubs,
                             dummy_tie, plan_trunks, ring, snap, stack, stubs, tie, trunk, via)
 except ImportError as error:
     fail(f"cannot import crisp from {ROOT} ({error})")
@@ -25,7 +25,7 @@ except ImportError as error:
 DEVICE_GAP = 1.0
 THICK_GAP = 1.6              # beside a thick-oxide device, so that ThickGateOx keeps its own space
 ARRAY_GAP = 2.0              # between a dummy and its neighbour
-DUMMY_L = 16.0               # height of the dummy rows above and below the core, plate inset 0.44 um
+DUMMY_L = 16.0               # height of the dummy rows above and below the core
 FENCED_GAP = 4.2             # between core units: room for a TopMetal1 fence with its space on each side
 FENCE = 1.64                 # TopMetal1 fence on vss between core units, at its least width
 TM1_SPACE = 1.64             # TM1.b: TopMetal1 space
@@ -164,13 +164,16 @@ def place_array(plan):
     cap = plan.cap
     if cap.w < 16.0 or cap.l < 16.0:
         fail(f"capacitor: {cap.w:g} x {cap.l:g} um units leave no room for the gate straps and dummy ties; draw 16 um or more")
+    probe = Canvas("probe")
     for key, side in (("w", cap.w), ("l", cap.l)):
-        inset = plate_inset(side)
+        inset = plate_inset(probe, side)
         if inset < PLATE_INSET - 1e-6:
-            below, above = nearest_sides(side)
+            below, above = nearest_sides(probe, side)
             where = "inside" if inset >= 0 else "outside"
             fail(f"capacitor.{key}: the kit's cmim of {side:g} um draws its TopMetal1 plate {abs(inset):.3f} um {where} the MIM edge, "
                  f"and the fences and dummy ties need it {PLATE_INSET:.2f} um inside to keep TM1.b; {below:g} um and {above:g} um do")
+    if plate_inset(probe, DUMMY_L) < PLATE_INSET - 1e-6:
+        raise LayoutError(f"DUMMY_L: dummy rows of {DUMMY_L:g} um bring the kit's TopMetal1 plate within TM1.b of their ties")
     plan.columns, plan.rows = cap.units + 2, CORE_ROWS + 2
     plan.row_l = [DUMMY_L] + [cap.l] * CORE_ROWS + [DUMMY_L]
     plan.column_x, plan.row_y0 = offsets([cap.w] * plan.columns), offsets(plan.row_l)
@@ -207,35 +210,32 @@ def place_array(plan):
     plan.bottoms[gn_keys[0]] = plan.fb_net
 
 
-def plate_inset(side):
+def plate_inset(probe, side):
     """Least inset of the TopMetal1 plate from the MIM edge of the kit's cmim, along a side of this length.
 
     The PCell centres its grid of TopVia1 on the MIM and draws the plate around that grid, so the inset
-    changes with the length, from 0.06 um outside the edge to 0.57 um inside. The probe cells go in a layout of their own,
-    so that none of them is written with the block."""
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("cmim", LIBRARY, {"w": f"{side:g}u", "l": f"{side:g}u"})
-    if cell is None:
-        fail(f"capacitor: the kit's library {LIBRARY} has no PCell cmim; is KLAYOUT_PATH set to the kit's klayout folder?")
-    boxes = [pya.Region(cell.begin_shapes_rec(layout.layer(*layer))).bbox().to_dtype(layout.dbu) for layer in (MIM_LAYER, LAYERS["TopMetal1"])]
-    mim, plate = boxes
+    changes with the length, from 0.06 um outside the edge to 0.57 um inside. The probe cells go in a
+    canvas of their own, so that none of them is written with the block."""
+    cell = probe.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+    mim, plate = (pya.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(probe.layout.dbu)
+                  for index in (probe.layout.layer(*MIM_LAYER), probe.index["TopMetal1"]))
     if mim.empty() or plate.empty():
-        fail(f"capacitor: the kit's cmim of {side:g} um has no MIM or no TopMetal1 shape")
+        raise LayoutError(f"capacitor: the kit's cmim of {side:g} um has no MIM or no TopMetal1 shape")
     return round(min(plate.left - mim.left, mim.right - plate.right), 4)
 
 
-def nearest_sides(side):
+def nearest_sides(probe, side):
     """The nearest unit sides on the 5 nm grid, below and above, whose plate keeps PLATE_INSET."""
     found = []
     for sign in (-1, 1):
         for step in range(1, 400):
             trial = round(side + sign * step * 0.005, 3)
-            if plate_inset(trial) >= PLATE_INSET - 1e-6:
+            if plate_inset(probe, trial) >= PLATE_INSET - 1e-6:
                 found.append(trial)
                 break
         else:
-            fail(f"capacitor: no unit side within 2 um of {side:g} um keeps the TopMetal1 plate {PLATE_INSET:.2f} um inside the MIM")
+            raise LayoutError(f"capacitor: no unit side within 2 um of {side:g} um keeps the TopMetal1 plate "
+                              f"{PLATE_INSET:.2f} um inside the MIM")
     return found
 
 

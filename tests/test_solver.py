@@ -89,6 +89,8 @@ def test_failed_runs_counted_for_each_netlist_and_option_set(tmp_path, monkeypat
 @pytest.mark.parametrize("arguments, message", [
     (["--corners", "tt,nocorner"], "no corner nocorner"),
     (["--variants", "pivrel=1e-2,tt"], "no option set tt"),
+    (["--seeds", "7:0"], "has no seed"),
+    (["--seeds", "0:3"], "has no seed"),
 ])
 def test_unknown_corner_or_option_set_fails(tmp_path, monkeypatch, arguments, message):
     netlist = tmp_path / "a.spice"

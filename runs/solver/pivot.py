@@ -1,17 +1,16 @@
 """Operating points of the op bench under three pivot settings of ngspice, over an own draw of mismatch samples.
 
-Each deck is benches/stage4/op.sp with a corner's model lines (copied from signoff's run folders into
-corners/), a seed and one netlist. Runs one ngspice a core with one thread; a run that prints no supply
-current is counted as a failure.
+Each deck is benches/stage4/op.sp with a corner's model lines, a seed and one netlist. The model lines are
+copied from signoff's run folders into corners/, because signoff's decks also load the kit's resistor,
+HBT and diode corners, which crisp.simulate.header leaves out. Runs one ngspice a core with one thread; a
+run that leaves any figure out is counted as a failure.
 
 Usage: python runs/solver/pivot.py OUT.csv NAME=NETLIST... [--seeds FIRST:COUNT] [--corners C,...] [--variants V,...]
        [-j CORES]
 """
 import argparse
 import csv
-import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
@@ -20,7 +19,10 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot")
+sys.path.insert(0, str(ROOT))
+from crisp import simulate  # noqa: E402
+
+CORNERS = tuple(simulate.CORNERS)
 BASE = ".option gmin=1e-15 itl1=1000 rshunt=1e14"
 VARIANTS = {"pivtol=1e-13": BASE, "pivtol=1e-20": BASE + " pivtol=1e-20", "pivrel=1e-2": BASE + " pivrel=1e-2"}
 COMMITTED = VARIANTS["pivrel=1e-2"]
@@ -39,14 +41,12 @@ def deck(corner, seed, netlist, option):
 
 def run(job):
     corner, seed, name, netlist, variant = job
+    environment = os.environ | {"PDK": simulate.KIT, "SPICE_USERINIT_DIR": str(simulate.kit_folder())}
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / "run.sp").write_text(deck(corner, seed, netlist, VARIANTS[variant]))
-        init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        (Path(folder) / ".spiceinit").write_text(init.read_text())
-        env = os.environ | {"PDK": "ihp-sg13g2"}
         try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                                    timeout=TIME_OUT)
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                    text=True, timeout=TIME_OUT)
             text = result.stdout + result.stderr
         except subprocess.TimeoutExpired:
             text = ""
@@ -54,18 +54,11 @@ def run(job):
 
 
 def figures_of(text):
-    """The bench's figures as printed, or blanks for all of them where any is missing or not a finite number."""
-    values = []
-    for figure in FIGURES:
-        found = re.search(rf"^{figure} = (\S+)$", text, re.M)
-        try:
-            value = float(found.group(1)) if found else math.nan
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            return [""] * len(FIGURES)
-        values.append(found.group(1))
-    return values
+    """The bench's figures as printed, or blanks for all of them where any is left out."""
+    figures = simulate.parse_figures(text)
+    if any(figure not in figures for figure in FIGURES):
+        return [""] * len(FIGURES)
+    return [f"{figures[figure]:g}" for figure in FIGURES]
 
 
 def main():
@@ -78,6 +71,8 @@ def main():
     parser.add_argument("-j", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
     first, count = (int(part) for part in args.seeds.split(":"))
+    if first < 1 or count < 1:
+        sys.exit(f"pivot: --seeds {args.seeds} has no seed; give FIRST:COUNT, both at least 1")
     netlists = [item.split("=", 1) for item in args.netlists]
     corners, variants = args.corners.split(","), args.variants.split(",")
     for name in corners:
@@ -91,9 +86,9 @@ def main():
             sys.exit(f"pivot: no netlist {path} for {name}")
     jobs = [(corner, seed, name, str(Path(path).resolve()), variant) for corner in corners
             for seed in range(first, first + count) for name, path in netlists for variant in variants]
+    corner, seed, _, netlist, variant = jobs[0]
+    deck(corner, seed, netlist, VARIANTS[variant])
     rows = []
-    for corner, seed, name, netlist, variant in jobs[:1]:
-        deck(corner, seed, netlist, VARIANTS[variant])
     with ThreadPoolExecutor(args.j) as pool:
         for done, row in enumerate(pool.map(run, jobs), 1):
             rows.append(row)
