@@ -69,24 +69,39 @@ build/lef/%.lef: build/gds/%.gds crisp/lef.tcl
 	GDS=$< CELL=$* LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) crisp/lef.tcl > build/lef/$*.log
 
 # OWN LAYOUT CHECKS
-guard-ring: build/gds/stage4.gds
+# Each runs on every laid-out block: guard-ring, latchup and wide-metal, and quality, which reads
+# the netlist that signoff extract writes (nothing where the layout does not match).
+GUARD_RING := $(LAID_OUT:%=guard-ring-%)
+LATCHUP := $(LAID_OUT:%=latchup-%)
+WIDE_METAL := $(LAID_OUT:%=wide-metal-%)
+QUALITY := $(LAID_OUT:%=quality-%)
+PICTURE := $(LAID_OUT:%=picture-%)
+.PHONY: $(GUARD_RING) $(LATCHUP) $(WIDE_METAL) $(QUALITY) $(PICTURE)
+
+guard-ring: $(GUARD_RING)
+latchup: $(LATCHUP)
+wide-metal: $(WIDE_METAL)
+quality: $(QUALITY)
+
+$(GUARD_RING): guard-ring-%: build/gds/%.gds
 	$(KLAYOUT) -zz -r rules/guard_ring.py -rd gds=$< -rd nets=gp,gn
 
-latchup: build/gds/stage4.gds
+$(LATCHUP): latchup-%: build/gds/%.gds
 	$(KLAYOUT) -zz -r rules/latchup.py -rd gds=$<
 
-wide-metal: build/gds/stage4.gds
+$(WIDE_METAL): wide-metal-%: build/gds/%.gds
 	$(KLAYOUT) -zz -r rules/wide_metal.py -rd gds=$<
 
-# signoff extract writes the netlist that signoff simulates, and nothing where the layout does not match
-quality: build/gds/stage4.gds build/netlist/stage4.spice
-	rm -f build/extracted/stage4.spice
-	signoff extract signoff/stage4.toml
-	$(PYTHON) -m crisp quality designs/stage4.toml build/extracted/stage4.spice
+$(QUALITY): quality-%: build/gds/%.gds build/netlist/%.spice | $(PYTHON)
+	rm -f build/extracted/$*.spice
+	signoff extract signoff/$*.toml
+	$(PYTHON) -m crisp quality designs/$*.toml build/extracted/$*.spice
 
-# Picture of the layout for the documentation, committed beside its generator.
-picture: build/gds/stage4.gds
-	$(KLAYOUT) -zz -r crisp/picture.py -rd gds=$< -rd png=doc/stage4_layout.png \
+# Pictures of the layouts for the documentation, committed beside their generator.
+picture: $(PICTURE)
+
+$(PICTURE): picture-%: build/gds/%.gds
+	$(KLAYOUT) -zz -r crisp/picture.py -rd gds=$< -rd png=doc/$*_layout.png \
 		-rd layers=$(KLAYOUT_PATH)/tech/sg13g2.lyp
 
 # HAND MODEL

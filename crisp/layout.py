@@ -16,6 +16,7 @@ def fail(message):
 
 try:
     from crisp import netlist, sizing as sizing_module
+    from crisp.array import GP, ArrayError, arrange
     from crisp.draw import (CHANNEL_MARGIN, GATE_STUB, STUB, TIE, TRACK_PITCH, Canvas, Channel, Device, LayoutError, Stub, check_stubs,
                             dummy_tie, plan_trunks, ring, snap, stack, stubs, tie, trunk, via)
 except ImportError as error:
@@ -25,6 +26,7 @@ except ImportError as error:
 DEVICE_GAP = 1.0
 THICK_GAP = 1.6              # beside a thick-oxide device, so that ThickGateOx keeps its own space
 ARRAY_GAP = 2.0              # between a dummy and its neighbour
+SIDE_DROP_GAP = 3.0          # outer gaps that carry a Metal5 drop 0.6 um from the plates on either side
 DUMMY_L = 16.0               # height of the dummy rows above and below the core
 FENCED_GAP = 4.2             # between core units: room for a TopMetal1 fence with its space on each side
 FENCE = 1.64                 # TopMetal1 fence on vss between core units, at its least width
@@ -35,11 +37,34 @@ TIE_TM1 = 1.3                # the dummy tie's TopMetal1 starts this far outside
 PLATE_INSET = max(TM1_SPACE - (FENCED_GAP - FENCE) / 2, TM1_SPACE - TIE_TM1)
 MIM_LAYER = (36, 0)
 ARRAY_MARGIN = 10.0          # array edge to the cell edge: supply trunks, in strap and dummy ties
-CORE_ROWS = 2                # one unit of each gate a column
-TOP_STRAP = 2.0              # TopMetal2 gate straps, at their least width
+TOP_STRAP = 2.0              # TopMetal2 straps, at their least width
+STRAP_VIAS = (-2.0, 0.0, 2.0)    # TopVia2 cuts of a strap on a unit, about the unit's centre
+# A strap runs this far past the outer cut of its last unit, so that TopMetal2 encloses the 0.9 um
+# cut by 0.5 um (TV2.d). The kit's deck checks TV2.d only where a TopMetal2 edge crosses the cut,
+# and passed the cuts that an earlier strap left wholly outside TopMetal2.
+STRAP_REACH = 2.0 + 0.45 + 0.5
 BOTTOM_STRAP = 2.0           # Metal4 bottom plate straps
+TOP_GATE_LANE = 5.6          # least offset of a gate strap from its row's centre, clear of the dummy ties
+BOTTOM_LANE = 8.0            # offset of the in and fb lanes under a row, at most BOTTOM_LANE_INSET inside the unit
+BOTTOM_LANE_INSET = 3.0
 WELL_MARGIN = 0.9            # n-well and ThickGateOx around an island of the gate bias
 WELL_SPACE = 2.0             # between n-wells on different nets
+
+# BOTTOM PLATE ON THE GATE
+IN_OUTSIDE = 7.5             # the in strap's vertical, outside the array, clear of the side ties
+BRIDGE = 4.0                 # Metal5 between the units of one column
+DROP = 0.6                   # Metal4 from a column down to its bus
+SIDE_DROP = 0.3              # Metal5 in an outer gap, from a top unit down to the core's bottom
+BUS = 0.5                    # Metal3 buses of gp and gn under the bottom dummy row
+BUS_HIGH, BUS_LOW = 10.0, 6.0      # gp's and gn's bus above the bottom dummy row's lower edge, clear of the vss hook
+# The TopMetal2 straps of in, vss and fb run along the columns, so that each passes over units of
+# its own gate only, and meet in the dummy rows. Heights are from the dummy row's lower edge: the
+# headers keep the 2 um TopMetal2 space to the ties of the dummies, whose TopMetal2 reaches 3 um
+# into the row, and vss lands on the bottom dummies' plates above the header.
+HEADER_BOTTOM = 6.2
+HEADER_TOP = 8.0
+LANDING = (10.6, 12.6, 14.6)
+SHARED_OFFSET = 3.0          # vss and fb straps of the one column, either side of its centre
 
 
 class Floorplan:
@@ -127,9 +152,6 @@ def link(source, cascode, flip):
 
 # BUILD
 def build(sizes, path):
-    if sizes.capacitor.gate_plate != "top":
-        raise LayoutError(f"capacitor.gate_plate: the array draws the top plate on the gate, not the "
-                          f"{sizes.capacitor.gate_plate} plate")
     plan = Floorplan(sizes)
     place_array(plan)
     place_mirrors(plan)
@@ -162,6 +184,10 @@ def build(sizes, path):
 # ARRAY GEOMETRY
 def place_array(plan):
     cap = plan.cap
+    try:
+        arrangement = plan.arrangement = arrange(cap.units, cap.gate_plate, cap.w, cap.l, FENCED_GAP)
+    except ArrayError as error:
+        raise LayoutError(str(error)) from None
     if cap.w < 16.0 or cap.l < 16.0:
         fail(f"capacitor: {cap.w:g} x {cap.l:g} um units leave no room for the gate straps and dummy ties; draw 16 um or more")
     probe = Canvas("probe")
@@ -174,40 +200,35 @@ def place_array(plan):
                  f"and the fences and dummy ties need it {PLATE_INSET:.2f} um inside to keep TM1.b; {below:g} um and {above:g} um do")
     if plate_inset(probe, DUMMY_L) < PLATE_INSET - 1e-6:
         raise LayoutError(f"DUMMY_L: dummy rows of {DUMMY_L:g} um bring the kit's TopMetal1 plate within TM1.b of their ties")
-    plan.columns, plan.rows = cap.units + 2, CORE_ROWS + 2
-    plan.row_l = [DUMMY_L] + [cap.l] * CORE_ROWS + [DUMMY_L]
-    plan.column_x, plan.row_y0 = offsets([cap.w] * plan.columns), offsets(plan.row_l)
+    core_rows = plan.core_rows = arrangement.rows
+    plan.columns, plan.rows = arrangement.columns + 2, core_rows + 2
+    plan.row_l = [DUMMY_L] + [cap.l] * core_rows + [DUMMY_L]
+    outer = SIDE_DROP_GAP if arrangement.side_drops else ARRAY_GAP
+    plan.column_x, plan.row_y0 = offsets([cap.w] * plan.columns, outer), offsets(plan.row_l)
     plan.array_width = plan.column_x[-1] + cap.w
     plan.x_array = 0.0
     plan.centre = plan.x_array + plan.array_width / 2
     plan.x_gp = plan.x_array + plan.cap.w / 2 + 6.5
     plan.x_gn = plan.mirror(plan.x_gp)
 
-    # checkerboard on two rows: left-right mirroring swaps the two gates
+    # gates of the core units, from the arrangement
     gp, gn = plan.gp, plan.gn
-    core = {}
-    for k in range(cap.units):
-        for j in range(CORE_ROWS):
-            core[(k + 1, j + 1)] = gp if (k + j) % 2 == 1 else gn
-    plan.core = core
-    plan.gate_units = {net: [key for key, gate in core.items() if gate == net] for net in (gp, gn)}
+    plan.core = {key: gp if gate == GP else gn for key, gate in arrangement.core.items()}
+    plan.gate_units = {net: [key for key, gate in plan.core.items() if gate == net] for net in (gp, gn)}
 
-    # bottom plate nets
+    # the other plate of each unit: in, vss or fb
     groups = {}
-    for instance, top, bottom in netlist.capacitors(cap.units):
-        groups.setdefault((top, bottom), []).append(instance)
-    plan.in_net = next(bottom for top, bottom in groups if top == gp)
-    fb_units = [(top, bottom) for top, bottom in groups if top == gn and len(groups[(top, bottom)]) == 1]
+    for instance, gate, drive in netlist.capacitors(cap.units):
+        groups.setdefault((gate, drive), []).append(instance)
+    plan.in_net = next(drive for gate, drive in groups if gate == gp)
+    fb_units = [(gate, drive) for gate, drive in groups if gate == gn and len(groups[(gate, drive)]) == 1]
     plan.fb_net = fb_units[0][1] if fb_units else plan.fb
-    centre_x = (plan.columns - 1) / 2
-    centre_y = (CORE_ROWS + 1) / 2
-    gn_keys = sorted(plan.gate_units[gn], key=lambda key: (abs(key[0] - centre_x) + abs(key[1] - centre_y), -key[0], key[1]))
-    plan.bottoms = {}
+    plan.drives = {}
     for key in plan.gate_units[gp]:
-        plan.bottoms[key] = plan.in_net
+        plan.drives[key] = plan.in_net
     for key in plan.gate_units[gn]:
-        plan.bottoms[key] = plan.vss
-    plan.bottoms[gn_keys[0]] = plan.fb_net
+        plan.drives[key] = plan.vss
+    plan.drives[arrangement.fb] = plan.fb_net
 
 
 def plate_inset(probe, side):
@@ -239,13 +260,13 @@ def nearest_sides(probe, side):
     return found
 
 
-def offsets(sizes):
-    """Unit offsets along one axis: plain gaps beside the dummies, fenced gaps between core units."""
+def offsets(sizes, outer=ARRAY_GAP):
+    """Unit offsets along one axis: OUTER beside the dummies, fenced gaps between core units."""
     at, out, count = 0.0, [], len(sizes)
     for k, size in enumerate(sizes):
         out.append(at)
         inner = 1 <= k < count - 2
-        at += size + (FENCED_GAP if inner else ARRAY_GAP)
+        at += size + (FENCED_GAP if inner else outer)
     return out
 
 
@@ -656,15 +677,19 @@ def draw_pins(plan):
         canvas.label("Metal2", net, left + 0.3, y, (left - 0.3, y - 0.15, left + 0.6, y + 0.15))
     for net, y in ((plan.out, ch1.track_y(plan.out)), (plan.fb, plan.y_fb)):
         canvas.label("Metal2", net, right - 0.3, y, (right - 0.6, y - 0.15, right + 0.3, y + 0.15))
-    y_in, width = plan.y_in, BOTTOM_STRAP
-    canvas.label("Metal4", plan.in_net, left + 0.5, y_in, (left, y_in - width / 2, left + 1.0, y_in + width / 2))
+    y_in, (layer, width) = plan.y_in, plan.in_pin
+    canvas.label(layer, plan.in_net, left + 0.5, y_in, (left, y_in - width / 2, left + 1.0, y_in + width / 2))
 
 
 # CAPACITOR ARRAY
 def draw_array(plan):
     draw_units(plan)
-    draw_top_plates(plan)
-    draw_bottom_plates(plan)
+    if plan.cap.gate_plate == "top":
+        draw_top_gates(plan)
+        draw_bottom_drives(plan)
+    else:
+        draw_bottom_gates(plan)
+        draw_top_drives(plan)
 
 
 def draw_units(plan):
@@ -724,45 +749,49 @@ def fence_via(canvas, x, y):
     canvas.centred("Metal5", x, y, 0.7)
 
 
-def draw_top_plates(plan):
+def draw_top_gates(plan):
     canvas, cap = plan.canvas, plan.cap
     _, _, cht = plan.channels
-    sides = ((plan.gp, -cap.l / 4, plan.x_gp), (plan.gn, cap.l / 4, plan.x_gn))
+    offset = max(cap.l / 4, TOP_GATE_LANE)
+    sides = ((plan.gp, -offset, plan.x_gp), (plan.gn, offset, plan.x_gn))
     strap = TOP_STRAP
 
     # top plates: two TopMetal2 straps per core row, one vertical per gate at the sides
-    for j in range(1, CORE_ROWS + 1):
+    for j in range(1, plan.core_rows + 1):
         row_y = plan.row_y(j)
         for net, offset, x_side in sides:
             keys = [key for key in plan.gate_units[net] if key[1] == j]
             xs = [plan.unit_x(c) for c, _ in keys]
             y = row_y + offset
-            canvas.box("TopMetal2", min(xs + [x_side]) - strap / 2, y - strap / 2, max(xs + [x_side]) + strap / 2, y + strap / 2)
+            low = min([x - STRAP_REACH for x in xs] + [x_side - strap / 2])
+            high = max([x + STRAP_REACH for x in xs] + [x_side + strap / 2])
+            canvas.box("TopMetal2", low, y - strap / 2, high, y + strap / 2)
             for x in xs:
-                for dx in (-2.0, 0.0, 2.0):
+                for dx in STRAP_VIAS:
                     canvas.centred("TopVia2", x + dx, y, 0.9)
     for net, offset, x_side in sides:
-        y_high = plan.row_y(CORE_ROWS) + offset
+        y_high = plan.row_y(plan.core_rows) + offset
         y_low = cht.track_y(net)
         canvas.box("TopMetal2", x_side - strap / 2, y_low - 1.0, x_side + strap / 2, y_high + strap / 2)
         stack(canvas, x_side, y_low, "Metal2", "TopMetal2")
         canvas.text("Metal2", net, x_side, y_low)
 
 
-def draw_bottom_plates(plan):
-    canvas = plan.canvas
+def draw_bottom_drives(plan):
+    canvas, cap = plan.canvas, plan.cap
     _, _, cht = plan.channels
     in_net, fb_net, vss = plan.in_net, plan.fb_net, plan.vss
     x_fb, width = plan.x_fb, BOTTOM_STRAP
+    lane = min(BOTTOM_LANE, cap.l / 2 - BOTTOM_LANE_INSET)
 
     # bottom plates: Metal4 straps under the core rows
     x_in = plan.x_array - 6.0
     in_ys = []
-    for j in range(1, CORE_ROWS + 1):
+    for j in range(1, plan.core_rows + 1):
         row_y = plan.row_y(j)
-        lanes = {in_net: row_y - 8.0, vss: row_y, fb_net: row_y + 8.0}
+        lanes = {in_net: row_y - lane, vss: row_y, fb_net: row_y + lane}
         for net, y in lanes.items():
-            keys = [key for key in plan.core if key[1] == j and plan.bottoms[key] == net]
+            keys = [key for key in plan.core if key[1] == j and plan.drives[key] == net]
             if not keys:
                 continue
             xs = [plan.unit_x(c) for c, _ in keys]
@@ -782,6 +811,7 @@ def draw_bottom_plates(plan):
                     via(canvas, "Via4", x + dx, y)
     canvas.box("Metal4", x_in - width / 2, min(in_ys) - width / 2, x_in + width / 2, max(in_ys) + width / 2)
     plan.y_in = y_in = min(in_ys)
+    plan.in_pin = ("Metal4", width)
     canvas.box("Metal4", plan.left_edge, y_in - width / 2, x_in, y_in + width / 2)
 
     # fb: Metal3 from the strap down to its track
@@ -789,14 +819,145 @@ def draw_bottom_plates(plan):
     canvas.box("Metal3", x_fb - 0.15, y_track - 0.15, x_fb + 0.15, fb_y)
     via(canvas, "Via2", x_fb, y_track)
     via(canvas, "Via3", x_fb, fb_y)
+    draw_vss_hook(plan)
 
-    # vss trunk reaches the bottom dummy row
+
+def draw_vss_hook(plan):
+    """The vss trunk reaches the bottom dummy row."""
+    canvas = plan.canvas
     x0, y0, _, _ = plan.unit_box(0, 0)
     canvas.box("Metal3", plan.x_vss - 0.15, y0 + 1.0, x0 + 2.0, y0 + 2.3)
     x_hook = x0 + 1.5
     via(canvas, "Via3", x_hook, y0 + 1.65)
     via(canvas, "Via4", x_hook, y0 + 1.65)
     canvas.centred("Metal4", x_hook, y0 + 1.65, 0.4)
+
+
+def draw_bottom_gates(plan):
+    """Bottom plates on the gates: each column's units join on Metal5, and each column leaves its
+    lowest unit on Metal4 for its gate's Metal3 bus under the bottom dummy row. Nothing on Metal1 to
+    Metal4 passes under a gate unit, where it would couple into the gate through the bottom plate."""
+    canvas = plan.canvas
+    _, _, cht = plan.channels
+    y_bottom = plan.unit_box(1, 1)[1]
+    y_drop = y_bottom - 0.3
+    y_array = plan.y_array
+    drops = {plan.gp: [], plan.gn: []}
+
+    # columns
+    for c in range(1, plan.columns - 1):
+        for r in range(1, plan.core_rows):
+            if plan.core[(c, r)] != plan.core[(c, r + 1)]:
+                continue
+            low, high = plan.unit_box(c, r), plan.unit_box(c, r + 1)
+            x = plan.unit_x(c)
+            canvas.box("Metal5", x - BRIDGE / 2, low[3], x + BRIDGE / 2, high[1])
+        if (c, 1) not in plan.arrangement.side_drops:
+            x = plan.unit_x(c)
+            for dx in (-0.6, 0.0, 0.6):
+                via(canvas, "Via4", x + dx, y_drop)
+            canvas.box("Metal4", x - 0.75, y_drop - 0.145, x + 0.75, y_drop + 0.145)
+            drops[plan.core[(c, 1)]].append(x)
+
+    # top units of a two-by-two core: a strip in the outer gap, 0.6 um from the plates beside it
+    for c, r in plan.arrangement.side_drops:
+        box = plan.unit_box(c, r)
+        if c == 1:
+            edge = box[0] - 0.6
+            x0, x1 = edge - 0.6 - SIDE_DROP, edge - 0.6
+        else:
+            edge = box[2] + 0.6
+            x0, x1 = edge + 0.6, edge + 0.6 + SIDE_DROP
+        canvas.box("Metal5", min(x0, edge), box[1] + 1.0, max(x1, edge), box[3] - 1.0)
+        canvas.box("Metal5", x0, y_bottom - 0.6, x1, box[3] - 1.0)
+        x = (x0 + x1) / 2
+        via(canvas, "Via4", x, y_drop)
+        drops[plan.core[(c, r)]].append(x)
+
+    # buses and the way down to the gate's track
+    for net, x_side in ((plan.gp, plan.x_gp), (plan.gn, plan.x_gn)):
+        y_bus = y_array + (BUS_HIGH if net == plan.gp else BUS_LOW)
+        xs = drops[net]
+        for x in xs:
+            canvas.box("Metal4", x - DROP / 2, y_bus - DROP / 2, x + DROP / 2, y_drop)
+            via(canvas, "Via3", x, y_bus)
+        canvas.box("Metal3", min(xs + [x_side]) - BUS / 2, y_bus - BUS / 2, max(xs + [x_side]) + BUS / 2, y_bus + BUS / 2)
+        via(canvas, "Via3", x_side, y_bus)
+        y_low = cht.track_y(net)
+        canvas.box("Metal4", x_side - DROP / 2, y_low - DROP / 2, x_side + DROP / 2, y_bus + DROP / 2)
+        stack(canvas, x_side, y_low, "Metal2", "Metal4")
+        canvas.text("Metal2", net, x_side, y_low)
+
+
+def draw_top_drives(plan):
+    """Top plates on in, vss and fb. Each unit's plate leaves along its column, up or down to a dummy
+    row, over units of its own gate only, so that no strap of in passes over gn or of fb over gp.
+    in and fb gather in headers across a dummy row and leave at the sides; vss lands on the bottom
+    dummies."""
+    canvas = plan.canvas
+    _, _, cht = plan.channels
+    in_net, fb_net, vss = plan.in_net, plan.fb_net, plan.vss
+    strap = TOP_STRAP
+    y_low_row, y_high_row = plan.unit_box(0, 0)[1], plan.unit_box(0, plan.rows - 1)[1]
+    headers = {"down": y_low_row + HEADER_BOTTOM, "up": y_high_row + HEADER_TOP}
+    uniform = not plan.arrangement.side_drops
+
+    # straps along the columns
+    reach = {}
+    for c in range(1, plan.columns - 1):
+        groups = {}
+        for r in range(1, plan.core_rows + 1):
+            net = plan.drives[(c, r)]
+            if uniform:
+                way = "up" if net == in_net else "down"
+            else:
+                way = "up" if r == plan.core_rows else "down"
+            groups.setdefault((net, way), []).append(r)
+        nets = {net for net, _ in groups}
+        for (net, way), rows in groups.items():
+            x = plan.unit_x(c)
+            if len(nets) > 1 and uniform:
+                x += SHARED_OFFSET if net == fb_net else -SHARED_OFFSET
+            ys = [plan.row_y(r) + dy for r in rows for dy in STRAP_VIAS]
+            for y in ys:
+                canvas.centred("TopVia2", x, y, 0.9)
+            if net == vss:
+                if way != "down":
+                    raise LayoutError(f"column {c}: vss leaves upwards, where no dummy takes it")
+                landing = [y_low_row + height for height in LANDING]
+                for y in landing:
+                    canvas.centred("TopVia2", x, y, 0.9)
+                canvas.box("TopMetal2", x - strap / 2, min(landing) - STRAP_REACH + 2.0, x + strap / 2, max(ys) + STRAP_REACH - 2.0)
+                continue
+            header = headers[way]
+            canvas.box("TopMetal2", x - strap / 2, min(ys + [header]) - STRAP_REACH + 2.0,
+                       x + strap / 2, max(ys + [header]) + STRAP_REACH - 2.0)
+            reach.setdefault((net, way), []).append(x)
+
+    # headers and the ways out
+    x_in, x_fb = plan.x_array - IN_OUTSIDE, plan.x_fb
+    in_ys = []
+    for (net, way), xs in reach.items():
+        y = headers[way]
+        if net == in_net:
+            xs = xs + [x_in]
+            in_ys.append(y)
+        else:
+            xs = xs + [x_fb]
+            plan.y_fb_header = y
+        canvas.box("TopMetal2", min(xs) - strap / 2, y - strap / 2, max(xs) + strap / 2, y + strap / 2)
+    canvas.box("TopMetal2", x_in - strap / 2, min(in_ys) - strap / 2, x_in + strap / 2, max(in_ys) + strap / 2)
+    plan.y_in = y_in = min(in_ys)
+    plan.in_pin = ("TopMetal2", strap)
+    canvas.box("TopMetal2", plan.left_edge, y_in - strap / 2, x_in, y_in + strap / 2)
+
+    # fb: down from its header to Metal3 beside the array, then to its track
+    fb_y = plan.y_fb_header
+    y_track = cht.track_y(fb_net)
+    stack(canvas, x_fb, fb_y, "Metal3", "TopMetal2")
+    canvas.box("Metal3", x_fb - 0.15, min(y_track, fb_y) - 0.15, x_fb + 0.15, max(y_track, fb_y))
+    via(canvas, "Via2", x_fb, y_track)
+    draw_vss_hook(plan)
 
 
 # MAIN

@@ -17,11 +17,11 @@ def table(tmp_path, text):
 
 
 # THE COMMITTED TABLE
-def test_stage4_is_laid_out_with_its_faults_and_stage16_is_not():
+def test_both_stages_are_laid_out_and_stage4_has_its_faults():
     table = blocks.load(ROOT / "blocks.toml")
     assert list(table) == ["stage4", "stage16"]
     assert table["stage4"] == blocks.Block("stage4", True, ("signoff/stage4.faults.toml",))
-    assert table["stage16"] == blocks.Block("stage16", False, ())
+    assert table["stage16"] == blocks.Block("stage16", True, ())
 
 
 def test_every_block_has_a_sizing_and_every_include_exists():

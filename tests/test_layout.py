@@ -155,15 +155,243 @@ def test_finger_without_contacts_fails(tmp_path):
     assert not (tmp_path / "x.gds").exists()
 
 
-def test_gate_on_the_bottom_plate_is_refused(tmp_path):
-    text = (ROOT / "designs" / "stage4_hand.toml").read_text()
-    assert "\n[capacitor]\n" in text
-    sizing_path = tmp_path / "bottom.toml"
-    sizing_path.write_text(text.replace("\n[capacitor]\n", '\n[capacitor]\ngate_plate = "bottom"\n'))
-    result = draw(sizing_path, tmp_path / "x.gds")
+# STAGE4 AS BEFORE
+# The generator as it was before it drew the bottom plate and any unit count, at this commit. Its
+# stage4 must be today's cell but for the strap ends that now cover every TopVia2 cut, which the
+# earlier generator left wholly outside TopMetal2 at the far unit of a strap (TV2.d).
+BEFORE = "2e63cb2"
+
+COMPARE = """
+import pya
+TOPMETAL2, TOPVIA2 = (134, 0), (133, 0)
+def read(path):
+    layout = pya.Layout()
+    layout.read(path)
+    layout.flatten(layout.top_cell().cell_index(), -1, True)
+    return layout
+def region(layout, spec):
+    index = layout.find_layer(*spec)
+    return pya.Region() if index is None else pya.Region(layout.top_cell().begin_shapes_rec(index))
+old, new = read(before), read(after)
+old_metal, new_metal, cuts = region(old, TOPMETAL2), region(new, TOPMETAL2), region(old, TOPVIA2)
+grown = new_metal - old_metal
+print("LOST", (old_metal - new_metal).count())
+print("GROWN", grown.merged().count())
+print("GROWN OVER CUTS OUTSIDE BEFORE", grown.merged().interacting(cuts - old_metal).count())
+for layout in (old, new):
+    layout.clear_layer(layout.find_layer(*TOPMETAL2))
+print("REST SAME" if pya.LayoutDiff().compare(old, new, pya.LayoutDiff.Silent) else "REST DIFFERENT")
+"""
+
+
+@pytest.fixture(scope="module")
+def generator_before(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("before")
+    archive = subprocess.run(["git", "-C", str(ROOT), "archive", BEFORE, "crisp"], capture_output=True)
+    assert archive.returncode == 0, f"the test needs the repository's history back to {BEFORE}: {archive.stderr.decode()}"
+    unpacked = subprocess.run(["tar", "-x", "-C", str(folder)], input=archive.stdout, capture_output=True)
+    assert unpacked.returncode == 0, unpacked.stderr.decode()
+    return folder / "crisp" / "layout.py"
+
+
+def test_stage4_is_the_cell_drawn_before_but_for_the_covered_cuts(drawn, generator_before, tmp_path):
+    before = tmp_path / "before.gds"
+    result = klayout(generator_before, sizing=ROOT / "designs" / "stage4.toml", gds=before)
+    assert result.returncode == 0, result.stderr
+    script = tmp_path / "compare.py"
+    script.write_text(COMPARE)
+    result = klayout(script, before=before, after=drawn[0])
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "REST SAME" in lines and "LOST 0" in lines
+    grown = int(next(line for line in lines if line.startswith("GROWN ")).split()[1])
+    assert grown > 0
+    assert f"GROWN OVER CUTS OUTSIDE BEFORE {grown}" in lines
+
+
+def test_the_comparison_sees_a_changed_cell(generator_before, tmp_path):
+    before = tmp_path / "before.gds"
+    result = klayout(generator_before, sizing=ROOT / "designs" / "stage4.toml", gds=before)
+    assert result.returncode == 0, result.stderr
+    other = tmp_path / "other.gds"
+    result = draw(unit_sizing(tmp_path, 30.96, 31), other)
+    assert result.returncode == 0, result.stderr
+    script = tmp_path / "compare.py"
+    script.write_text(COMPARE)
+    result = klayout(script, before=before, after=other)
+    assert result.returncode == 0, result.stderr
+    assert "REST DIFFERENT" in result.stdout.splitlines()
+
+
+# CAPACITOR CORE
+# Every MIM unit of a drawn GDS with the nets of its two plates, from KLayout's own connectivity of
+# the metal stack; the gate nets are found by their labels.
+READ_CORE = """
+import pya
+STACK = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0),
+         (133, 0), (134, 0)]
+layout = pya.Layout()
+layout.read(gds)
+cell = layout.top_cell()
+layout.flatten(cell.cell_index(), -1, True)
+netlister = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, cell, []))
+layers = {}
+def conductor(spec):
+    if spec not in layers:
+        layers[spec] = netlister.make_layer(layout.layer(*spec), f"layer_{spec[0]}")
+        netlister.connect(layers[spec])
+    return layers[spec]
+for chain in (STACK, [(36, 0), (129, 0), (126, 0)]):
+    for lower, upper in zip(chain, chain[1:]):
+        netlister.connect(conductor(lower), conductor(upper))
+for number in (8, 10, 30, 50, 67, 126, 134):
+    netlister.connect(conductor((number, 0)), netlister.make_text_layer(layout.layer(number, 25), f"text_{number}"))
+netlister.extract_netlist()
+dbu = layout.dbu
+wiring = pya.Region()
+for number in (8, 10, 30, 50):
+    wiring += pya.Region(cell.begin_shapes_rec(layout.layer(number, 0)))
+for polygon in pya.Region(cell.begin_shapes_rec(layout.layer(36, 0))).merged().each():
+    box = polygon.bbox()
+    centre = pya.DPoint(box.center().x * dbu, box.center().y * dbu)
+    nets = [netlister.probe_net(conductor(spec), centre) for spec in ((36, 0), (67, 0))]
+    names = [net.expanded_name() if net else "none" for net in nets]
+    under = (wiring & pya.Region(box)).area() * dbu * dbu
+    print("UNIT", box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu, names[0], names[1], under)
+"""
+
+GATES = ("gp", "gn")
+
+
+def core_sizing(tmp_path, base, units, plate):
+    text = (ROOT / "designs" / f"{base}.toml").read_text()
+    lines = [f"units = {units}" if line.startswith("units = ") else
+             f'gate_plate = "{plate}"' if line.startswith("gate_plate = ") else line for line in text.splitlines()]
+    path = tmp_path / f"{base}_{units}_{plate}.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_core(tmp_path, gds):
+    reader = tmp_path / "core.py"
+    reader.write_text(READ_CORE)
+    result = klayout(reader, gds=gds)
+    assert result.returncode == 0, result.stderr
+    units = []
+    for line in result.stdout.splitlines():
+        if line.startswith("UNIT "):
+            words = line.split()
+            left, bottom, right, top = map(float, words[1:5])
+            units.append({"box": (left, bottom, right, top), "top": words[5], "bottom": words[6], "under": float(words[7])})
+    assert units, result.stdout
+    for unit in units:
+        plates = [unit[side] for side in ("top", "bottom")]
+        unit["gate"] = next((net for net in plates if net in GATES), "dummy")
+        unit["plate"] = next((side for side in ("top", "bottom") if unit[side] in GATES), None)
+        unit["drive"] = next((net for net in plates if net not in GATES), None)
+        unit["centre"] = ((unit["box"][0] + unit["box"][2]) / 2, (unit["box"][1] + unit["box"][3]) / 2)
+    return units
+
+
+@pytest.fixture(scope="module")
+def cores(tmp_path_factory):
+    """The core of each block at its own count and plate and at the other plate, drawn and read."""
+    folder = tmp_path_factory.mktemp("cores")
+    found = {}
+    for base, units in (("stage4", 4), ("stage16", 16)):
+        for plate in ("top", "bottom"):
+            gds = folder / f"{base}_{plate}.gds"
+            result = draw(core_sizing(folder, base, units, plate), gds)
+            assert result.returncode == 0, result.stderr
+            found[(units, plate)] = read_core(folder, gds)
+    return found
+
+
+CORES = [(units, plate) for units in (4, 16) for plate in ("top", "bottom")]
+
+
+@pytest.mark.parametrize("units, plate", CORES)
+def test_each_gate_has_its_units_on_the_plate_asked_for(cores, units, plate):
+    core = cores[(units, plate)]
+    for gate, drives in (("gp", {"in"}), ("gn", {"vss", "fb"})):
+        mine = [unit for unit in core if unit["gate"] == gate]
+        assert len(mine) == units
+        assert {unit["plate"] for unit in mine} == {plate}
+        assert {unit["drive"] for unit in mine} == drives
+    assert [unit["drive"] for unit in core].count("fb") == 1
+    dummies = [unit for unit in core if unit["gate"] == "dummy"]
+    assert dummies and all(unit["top"] == unit["bottom"] == "vss" for unit in dummies)
+
+
+@pytest.mark.parametrize("units, plate", CORES)
+def test_each_gate_has_the_core_centre_for_centroid(cores, units, plate):
+    core = [unit for unit in cores[(units, plate)] if unit["gate"] in GATES]
+    centre = [(min(unit["box"][k] for unit in core) + max(unit["box"][k + 2] for unit in core)) / 2 for k in (0, 1)]
+    for gate in GATES:
+        mine = [unit["centre"] for unit in core if unit["gate"] == gate]
+        for k in (0, 1):
+            assert abs(sum(point[k] for point in mine) / len(mine) - centre[k]) <= 0.005, (gate, k)
+
+
+def neighbour_counts(core, gate):
+    """How often a unit of GATE has a unit of each kind beside it, over all four sides."""
+    counts = {"gp": 0, "gn": 0, "dummy": 0}
+    for unit in core:
+        if unit["gate"] != gate:
+            continue
+        (x0, y0, x1, y1) = unit["box"]
+        for other in core:
+            (u0, v0, u1, v1) = other["box"]
+            beside = min(y1, v1) - max(y0, v0) > (y1 - y0) / 2 and 0 < max(u0 - x1, x0 - u1) < 5.0
+            above = min(x1, u1) - max(x0, u0) > (x1 - x0) / 2 and 0 < max(v0 - y1, y0 - v1) < 5.0
+            if beside or above:
+                counts[other["gate"]] += 1
+    return counts
+
+
+@pytest.mark.parametrize("units, plate", CORES)
+def test_each_gate_has_the_same_kinds_of_neighbours(cores, units, plate):
+    core = cores[(units, plate)]
+    p, n = neighbour_counts(core, "gp"), neighbour_counts(core, "gn")
+    assert (p["gp"], p["gn"], p["dummy"]) == (n["gn"], n["gp"], n["dummy"])
+    assert p["dummy"] > 0
+
+
+@pytest.mark.parametrize("units, plate", CORES)
+def test_feedback_unit_is_a_gn_unit_nearest_the_centre(cores, units, plate):
+    core = [unit for unit in cores[(units, plate)] if unit["gate"] in GATES]
+    centre = [(min(unit["box"][k] for unit in core) + max(unit["box"][k + 2] for unit in core)) / 2 for k in (0, 1)]
+
+    def distance(unit):
+        return abs(unit["centre"][0] - centre[0]) + abs(unit["centre"][1] - centre[1])
+
+    feedback = next(unit for unit in core if unit["drive"] == "fb")
+    assert feedback["gate"] == "gn"
+    assert distance(feedback) <= min(distance(unit) for unit in core if unit["gate"] == "gn") + 0.005
+
+
+@pytest.mark.parametrize("units", [4, 16])
+def test_nothing_on_metal1_to_metal4_under_a_bottom_plate_gate_unit(cores, units):
+    core = [unit for unit in cores[(units, "bottom")] if unit["gate"] in GATES]
+    assert all(unit["under"] == 0 for unit in core), [unit["box"] for unit in core if unit["under"]]
+
+
+# The top-plate core keeps its in, vss and fb straps on Metal4 under the units, so the read finds
+# wiring there, which shows that the bottom-plate test above would see it.
+def test_top_plate_core_has_its_lanes_under_the_units(cores):
+    assert any(unit["under"] > 0 for unit in cores[(4, "top")] if unit["gate"] in GATES)
+
+
+@pytest.mark.parametrize("units, plate, field", [
+    (3, "bottom", "capacitor.units"), (5, "top", "capacitor.units"), (0, "bottom", "capacitor.units"),
+    (-2, "top", "capacitor.units"), (16, "middle", "capacitor.gate_plate"),
+])
+def test_a_core_the_generator_cannot_draw_is_refused(tmp_path, units, plate, field):
+    gds = tmp_path / "out" / "x.gds"
+    result = draw(core_sizing(tmp_path, "stage16", units, plate), gds)
     assert result.returncode != 0
-    assert "capacitor.gate_plate" in result.stderr
-    assert not (tmp_path / "x.gds").exists()
+    assert f"layout: {field}:" in result.stderr
+    assert not gds.exists() and not gds.parent.exists()
 
 
 # The kit's cmim draws its TopMetal1 plate around a grid of vias centred on the MIM, so the plate's

@@ -5,8 +5,11 @@ from pathlib import Path
 
 import pytest
 
+from crisp import blocks
+
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = ["layout", "guard-ring", "latchup", "wide-metal", "picture"]
+LAID_OUT = [name for name, block in blocks.load(ROOT / "blocks.toml").items() if block.layout]
 
 # A stand-in for KLayout that logs its temporary folder, how many files were in it, and exits
 # with the code in STUB_CODE.
@@ -38,13 +41,14 @@ def run_stubbed(tmp_path, line, code=0):
 # KLayout starts; a shared folder let one fault build of signoff remove another's file.
 def test_every_klayout_run_has_an_empty_temporary_folder_of_its_own(tmp_path):
     lines = klayout_lines()
-    assert len(lines) == len(TARGETS)
+    runs = len(TARGETS) * len(LAID_OUT)
+    assert len(lines) == runs
     for line in lines:
         assert run_stubbed(tmp_path, line) == 0
     logged = [entry.split() for entry in (tmp_path / "log").read_text().splitlines()]
     folders = [folder for folder, _ in logged]
-    assert len(set(folders)) == len(TARGETS)
-    assert [count for _, count in logged] == ["0"] * len(TARGETS)
+    assert len(set(folders)) == runs
+    assert [count for _, count in logged] == ["0"] * runs
     assert not any(Path(folder).exists() for folder in folders)
 
 
