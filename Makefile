@@ -57,7 +57,7 @@ build/config/%.toml: designs/%.toml signoff/%.limits.toml $(BLOCK_TABLE) $(SOURC
 # LAYOUT
 layout: $(LAID_OUT:%=build/gds/%.gds)
 
-build/gds/%.gds: designs/%.toml $(SOURCES)
+build/gds/%.gds: designs/%.toml $(BLOCK_TABLE) $(SOURCES)
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r crisp/layout.py -rd sizing=$< -rd gds=$@
 
@@ -155,13 +155,16 @@ corners: | $(PYTHON)
 		$(PYTHON) -m crisp corners runs/$$block/signoff/ -o doc/$${block}_corners.rst || exit 1; \
 	done
 
-# DATASHEET
-# The plots come from the ac, loop and tran benches at tt on the netlist of signoff extract, which
-# make quality writes, and the layout picture of make picture must be in doc/. Neither is made here,
-# because both are slow and the picture is committed.
+# DATASHEETS
+# One for every laid-out block, written to doc/BLOCK_datasheet.rst from the record under
+# runs/BLOCK/signoff/. The plots come from the ac, loop and tran benches at tt on the netlist of
+# signoff extract, which make quality writes, and the layout picture of make picture must be in
+# doc/. Neither is made here, because both are slow and the pictures are committed.
 .PHONY: datasheet
 datasheet: | $(PYTHON)
-	$(PYTHON) -m crisp datasheet --record runs/stage4/signoff/ -o doc/stage4_datasheet.rst
+	for block in $(LAID_OUT); do \
+		$(PYTHON) -m crisp datasheet designs/$$block.toml || exit 1; \
+	done
 
 # SIGN-OFF
 signoff: build

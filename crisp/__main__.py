@@ -91,14 +91,16 @@ def main(argv=None):
     behavioural.add_argument("--build", default=veriloga.BUILD, help=f"run folders of --check, default {veriloga.BUILD}/")
     behavioural.add_argument("--workers", type=int, default=2, help="ngspice runs at once for --check, default 2")
 
-    sheet = commands.add_parser("datasheet", help="stage4's datasheet from a recorded signoff run, with Bode and THD "
-                                                  "plots from the ac, loop and tran benches at tt on the extracted netlist")
-    sheet.add_argument("--record", default=datasheet.RECORD, help=f"the run's record, default {datasheet.RECORD}")
-    sheet.add_argument("-o", "--out", default=datasheet.OUT,
-                       help=f"default {datasheet.OUT}; the plots are written beside it and the layout picture must be there")
-    sheet.add_argument("--design", default=datasheet.DESIGN, help=f"the sizing, default {datasheet.DESIGN}")
-    sheet.add_argument("--extracted", default=datasheet.EXTRACTED,
-                       help=f"the netlist of signoff extract, default {datasheet.EXTRACTED}")
+    sheet = commands.add_parser("datasheet", help="a laid-out block's datasheet from a recorded signoff run, with Bode "
+                                                  "and THD plots from the ac, loop and tran benches at tt on the "
+                                                  "extracted netlist")
+    sheet.add_argument("design", nargs="?", help=f"sizing file, default {datasheet.DESIGN}; its block is the "
+                                                    "BLOCK of the other defaults")
+    sheet.add_argument("--design", dest="design_option", metavar="DESIGN", help="the sizing, as the positional one")
+    sheet.add_argument("--record", help="the run's record, default runs/BLOCK/signoff/")
+    sheet.add_argument("-o", "--out", help="default doc/BLOCK_datasheet.rst; the plots are written beside it and the "
+                                           "layout picture BLOCK_layout.png must be there")
+    sheet.add_argument("--extracted", help="the netlist of signoff extract, default build/extracted/BLOCK.spice")
     sheet.add_argument("--build", default=datasheet.BUILD, help=f"run folders, default {datasheet.BUILD}/")
 
     efficiency = commands.add_parser("nef", help="noise efficiency factor at every corner of a recorded signoff run")
@@ -108,7 +110,11 @@ def main(argv=None):
     if args.command == "nef":
         return records.nef_main(args.record)
     if args.command == "datasheet":
-        return datasheet.main(args.record, args.design, args.extracted, args.out, args.build)
+        if args.design and args.design_option and args.design != args.design_option:
+            print(f"crisp datasheet: two sizings, {args.design} and --design {args.design_option}", file=sys.stderr)
+            return 2
+        design = args.design or args.design_option or datasheet.DESIGN
+        return datasheet.main(args.record, design, args.extracted, args.out, args.build)
     if args.command == "veriloga":
         if args.check:
             return veriloga.check(args.design, args.parameters, args.osdi, args.build, args.workers)

@@ -22,11 +22,17 @@ class BlockError(ValueError):
     """A block table that cannot be read, or a block it does not hold; the message names it."""
 
 
+# Empty Metal2 tracks that the layout leaves between the gate nets' tracks and those of their
+# gate-bias elements in the channel below the array, at most this many.
+MAX_GATE_TRACK_GAP = 4
+
+
 @dataclass(frozen=True)
 class Block:
     name: str
     layout: bool
     includes: tuple
+    gate_track_gap: int = 0
 
 
 def _block(name, table, path):
@@ -35,7 +41,7 @@ def _block(name, table, path):
         raise BlockError(f"{where}: not a plain name (a letter, then letters, digits and underscores)")
     if not isinstance(table, dict):
         raise BlockError(f"{where}: not a table")
-    unknown = set(table) - {"layout", "include"}
+    unknown = set(table) - {"layout", "include", "gate_track_gap"}
     if unknown:
         raise BlockError(f"{where}: unknown field {sorted(unknown)[0]!r}")
     layout = table.get("layout")
@@ -44,7 +50,10 @@ def _block(name, table, path):
     includes = table.get("include", [])
     if not isinstance(includes, list) or not all(isinstance(item, str) and item for item in includes):
         raise BlockError(f"{where}: include must be a list of file names")
-    return Block(name, layout, tuple(includes))
+    gap = table.get("gate_track_gap", 0)
+    if isinstance(gap, bool) or not isinstance(gap, int) or not 0 <= gap <= MAX_GATE_TRACK_GAP:
+        raise BlockError(f"{where}: gate_track_gap must be a whole number of tracks from 0 to {MAX_GATE_TRACK_GAP}")
+    return Block(name, layout, tuple(includes), gap)
 
 
 def load(path=TABLE):

@@ -4,19 +4,15 @@ import sys
 import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from crisp import benches, netlist, records, simulate, sizing
+from crisp import benches, blocks, netlist, records, simulate, sizing
 
 GENERATOR = "python -m crisp datasheet"
-BLOCK = "stage4"
-RECORD = "runs/stage4/signoff/"
-DESIGN = "designs/stage4.toml"
-EXTRACTED = "build/extracted/stage4.spice"
-OUT = "doc/stage4_datasheet.rst"
+DESIGN = "designs/stage4.toml"         # the sizing when none is given
 BUILD = "build/datasheet"
-PICTURE = "stage4_layout.png"          # beside the document, drawn by make picture
 CORNER = "tt"
 SUPPLY_V = 1.2
 HARMONICS = 9
@@ -25,11 +21,6 @@ WIDTH = 100                            # of the lines of the document
 # PLOTS
 PLOT_INCHES = (7, 4)
 PLOT_DPI = 100
-PLOTS = {
-    "closed_loop": "stage4_closed_loop.png",
-    "loop_gain": "stage4_loop_gain.png",
-    "spectrum": "stage4_thd.png",
-}
 
 # AGREEMENT WITH THE RECORD
 # (figure, bench of the record, relative tolerance, absolute tolerance, unit, about)
@@ -54,7 +45,7 @@ PINS = {
 }
 
 DESCRIPTION = (
-    "``{block}`` is a gain-of-4 amplifier built around a single-stage folded cascode with a PMOS input pair. "
+    "``{block}`` is a gain-of-{gain} amplifier built around a single-stage folded cascode with a PMOS input pair. "
     "The gain is set by the ratio of the MIM capacitors on the two input gates, whose DC level is held by "
     "pseudo-resistors. Every bias current of the block is mirrored from the reference current into ``ibias``."
 )
@@ -62,6 +53,38 @@ DESCRIPTION = (
 
 class DatasheetError(ValueError):
     """An input the datasheet cannot be made from, or a sweep that contradicts the record."""
+
+
+# FILES OF A BLOCK
+class Files(NamedTuple):
+    record: str
+    extracted: str
+    out: str
+    picture: str                       # beside the document, drawn by make picture
+    plots: dict                        # beside the document
+
+
+def files(block):
+    """The default Files of BLOCK."""
+    return Files(f"runs/{block}/signoff/", f"build/extracted/{block}.spice", f"doc/{block}_datasheet.rst",
+                 f"{block}_layout.png", {"closed_loop": f"{block}_closed_loop.png",
+                                         "loop_gain": f"{block}_loop_gain.png", "spectrum": f"{block}_thd.png"})
+
+
+def load_sizing(path, table=blocks.TABLE):
+    """The sizing at PATH, whose block must be laid out in the block table."""
+    try:
+        design = sizing.load(path)
+    except sizing.SizingError as error:
+        message = str(error)
+        raise DatasheetError(message if message.startswith(f"{path}:") else f"{path}: {message}") from None
+    try:
+        laid_out = blocks.find(design.block, table).layout
+    except blocks.BlockError as error:
+        raise DatasheetError(str(error)) from None
+    if not laid_out:
+        raise DatasheetError(f"{path}: {design.block} has no layout in {table}, so it has no datasheet")
+    return design
 
 
 # PIN TABLE
@@ -280,7 +303,7 @@ def _save(pyplot, figure, path, source):
     pyplot.close(figure)
 
 
-def plot_closed_loop(path, frequency, magnitude, phase, figures, source):
+def plot_closed_loop(path, block, frequency, magnitude, phase, figures, source):
     pyplot, figure, (top, bottom) = _figure(2)
     decibels = 20 * np.log10(magnitude)
     gain_db = 20 * math.log10(figures["gain"])
@@ -303,11 +326,11 @@ def plot_closed_loop(path, frequency, magnitude, phase, figures, source):
     bottom.set_xlabel("frequency (Hz)")
     for axis in (top, bottom):
         axis.grid(True, which="both", linewidth=0.3)
-    top.set_title(f"{BLOCK} closed loop, in to out, at {CORNER}", fontsize=9)
+    top.set_title(f"{block} closed loop, in to out, at {CORNER}", fontsize=9)
     _save(pyplot, figure, path, source)
 
 
-def plot_loop_gain(path, frequency, magnitude, phase, figures, source):
+def plot_loop_gain(path, block, frequency, magnitude, phase, figures, source):
     pyplot, figure, (top, bottom) = _figure(2)
     crossover = figures["crossover"] * 1e3
     top.semilogx(frequency, 20 * np.log10(magnitude), color="tab:blue")
@@ -331,11 +354,11 @@ def plot_loop_gain(path, frequency, magnitude, phase, figures, source):
     bottom.set_ylabel("loop phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
     bottom.set_ylim(min(float(np.min(phase)), -200), max(float(np.max(phase)), 0) + 20)
-    top.set_title(f"{BLOCK} loop gain, double injection at fb, at {CORNER}", fontsize=9)
+    top.set_title(f"{block} loop gain, double injection at fb, at {CORNER}", fontsize=9)
     _save(pyplot, figure, path, source)
 
 
-def plot_spectrum(path, amplitudes, distortion, source):
+def plot_spectrum(path, block, amplitudes, distortion, source):
     pyplot, figure, (axis,) = _figure()
     order = np.arange(1, len(amplitudes) + 1)
     relative = 20 * np.log10(np.maximum(amplitudes / amplitudes[0], 1e-12))
@@ -350,7 +373,7 @@ def plot_spectrum(path, amplitudes, distortion, source):
     axis.set_xlabel("harmonic")
     axis.set_ylabel("magnitude of out (dBc)")
     axis.grid(True, axis="y", linewidth=0.3)
-    axis.set_title(f"{BLOCK} spectrum of out over the last period at {CORNER}, "
+    axis.set_title(f"{block} spectrum of out over the last period at {CORNER}, "
                    f"{benches.OUTPUT_VPP:g} Vpp at {benches.FIGURE_HZ} Hz, THD {distortion:.3f}%", fontsize=9)
     _save(pyplot, figure, path, source)
 
@@ -402,9 +425,10 @@ def document(record, source, spec, design, read, record_figures, extracted, reco
     """The datasheet as reStructuredText. READ holds the figures of the sweeps, RECORD_FIGURES the
     record's held figures at tt."""
     run = f"``{record.command}`` at {record.commit}"
+    named = files(design.block)
     lines = [f".. Generated by {GENERATOR} from {source}; do not edit.", ""]
     lines += _heading(f"{record.block} datasheet", "=")
-    lines += _paragraph(DESCRIPTION.format(block=record.block))
+    lines += _paragraph(DESCRIPTION.format(block=record.block, gain=design.capacitor.units))
 
     # PINS
     lines += _heading("Pins", "-")
@@ -440,11 +464,12 @@ def document(record, source, spec, design, read, record_figures, extracted, reco
                      _tolerance(relative, absolute, unit)))
     lines += _list_table(f"Figures of the sweeps at {CORNER} against the record of {run}",
                          ["Figure", "Unit", "Sweep", "Record", "Held to"], rows)
-    lines += [f".. figure:: {PLOTS['closed_loop']}",
+    lines += [f".. figure:: {named.plots['closed_loop']}",
               f"   :alt: closed-loop magnitude and phase of {record.block} at {CORNER}", ""]
     lines += _paragraph(f"Closed-loop gain from ``in`` to ``out`` at {CORNER} with the gain at "
                         f"{benches.FIGURE_HZ} Hz and both -3 dB points, ac bench on ``{extracted}``.", "   ")
-    lines += [f".. figure:: {PLOTS['loop_gain']}", f"   :alt: loop gain and phase of {record.block} at {CORNER}", ""]
+    lines += [f".. figure:: {named.plots['loop_gain']}",
+              f"   :alt: loop gain and phase of {record.block} at {CORNER}", ""]
     lines += _paragraph(f"Loop gain at {CORNER} with the crossover and the phase margin, loop bench on "
                         f"``{extracted}``.", "   ")
 
@@ -454,7 +479,7 @@ def document(record, source, spec, design, read, record_figures, extracted, reco
                         f"and runs {benches.PERIODS} periods from the operating point. We ran it at {CORNER} on the "
                         "same netlist and took a DFT of ``out`` over the last period. THD is taken over harmonics "
                         f"2 to {HARMONICS}.")
-    lines += [f".. figure:: {PLOTS['spectrum']}", f"   :alt: harmonics of out in dBc at {CORNER}", ""]
+    lines += [f".. figure:: {named.plots['spectrum']}", f"   :alt: harmonics of out in dBc at {CORNER}", ""]
     lines += _paragraph(f"Harmonics of ``out`` relative to the fundamental at {CORNER}, tran bench on "
                         f"``{extracted}``.", "   ")
 
@@ -462,7 +487,7 @@ def document(record, source, spec, design, read, record_figures, extracted, reco
     value, row = area(record, spec)
     kind = "stretch row" if "stretch" in row.status else "row"
     lines += _heading("Layout", "-")
-    lines += [f".. image:: {PICTURE}", f"   :alt: {record.block} layout", ""]
+    lines += [f".. image:: {named.picture}", f"   :alt: {record.block} layout", ""]
     lines += _paragraph(f"The bounding box of the cell covers {records.number(value, row.unit)} {row.unit} "
                         f"(figure ``{record.block}.area_um2`` of signoff's report). The {kind} allows at most "
                         f"{records.number(row.high, row.unit)} {row.unit}, and signoff reports it as {row.status}.")
@@ -487,33 +512,39 @@ def document(record, source, spec, design, read, record_figures, extracted, reco
 
 
 # COMMAND
-def inputs(record_folder, design_path, out):
-    """(record, spec, figures of the record at tt, sizing) after every check that needs no simulation."""
+def inputs(record_folder, design, design_path, out):
+    """(record, spec, figures of the record at tt) after every check that needs no simulation."""
     try:
         record = records.read(record_folder)
         spec = records.read_spec(Path(record_folder) / "spec.json")
         figures = records.read_figures(Path(record_folder) / "figures.csv")
-        design = sizing.load(design_path)
-    except (records.RecordError, sizing.SizingError) as error:
+    except records.RecordError as error:
         raise DatasheetError(str(error)) from None
-    if record.block != BLOCK or design.block != BLOCK:
-        raise DatasheetError(f"the record is of {record.block} and the sizing of {design.block}, not {BLOCK}")
+    if record.block != design.block:
+        raise DatasheetError(f"the record {record_folder} is of {record.block} and the sizing {design_path} "
+                             f"of {design.block}")
     if not isinstance(spec.get("version"), str):
         raise DatasheetError(f"{Path(record_folder) / 'spec.json'}: no version of signoff")
     area(record, spec)
-    picture = Path(out).parent / PICTURE
+    picture = Path(out).parent / files(design.block).picture
     if not picture.is_file():
         raise DatasheetError(f"{picture}: no layout picture (make picture draws it)")
-    return record, spec, recorded(figures), design
+    return record, spec, recorded(figures)
 
 
-def write(record_folder=RECORD, design_path=DESIGN, extracted=EXTRACTED, out=OUT, build=BUILD):
-    """Run the benches, check their figures against the record and write the datasheet and its plots."""
+def write(record_folder=None, design_path=DESIGN, extracted=None, out=None, build=BUILD):
+    """Run the benches, check their figures against the record and write the datasheet and its plots.
+    The record, extracted netlist and document left out are those of the sizing's block."""
+    design = load_sizing(design_path)
+    named = files(design.block)
+    record_folder = record_folder or named.record
+    extracted = extracted or named.extracted
+    out = out or named.out
     source = str(record_folder).rstrip("/") + "/"
-    record, spec, record_figures, design = inputs(record_folder, design_path, out)
+    record, spec, record_figures = inputs(record_folder, design, design_path, out)
     if not Path(extracted).is_file():
         raise DatasheetError(f"{extracted}: no extracted netlist (make build, then signoff extract "
-                             f"signoff/{BLOCK}.toml writes it)")
+                             f"signoff/{design.block}.toml writes it)")
     try:
         sweeps = _runs(design, extracted, build)
     except simulate.SimulationError as error:
@@ -523,29 +554,30 @@ def write(record_folder=RECORD, design_path=DESIGN, extracted=EXTRACTED, out=OUT
     if problems:
         raise DatasheetError(f"the sweeps at {CORNER} contradict the record: " + "; ".join(problems))
 
+    # PLOTS AND DOCUMENT
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     frequency, closed = sweeps["ac"]
-    plot_closed_loop(out.parent / PLOTS["closed_loop"], frequency, closed["closed_magnitude"],
+    plot_closed_loop(out.parent / named.plots["closed_loop"], design.block, frequency, closed["closed_magnitude"],
                      closed["closed_phase"], read, source)
     loop_frequency, loop = sweeps["loop"]
-    plot_loop_gain(out.parent / PLOTS["loop_gain"], loop_frequency, loop["loop_magnitude"], loop["loop_phase"],
-                   read, source)
-    plot_spectrum(out.parent / PLOTS["spectrum"], amplitudes, read["thd"], source)
+    plot_loop_gain(out.parent / named.plots["loop_gain"], design.block, loop_frequency, loop["loop_magnitude"],
+                   loop["loop_phase"], read, source)
+    plot_spectrum(out.parent / named.plots["spectrum"], design.block, amplitudes, read["thd"], source)
     run_text = (Path(record_folder) / "run.md").read_text()
     out.write_text(document(record, source, spec, design, read, record_figures, extracted, run_text))
-    return out, read, record_figures
+    return out, [out.parent / name for name in named.plots.values()], read, record_figures
 
 
-def main(record=RECORD, design=DESIGN, extracted=EXTRACTED, out=OUT, build=BUILD):
+def main(record=None, design=DESIGN, extracted=None, out=None, build=BUILD):
     try:
-        path, read, record_figures = write(record, design, extracted, out, build)
+        path, plots, read, record_figures = write(record, design, extracted, out, build)
     except DatasheetError as error:
         print(f"crisp datasheet: {error}", file=sys.stderr)
         return 2
     for name, _, _, _, unit, about in HELD:
         print(f"{about}: {read[name]:.6g} {unit} off the sweep, {record_figures[name]:.6g} {unit} in the record")
-    for name in PLOTS.values():
-        print(f"wrote {Path(path).parent / name}")
+    for plot in plots:
+        print(f"wrote {plot}")
     print(f"wrote {path}")
     return 0

@@ -246,6 +246,7 @@ class Channel:
         self.y0 = 0.0
         self.order = []
         self.under = {}              # net: the net whose track must lie above its own
+        self.under_gap = 0           # tracks left empty between a net of under and the net above it
 
     def nets(self):
         spans = {}
@@ -268,6 +269,7 @@ class Channel:
         for net, upper in self.under.items():
             if net in spans and upper in spans:
                 above[net].add(upper)
+        spaced = {(net, upper) for net, upper in self.under.items()}
         rank = {}
 
         def depth(net, trail=()):
@@ -283,9 +285,12 @@ class Channel:
         tracks, placed = [], {}
         for net in names:
             low, high = spans[net]
-            first = 1 + max((placed[other] for other in above[net]), default=-1)
+            first = 1 + max((placed[other] + (self.under_gap if (net, other) in spaced else 0) for other in above[net]),
+                            default=-1)
             if net in self.order:
                 first = max(first, len(tracks))
+            while len(tracks) < first:
+                tracks.append([])
             for k in range(first, len(tracks) + 1):
                 if k == len(tracks):
                     tracks.append([])

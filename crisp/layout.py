@@ -15,7 +15,7 @@ def fail(message):
 
 
 try:
-    from crisp import netlist, sizing as sizing_module
+    from crisp import blocks, netlist, sizing as sizing_module
     from crisp.array import GP, ArrayError, arrange
     from crisp.draw import (CHANNEL_MARGIN, GATE_STUB, STUB, TIE, TRACK_PITCH, Canvas, Channel, Device, LayoutError, Stub, check_stubs,
                             dummy_tie, plan_trunks, ring, snap, stack, stubs, tie, trunk, via)
@@ -70,8 +70,8 @@ SHARED_OFFSET = 3.0          # vss and fb straps of the one column, either side 
 class Floorplan:
     """The stage's canvas, its placed devices and the coordinates that one step hands to the next."""
 
-    def __init__(self, sizes):
-        self.sizes = sizes
+    def __init__(self, sizes, block):
+        self.sizes, self.block = sizes, block
         self.cap = sizes.capacitor
         self.canvas = Canvas(sizes.block)
         self.roles = {instance: role for instance, role, *_ in netlist.TRANSISTORS}
@@ -151,8 +151,8 @@ def link(source, cascode, flip):
 
 
 # BUILD
-def build(sizes, path):
-    plan = Floorplan(sizes)
+def build(sizes, block, path):
+    plan = Floorplan(sizes, block)
     place_array(plan)
     place_mirrors(plan)
     place_bias(plan)
@@ -458,6 +458,7 @@ def place_islands(plan):
 def plan_routing(plan):
     ch1, ch2, cht = plan.channels = (Channel("nmos-pmos"), Channel("pmos-pair"), Channel("pair-array"))
     cht.order = [plan.gp, plan.gn]
+    cht.under_gap = plan.block.gate_track_gap
     for p_net, n_net in plan.trunk_pairs:
         cht.under.update({p_net: plan.gp, n_net: plan.gn})
     for one in plan.nmos_row:
@@ -975,7 +976,11 @@ def main():
     if missing:
         fail(f"{sizing_path}: no sizes for {sorted(missing)}")
     try:
-        build(sizes, gds_path)
+        block = blocks.find(sizes.block, os.path.join(ROOT, blocks.TABLE))
+    except blocks.BlockError as error:
+        fail(str(error))
+    try:
+        build(sizes, block, gds_path)
     except LayoutError as error:
         fail(str(error))
     except OSError as error:

@@ -101,6 +101,8 @@ class Quality:
     fb_to_gn: float          # beside the feedback unit
     gain: float              # with these parasitics and an ideal amplifier
     ideal_gain: float
+    gp_to_bias: float = 0.0  # to the inner nets of gp's own gate-bias element
+    gn_to_bias: float = 0.0  # of gn's, which carry about half of out
 
     @property
     def gate_difference(self):
@@ -140,7 +142,18 @@ def quality(wiring, design):
     out_n = wiring.between("out", gn) + wiring.between("fb", gn)
     in_p, in_n = wiring.between("in", gp), wiring.between("in", gn)
     gain = closed_loop_gain(unit_ff, cap.units, gate_p - apart, gate_n - apart, in_p, in_n, out_p, out_n)
-    return Quality(gate_p, gate_n, out_p, in_n, in_p, out_n, gain, float(cap.units))
+    to_bias = [sum(wiring.between(gate, net) for net in bias_nets(side)) for gate, side in ((gp, "p"), (gn, "n"))]
+    return Quality(gate_p, gate_n, out_p, in_n, in_p, out_n, gain, float(cap.units), *to_bias)
+
+
+def bias_nets(side):
+    """Inner nets of the gate-bias element of side p or n: those of its devices but the ports, the gates and vfeed."""
+    shared = set(netlist.PORTS) | {"vfeed", _gate("xpair_p"), _gate("xpair_n")}
+    nets = set()
+    for name, _, *terminals in netlist.TRANSISTORS:
+        if name.endswith((f"_{side}", f"_{side}a", f"_{side}b")) and not name.startswith("xpair_"):
+            nets.update(terminals)
+    return sorted(nets - shared)
 
 
 def _gate(instance):
@@ -160,6 +173,8 @@ def report(figures, source):
         f"  in to gn                 {figures.in_to_gn:8.3f} fF   limit {MAX_COUPLING_FF:g}",
         f"  in to gp, beside units   {figures.in_to_gp:8.3f} fF",
         f"  fb to gn, beside unit    {figures.fb_to_gn:8.3f} fF",
+        f"  gp to its gate bias      {figures.gp_to_bias:8.3f} fF",
+        f"  gn to its gate bias      {figures.gn_to_bias:8.3f} fF",
         f"  predicted gain           {figures.gain:8.5f}      ideal {figures.ideal_gain:g}, error {figures.gain_error * 100:+.3f}%",
     ]
     misses = figures.misses()

@@ -21,7 +21,7 @@ def test_both_stages_are_laid_out_and_stage4_has_its_faults():
     table = blocks.load(ROOT / "blocks.toml")
     assert list(table) == ["stage4", "stage16"]
     assert table["stage4"] == blocks.Block("stage4", True, ("signoff/stage4.faults.toml",))
-    assert table["stage16"] == blocks.Block("stage16", True, ())
+    assert table["stage16"] == blocks.Block("stage16", True, (), 2)
 
 
 def test_every_block_has_a_sizing_and_every_include_exists():
@@ -42,10 +42,20 @@ def test_every_block_has_a_sizing_and_every_include_exists():
     ("[stage4]\nlayout = true\ninclude = [1]\n", "include must be a list"),
     ("[stage4]\nlayout = true\nfaults = []\n", "unknown field 'faults'"),
     ("stage4 = 1\n", "not a table"),
+    ("[stage4]\nlayout = true\ngate_track_gap = -1\n", "gate_track_gap must be a whole number of tracks from 0 to 4"),
+    ("[stage4]\nlayout = true\ngate_track_gap = 5\n", "gate_track_gap must be a whole number"),
+    ("[stage4]\nlayout = true\ngate_track_gap = 1.5\n", "gate_track_gap must be a whole number"),
+    ("[stage4]\nlayout = true\ngate_track_gap = true\n", "gate_track_gap must be a whole number"),
 ])
 def test_a_bad_table_is_refused(tmp_path, text, words):
     with pytest.raises(blocks.BlockError, match=words):
         blocks.load(table(tmp_path, text))
+
+
+@pytest.mark.parametrize("gap", [0, 4])
+def test_the_gate_track_gap_takes_its_end_values(tmp_path, gap):
+    path = table(tmp_path, f"[stage4]\nlayout = true\ngate_track_gap = {gap}\n")
+    assert blocks.load(path)["stage4"].gate_track_gap == gap
 
 
 def test_a_missing_table_is_refused(tmp_path):
@@ -66,7 +76,7 @@ def listed(*words, cwd=ROOT):
 
 def test_the_command_lists_blocks_laid_out_blocks_and_includes():
     assert listed("names").stdout == "stage4 stage16\n"
-    assert listed("laid-out").stdout == "stage4\n"
+    assert listed("laid-out").stdout == "stage4 stage16\n"
     assert listed("includes", "stage4").stdout == "signoff/stage4.faults.toml\n"
     assert listed("includes", "stage16").stdout == "\n"
 

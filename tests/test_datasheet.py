@@ -1,3 +1,4 @@
+import re
 import shutil
 import struct
 from pathlib import Path
@@ -13,8 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # The record of the hand-made sizing stays as it is, so the figures the tests edit stay put.
 RECORD = ROOT / "runs" / "stage4" / "signoff_hand"
 DESIGN = sizing.load(ROOT / "designs" / "stage4.toml")
+STAGE16 = ROOT / "designs" / "stage16.toml"
 STAND_IN = ROOT / "tests" / "cases" / "stand_in_stage4.spice"
-COMMITTED = ROOT / datasheet.OUT
+STAGE4_FILES = datasheet.files("stage4")
+COMMITTED = ROOT / STAGE4_FILES.out
 RECORDED = datasheet.recorded(records.read_figures(RECORD / "figures.csv"))
 HELD = {name: (relative, absolute, about) for name, _, relative, absolute, _, about in datasheet.HELD}
 
@@ -26,12 +29,19 @@ def record(tmp_path):
     return folder
 
 
+def as_stage16(folder):
+    """FOLDER, a copy of the stage4 record, made over into a record of stage16."""
+    for path in folder.iterdir():
+        path.write_text(path.read_text().replace("stage4", "stage16"))
+    return folder
+
+
 @pytest.fixture
 def doc(tmp_path):
     """A document folder with a layout picture and an extracted netlist beside it."""
     folder = tmp_path / "doc"
     folder.mkdir()
-    (folder / datasheet.PICTURE).write_bytes((ROOT / "doc" / datasheet.PICTURE).read_bytes())
+    (folder / STAGE4_FILES.picture).write_bytes((ROOT / "doc" / STAGE4_FILES.picture).read_bytes())
     (tmp_path / "extracted.spice").write_text("* stand-in, never simulated\n")
     return folder
 
@@ -145,7 +155,7 @@ def test_a_garbled_record_fails(record, doc, tmp_path, capsys, name, old, new, w
 
 
 def test_a_missing_layout_picture_fails(record, doc, tmp_path, capsys):
-    (doc / datasheet.PICTURE).unlink()
+    (doc / STAGE4_FILES.picture).unlink()
     assert datasheet.main(record, extracted=tmp_path / "extracted.spice", out=doc / "sheet.rst") == 2
     assert "no layout picture (make picture draws it)" in capsys.readouterr().err
 
@@ -153,6 +163,66 @@ def test_a_missing_layout_picture_fails(record, doc, tmp_path, capsys):
 def test_a_missing_extracted_netlist_says_how_to_make_it(record, doc, tmp_path, capsys):
     assert datasheet.main(record, extracted=tmp_path / "none.spice", out=doc / "sheet.rst") == 2
     assert "signoff extract signoff/stage4.toml writes it" in capsys.readouterr().err
+
+
+def test_a_record_of_another_block_than_the_sizing_fails(record, doc, tmp_path, capsys):
+    assert datasheet.main(record, STAGE16, tmp_path / "extracted.spice", doc / "sheet.rst") == 2
+    assert f"the record {record} is of stage4 and the sizing {STAGE16} of stage16" in capsys.readouterr().err
+    assert not (doc / "sheet.rst").exists()
+
+
+def test_a_missing_stage16_picture_names_its_file(record, doc, tmp_path, capsys):
+    as_stage16(record)
+    assert datasheet.main(record, STAGE16, tmp_path / "extracted.spice", doc / "sheet.rst") == 2
+    assert f"{doc / 'stage16_layout.png'}: no layout picture" in capsys.readouterr().err
+
+
+def test_a_block_without_a_layout_has_no_datasheet(tmp_path):
+    table = tmp_path / "blocks.toml"
+    table.write_text("[stage4]\nlayout = true\n\n[stage16]\nlayout = false\n")
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(f"stage16 has no layout in {table}")):
+        datasheet.load_sizing(STAGE16, table)
+
+
+def test_two_different_sizings_on_the_command_line_fail(capsys):
+    assert command.main(["datasheet", str(STAGE16), "--design", "designs/stage4.toml"]) == 2
+    assert "two sizings" in capsys.readouterr().err
+
+
+# FILES OF A BLOCK
+def test_stage4_keeps_its_files():
+    assert STAGE4_FILES == ("runs/stage4/signoff/", "build/extracted/stage4.spice", "doc/stage4_datasheet.rst",
+                            "stage4_layout.png", {"closed_loop": "stage4_closed_loop.png",
+                                                  "loop_gain": "stage4_loop_gain.png", "spectrum": "stage4_thd.png"})
+
+
+def test_the_files_default_to_those_of_the_sizings_block(tmp_path, monkeypatch, capsys):
+    for name in ("blocks.toml", "designs/stage16.toml", "doc/stage4_layout.png"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / name, tmp_path / name)
+    (tmp_path / "doc" / "stage4_layout.png").rename(tmp_path / "doc" / "stage16_layout.png")
+    as_stage16(shutil.copytree(RECORD, tmp_path / "runs" / "stage16" / "signoff"))
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "stage16.spice").write_text("* stand-in, never simulated\n")
+    ran = []
+
+    def runs(design, extracted, build):
+        ran.append((design.block, extracted))
+        return sweeps()
+
+    monkeypatch.setattr(datasheet, "_runs", runs)
+    monkeypatch.chdir(tmp_path)
+
+    assert command.main(["datasheet", "designs/stage16.toml"]) == 0
+    assert ran == [("stage16", "build/extracted/stage16.spice")]
+    written = sorted(line.split()[1] for line in capsys.readouterr().out.splitlines() if line.startswith("wrote "))
+    assert written == ["doc/stage16_closed_loop.png", "doc/stage16_datasheet.rst", "doc/stage16_loop_gain.png",
+                       "doc/stage16_thd.png"]
+    text = (tmp_path / "doc" / "stage16_datasheet.rst").read_text()
+    assert text.startswith(f".. Generated by {datasheet.GENERATOR} from runs/stage16/signoff/; do not edit.\n")
+    assert "``stage16`` is a gain-of-16 amplifier" in text and "drives the 16 non-inverting units" in text
+    assert ".. image:: stage16_layout.png" in text and ".. figure:: stage16_thd.png" in text
+    renders(tmp_path / "doc" / "stage16_datasheet.rst")
 
 
 # FIGURES OF THE SWEEPS
@@ -222,7 +292,7 @@ def test_the_datasheet_and_its_plots_from_agreeing_sweeps(record, doc, tmp_path,
     assert text.startswith(f".. Generated by {datasheet.GENERATOR} from {record}/; do not edit.\n")
     assert "- input-referred noise, 1 Hz to 10 kHz: missed (stretch)" in text
     assert "covers 42,042 um2" in text and "at most 40,000 um2" in text
-    for name in datasheet.PLOTS.values():
+    for name in STAGE4_FILES.plots.values():
         assert struct.unpack(">II", (doc / name).read_bytes()[16:24]) == (700, 400)
     renders(out)
 
@@ -232,13 +302,13 @@ def test_sweeps_that_contradict_the_record_write_nothing(record, doc, tmp_path, 
     out = doc / "stage4_datasheet.rst"
     assert datasheet.main(record, extracted=tmp_path / "extracted.spice", out=out) == 2
     assert "contradict the record: upper -3 dB point" in capsys.readouterr().err
-    assert sorted(path.name for path in doc.iterdir()) == [datasheet.PICTURE]
+    assert sorted(path.name for path in doc.iterdir()) == [STAGE4_FILES.picture]
 
 
 def test_the_committed_datasheet_renders():
     text = COMMITTED.read_text()
-    assert text.startswith(f".. Generated by {datasheet.GENERATOR} from {datasheet.RECORD}; do not edit.\n")
-    for name in [*datasheet.PLOTS.values(), datasheet.PICTURE]:
+    assert text.startswith(f".. Generated by {datasheet.GENERATOR} from {STAGE4_FILES.record}; do not edit.\n")
+    for name in [*STAGE4_FILES.plots.values(), STAGE4_FILES.picture]:
         assert (COMMITTED.parent / name).is_file(), name
     renders(COMMITTED)
 

@@ -49,6 +49,21 @@ for model, w, ng in (("sg13_hv_pmos", 75.0, 10), ("sg13_hv_pmos", 75.0, 0), ("sg
         print("DRAWN", model, w, ng)
 """
 
+CHECK_GAP = """
+import sys
+sys.path.insert(0, root)
+from crisp.draw import Channel, Stub
+for gap in (0, 2):
+    channel = Channel("check")
+    channel.order = ["gp", "gn"]
+    channel.under = {"buf_n": "gn", "buf_p": "gp"}
+    channel.under_gap = gap
+    channel.reach = [("gp", 0.0), ("gp", 40.0), ("gn", 60.0), ("gn", 100.0), ("vref", -20.0), ("vref", -5.0)]
+    channel.below = [Stub(x, 0.0, net, 0.16) for x, net in ((70.0, "buf_n"), (80.0, "buf_n"), (10.0, "buf_p"), (20.0, "buf_p"))]
+    channel.assign()
+    print("GAP", gap, " ".join(f"{net}={channel.index[net]}" for net in sorted(channel.index)), "count", channel.count)
+"""
+
 CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 
@@ -126,6 +141,17 @@ def test_every_transistor_drawn(drawn, tmp_path):
     pair = sizes["pair"]
     wanted += [(CELLS[pair.model], f"{pair.w / pair.ng:g}u", f"{pair.l:g}u", "1")] * 2
     assert found == sorted(wanted)
+
+
+# The element's nets of gn carry about half of out, so the block table can keep empty tracks between
+# them and the gate tracks above them.
+def test_the_gate_track_gap_leaves_empty_tracks_under_the_gates(tmp_path):
+    script = tmp_path / "gap.py"
+    script.write_text(CHECK_GAP)
+    result = klayout(script, root=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["GAP 0 buf_n=2 buf_p=1 gn=1 gp=0 vref=0 count 3",
+                                          "GAP 2 buf_n=4 buf_p=3 gn=1 gp=0 vref=0 count 5"]
 
 
 def test_bad_finger_count_refused(tmp_path):
@@ -457,3 +483,14 @@ def test_lef_of_a_bad_input_fails(drawn, tmp_path, gds, cell):
     assert result.returncode != 0
     assert "lef:" in result.stderr
     assert not lef.exists()
+
+
+def test_a_block_not_in_the_block_table_is_refused(tmp_path):
+    text = (ROOT / "designs" / "stage16.toml").read_text().replace('block = "stage16"', 'block = "stage7"')
+    sizing_path = tmp_path / "stage7.toml"
+    sizing_path.write_text(text)
+    gds = tmp_path / "out" / "stage7.gds"
+    result = draw(sizing_path, gds)
+    assert result.returncode != 0
+    assert "no block 'stage7'" in result.stderr
+    assert not gds.parent.exists()

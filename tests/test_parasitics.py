@@ -166,3 +166,16 @@ def test_quality_takes_the_gate_nets_from_the_netlist(tmp_path):
     design = replace(DESIGN, capacitor=replace(DESIGN.capacitor, units=2))
     wiring = parasitics.read(extracted(tmp_path, BALANCED), "stage4")
     assert parasitics.quality(wiring, design).ideal_gain == 2.0
+
+
+# GATE BIAS
+def test_the_inner_nets_of_each_gate_bias_element():
+    assert parasitics.bias_nets("p") == ["buf_p", "mid_p", "src_p", "vpr_p"]
+    assert parasitics.bias_nets("n") == ["buf_n", "mid_n", "src_n", "vpr_n"]
+
+
+def test_couplings_to_the_gate_bias_are_summed_by_side(tmp_path):
+    figures = figures_of(tmp_path, BALANCED + [("gn__a_3_4t1", "buf_n__w_1t0", "2f"), ("gn", "vpr_n", "0.5f"),
+                                               ("gp", "buf_p", "1f"), ("gp", "buf_n", "1.5f")])
+    assert (figures.gp_to_bias, figures.gn_to_bias) == (pytest.approx(1.0), pytest.approx(2.5))
+    assert figures.misses() == []

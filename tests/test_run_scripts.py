@@ -242,3 +242,23 @@ def test_a_short_draw_fails(tmp_path):
     write_sample(tmp_path, "tt", 1, "offset = 1\n")
     with pytest.raises(SystemExit, match="1 samples at tt"):
         draw.read_offsets(tmp_path, "tt", 300)
+
+
+def test_gains_are_read_like_offsets(tmp_path):
+    for number, value in ((7, 15.9), (3, 15.7), (5, 15.8)):
+        write_sample(tmp_path, "ff_hot", number, f"gain = {value}\nbandwidth = 11\n")
+    values, seeds = draw.read_figure(tmp_path, "ff_hot", 3, draw.GAIN, "gain")
+    assert values == [15.7, 15.8, 15.9] and seeds == [3, 5, 7]
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([15.8, 15.7, 15.9], (15.7, 2, 15.9, 3)), ([15.9, 15.7, 15.8], (15.7, 2, 15.9, 1)),
+])
+def test_the_extreme_gains_are_found_in_either_order(values, expected):
+    assert draw.extremes(values, [1, 2, 3]) == expected
+
+
+def test_a_sample_without_a_gain_fails(tmp_path):
+    write_sample(tmp_path, "ff_hot", 1, "bandwidth = 11\n")
+    with pytest.raises(SystemExit, match="prints 0 gains"):
+        draw.read_figure(tmp_path, "ff_hot", 1, draw.GAIN, "gain")
