@@ -249,6 +249,65 @@ def test_the_comparison_sees_a_changed_cell(generator_before, tmp_path):
     assert "REST DIFFERENT" in result.stdout.splitlines()
 
 
+# CUTS
+# Signoff's DRC runs the kit's deck, whose TV2.d measures the TopMetal2 enclosure of a TopVia2 only
+# where a TopMetal2 edge meets the cut, and passed cuts that lay wholly outside TopMetal2. Every cut
+# of the drawn blocks must lie inside both metals it joins.
+READ_CUTS = """
+import pya
+CUTS = {"Cont": (6, [8]), "Via1": (19, [8, 10]), "Via2": (29, [10, 30]), "Via3": (49, [30, 50]),
+        "Via4": (66, [50, 67]), "TopVia1": (125, [67, 126]), "TopVia2": (133, [126, 134]), "Vmim": (129, [126])}
+layout = pya.Layout()
+layout.read(gds)
+cell = layout.top_cell()
+def region(number):
+    index = layout.find_layer(number, 0)
+    return pya.Region() if index is None else pya.Region(cell.begin_shapes_rec(index))
+for name, (cut, metals) in CUTS.items():
+    cuts = region(cut)
+    for metal in metals:
+        outside = cuts - region(metal)
+        print("CUTS", name, metal, cuts.count(), outside.count(),
+              " ".join(str(polygon.bbox().to_dtype(layout.dbu)) for polygon in outside.each()))
+"""
+
+
+def outside_cuts(tmp_path, gds):
+    script = tmp_path / "cuts.py"
+    script.write_text(READ_CUTS)
+    result = klayout(script, gds=gds)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in result.stdout.splitlines() if line.startswith("CUTS ")]
+    assert len(lines) == 14, result.stdout
+    return {(words[1], int(words[2])): (int(words[3]), int(words[4])) for words in lines}
+
+
+@pytest.mark.parametrize("units, plate", [(4, "top"), (16, "bottom")])
+def test_every_cut_lies_inside_both_its_metals(cores_gds, tmp_path, units, plate):
+    found = outside_cuts(tmp_path, cores_gds[(units, plate)])
+    assert found[("TopVia2", 134)][0] > 0
+    assert {key: outside for key, (_, outside) in found.items() if outside} == {}
+
+
+def test_a_cut_outside_its_metal_is_found(tmp_path):
+    script = tmp_path / "case.py"
+    script.write_text("""
+import pya
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("case")
+for number, box in ((126, (0, 0, 4000, 4000)), (134, (0, 0, 2000, 2000)), (133, (500, 500, 1400, 1400)),
+                    (133, (2500, 2500, 3400, 3400))):
+    top.shapes(layout.layer(number, 0)).insert(pya.Box(*box))
+layout.write(gds)
+""")
+    gds = tmp_path / "case.gds"
+    assert klayout(script, gds=gds).returncode == 0
+    found = outside_cuts(tmp_path, gds)
+    assert found[("TopVia2", 134)] == (2, 1)
+    assert found[("TopVia2", 126)] == (2, 0)
+
+
 # CAPACITOR CORE
 # Every MIM unit of a drawn GDS with the nets of its two plates, from KLayout's own connectivity of
 # the metal stack; the gate nets are found by their labels.
@@ -320,17 +379,23 @@ def read_core(tmp_path, gds):
 
 
 @pytest.fixture(scope="module")
-def cores(tmp_path_factory):
-    """The core of each block at its own count and plate and at the other plate, drawn and read."""
+def cores_gds(tmp_path_factory):
+    """The core of each block at its own count and plate and at the other plate, drawn."""
     folder = tmp_path_factory.mktemp("cores")
-    found = {}
+    drawn = {}
     for base, units in (("stage4", 4), ("stage16", 16)):
         for plate in ("top", "bottom"):
             gds = folder / f"{base}_{plate}.gds"
             result = draw(core_sizing(folder, base, units, plate), gds)
             assert result.returncode == 0, result.stderr
-            found[(units, plate)] = read_core(folder, gds)
-    return found
+            drawn[(units, plate)] = gds
+    return drawn
+
+
+@pytest.fixture(scope="module")
+def cores(cores_gds, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("read")
+    return {key: read_core(folder, gds) for key, gds in cores_gds.items()}
 
 
 CORES = [(units, plate) for units in (4, 16) for plate in ("top", "bottom")]

@@ -262,3 +262,14 @@ def test_a_sample_without_a_gain_fails(tmp_path):
     write_sample(tmp_path, "ff_hot", 1, "bandwidth = 11\n")
     with pytest.raises(SystemExit, match="prints 0 gains"):
         draw.read_figure(tmp_path, "ff_hot", 1, draw.GAIN, "gain")
+
+
+@pytest.mark.parametrize("code, text, expected", [
+    (0, "row offset, met: 1\nNot a sign-off. Schematic netlists\n", True),
+    (1, "row gain_mismatch, missed: 15.6\nNot a sign-off. Extracted netlists\n", True),
+    (1, "row gain_mismatch, missed: 15.6\n", False),
+    (2, "Not a sign-off.\n", False),
+    (0, "", False),
+])
+def test_a_draw_takes_a_missed_row_but_not_a_broken_run(code, text, expected):
+    assert draw.finished(code, text) is expected

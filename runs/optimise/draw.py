@@ -66,6 +66,13 @@ def read_figure(folder, corner, samples, pattern, name):
     return values, [int(log.parent.name.rsplit("_", 1)[1]) for log in logs]
 
 
+def finished(returncode, output):
+    """Whether signoff sim ran every sample: it exits 1 where a row is missed, which the draw reports,
+    and prints its closing line either way."""
+    lines = output.strip().splitlines()
+    return returncode in (0, 1) and bool(lines) and lines[-1].startswith("Not a sign-off.")
+
+
 def extremes(values, seeds):
     """(least, its seed, greatest, its seed) of VALUES."""
     low, high = min(range(len(values)), key=values.__getitem__), max(range(len(values)), key=values.__getitem__)
@@ -105,7 +112,7 @@ def main(sizing_path, corners, seed, output, extracted=False, gain=False):
                        cwd=clone, check=True, capture_output=True)
         for bench, command in commands.items():
             result = subprocess.run(command.split(), cwd=clone, capture_output=True, text=True)
-            if result.returncode != 0:
+            if not finished(result.returncode, result.stdout):
                 raise SystemExit(f"draw: {command} exited {result.returncode}: {result.stdout[-500:]}{result.stderr[-500:]}")
             outputs[bench] = result.stdout
             folder = clone / "build" / "signoff" / f"{block}.sim.{bench}" / "spec" / bench

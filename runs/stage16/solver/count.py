@@ -43,7 +43,11 @@ def main():
     parser.add_argument("--samples", type=int, default=40)
     args = parser.parse_args()
     netlist = "schematic" if args.schematic else "extracted"
-    print(f"# {args.block}, {netlist} netlist, {args.samples} samples a corner: python runs/stage16/solver/count.py"
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "crisp", "designs", "blocks.toml", "benches"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    print(f"# {args.block}, {netlist} netlist, {args.samples} samples a corner, at {commit}"
+          + (" with uncommitted changes" if changed else "") + ": python runs/stage16/solver/count.py"
           + (" --schematic" if args.schematic else ""))
     print("bench  corner    " + "  ".join(f"{kind:>12}" for kind in KINDS))
     unusual = []
