@@ -462,3 +462,65 @@ Found in the stretch attempts
        ngspice's default pivoting and 3 for ``pivtol=1e-20``.
      - ``runs/solver/ss_cold_3001.txt`` and ``runs/solver/corners_1001.txt``; the sign-off
        runs at 0c32e0c. A sample that no setting solves would still fail a sign-off run.
+
+Found in laying out stage16
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - stage16's sixteen 16 um units a gate in stage4's arrangement, two rows of checkerboard,
+       make a core of 16 columns, about 360 um wide. With the bottom plate on the gates a
+       checkerboard cannot join a gate's units on Metal5, because they touch only at corners.
+     - The core is eight columns of four, each column of one gate, in a pattern that a mirror
+       swaps and whose columns of each gate average to the centre (``crisp/array.py``). Each
+       gate's units then see the same kinds of neighbours. In the extraction at b98a14d,
+       ``gp`` has 116.6 fF to ``vss`` and 146.2 fF in all, ``gn`` 135.0 fF and 148.1 fF.
+     - ``tests/test_array.py`` (centroid and neighbours for every even count up to 40, either
+       plate) and ``tests/test_layout.py`` (the same, read from the drawn GDS of 4 and 16
+       units with either plate); ``make quality`` in CI, 1.83 fF apart against 5 fF.
+   * - 2
+     - A bottom plate on Metal5 sits over whatever runs beneath it. The first drawing of the
+       top plates ran the ``in`` straps along the rows over the ``gn`` units, and Magic gave
+       1.0 fF from ``in`` to ``gn`` against 0.5 fF.
+     - Nothing on Metal1 to Metal4 runs under a gate unit. Each column leaves on Metal4 from
+       the rim of its lowest unit to its gate's Metal3 bus under the bottom dummy row, and the
+       top plates' straps run along the columns over units of their own gate, to headers in
+       the dummy rows. ``in`` to ``gn`` is 0.000 fF and ``out`` and ``fb`` to ``gp`` 0.018 fF.
+     - ``tests/test_layout.py`` (no Metal1 to Metal4 under a gate unit of the bottom-plate
+       core); ``make quality`` in CI.
+   * - 3
+     - In the first sign-off run of the layout, at d82219d, the gain after extraction was
+       0.26% to 0.29% under the schematic's at every corner, and one ff_cold sample of 40
+       missed the gain row at 15.630 V/V. The channel laid ``buf_n`` and ``vpr_n``, which carry
+       about half of ``out``, right under ``gn``'s track, and their 2.9 fF and 0.9 fF into
+       ``gn`` acted as feedback capacitance. The quality check counted only ``out`` and ``fb``.
+     - stage16 keeps two empty tracks under the gate tracks (``gate_track_gap`` in the block
+       table): 0.92 fF from ``buf_n``, and the gain within 0.005 V/V of the schematic's at
+       every corner. ``make quality`` prints each gate's coupling to its own gate bias.
+       stage4 keeps its channel, whose 2.8 fF costs about 0.1% of its gain by the same
+       reasoning; this was not run.
+     - ``runs/stage16/gate_tracks/`` (no, one and two empty tracks, and the gain with groups of
+       capacitors left out); the gain rows of stage16's sign-off run in CI.
+   * - 4
+     - stage4's TopMetal2 gate straps ended 1 um past their last unit's centre, and left four
+       TopVia2 cuts wholly outside TopMetal2. The kit's deck, as signoff runs it, checks TV2.d
+       only where a TopMetal2 edge crosses a cut, so DRC passed.
+     - Every strap runs 0.95 um past its outer cut. stage4's GDS differs from the signed-off
+       one only by those strap ends, and its sign-off run at d82219d gives the same verdict.
+       The row ``crisp:tool:topvia2_outside`` names the deck's gap.
+     - ``tests/test_layout.py``: every cut of both blocks inside both its metals, a case with a
+       cut outside, and stage4 against the generator of 2e63cb2.
+   * - 5
+     - A draw of 300 samples of seed 30 on the extracted stage16 gives three gain samples under
+       15.68 V/V at ff_cold (least 15.602 V/V, sample 300070), while signoff's fixed 40 samples
+       give 15.763 V/V at least.
+     - Not mended. The row is met as specified. The tail is listed in the stage16 note for a
+       sizing study, and its cause is not traced.
+     - ``runs/stage16/draw/seed30.txt``.

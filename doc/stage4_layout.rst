@@ -11,7 +11,7 @@ layout.
 
 The cell drawn from the signed-off sizing (trial 249 of the study of the front) is 229.6 um by
 159.1 um (36,536 um2). It passes the kit's DRC deck, LVS with device sizes, and every binding row
-on the netlist extracted with resistance, in the sign-off run at 0c32e0c (``runs/stage4/signoff/``,
+on the netlist extracted with resistance, in the sign-off run at d82219d (``runs/stage4/signoff/``,
 figures in the stage note). The dummy rows above and below the capacitor core have been 16 um
 tall since 6533132, which took 30 um off the height of 189.1 um (stage4 stretch rows, Area).
 Trial 249's longer bottom sources and pair widen the transistor rows by 6.4 um against the
@@ -25,6 +25,13 @@ whose centre fell between grid points, as a length of an odd number of 5 nm step
 (the pair's 2.845 um), gave a Metal1 stub of 0.155 um once its edges snapped (M1.a). Two stubs
 of one net (``vfeed``) that landed 0.335 um apart each took a via, 0.145 um apart (V1.b). Pin
 centres are now on the grid, and stubs of one net closer than the via pitch share a via.
+
+The TopMetal2 gate straps ended 1 um past the centre of their last unit, while its outer TopVia2
+cut lay 2 um past it, so four cuts lay wholly outside TopMetal2. The kit's deck checks TV2.d
+only where a TopMetal2 edge crosses a cut, and passed them. Since d82219d every strap runs
+0.95 um past its outer cut, and a test holds every cut of the drawn blocks inside both its metals.
+The cell is otherwise the one signed off at 0c32e0c (``tests/test_layout.py`` compares the two),
+and the sign-off run at d82219d gives the same verdict and figures within 0.03 mV of offset.
 
 Gate nets
 ---------
