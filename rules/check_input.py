@@ -7,6 +7,14 @@ import pya
 GDS_HEADER = b"\x00\x06\x00\x02"
 GZIP_MAGIC = b"\x1f\x8b"
 
+# LAYERS
+GATPOLY = (5, 0)
+STACK = [(5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
+         (125, 0), (126, 0), (133, 0), (134, 0)]
+MIM_LINK = [(36, 0), (129, 0), (126, 0)]    # the MIM top plate, which never touches Metal5 across the dielectric
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1", 134: "TopMetal2"}
+LABEL = 25
+
 
 class CheckError(Exception):
     """A file, cell or argument the check cannot work on."""
@@ -58,6 +66,27 @@ def pick_cell(layout, path, name):
 def open_cell(path, name):
     layout = load(path)
     return layout, pick_cell(layout, path, name)
+
+
+def connectivity(layout, cell):
+    """A netlister of the metal stack from poly to TopMetal2 and the MIM top plate, with the labels on each
+    metal, and the function that gives the conductor of a layer. The netlist is not extracted yet."""
+    netlister = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, cell, []))
+    conductors = {}
+
+    def conductor(spec):
+        if spec not in conductors:
+            conductors[spec] = netlister.make_layer(layout.layer(*spec), f"layer_{spec[0]}_{spec[1]}")
+            netlister.connect(conductors[spec])
+        return conductors[spec]
+
+    for chain in (STACK, MIM_LINK):
+        for lower, upper in zip(chain, chain[1:]):
+            netlister.connect(conductor(lower), conductor(upper))
+    for number in METALS:
+        text = netlister.make_text_layer(layout.layer(number, LABEL), f"label_{number}")
+        netlister.connect(conductor((number, 0)), text)
+    return netlister, conductor
 
 
 def region(layout, cell, spec):

@@ -5,15 +5,10 @@ import pya
 
 # KLayout runs the script without its own folder on the module path.
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from check_input import CheckError, arguments, open_cell, region, run  # noqa: E402
+from check_input import GATPOLY, LABEL, METALS, CheckError, arguments, connectivity, open_cell, region, run  # noqa: E402
 
 # LAYERS
-ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
-STACK = [(5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0),
-         (125, 0), (126, 0), (133, 0), (134, 0)]
-MIM_LINK = [(36, 0), (129, 0), (126, 0)]    # the MIM top plate, which never touches Metal5 across the dielectric
-METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1", 134: "TopMetal2"}
-LABEL = 25
+ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 
 
 # INPUT
@@ -53,21 +48,7 @@ def rings(taps):
 
 # CONNECTIVITY
 def extract(layout, cell):
-    netlister = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, cell, []))
-    conductors = {}
-
-    def conductor(spec):
-        if spec not in conductors:
-            conductors[spec] = netlister.make_layer(layout.layer(*spec), f"layer_{spec[0]}_{spec[1]}")
-            netlister.connect(conductors[spec])
-        return conductors[spec]
-
-    for chain in (STACK, MIM_LINK):
-        for lower, upper in zip(chain, chain[1:]):
-            netlister.connect(conductor(lower), conductor(upper))
-    for number in METALS:
-        text = netlister.make_text_layer(layout.layer(number, LABEL), f"label_{number}")
-        netlister.connect(conductor((number, 0)), text)
+    netlister, conductor = connectivity(layout, cell)
     netlister.extract_netlist()
     circuit = netlister.netlist().circuit_by_name(cell.name)
     if circuit is None:

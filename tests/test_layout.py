@@ -309,28 +309,18 @@ layout.write(gds)
 
 
 # CAPACITOR CORE
-# Every MIM unit of a drawn GDS with the nets of its two plates, from KLayout's own connectivity of
-# the metal stack; the gate nets are found by their labels.
+# Every MIM unit of a drawn GDS with the nets of its two plates, from the connectivity that the
+# guard-ring check uses; the gate nets are found by their labels.
 READ_CORE = """
+import sys
 import pya
-STACK = [(8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0),
-         (133, 0), (134, 0)]
+sys.path.insert(0, rules)
+from check_input import connectivity
 layout = pya.Layout()
 layout.read(gds)
 cell = layout.top_cell()
 layout.flatten(cell.cell_index(), -1, True)
-netlister = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, cell, []))
-layers = {}
-def conductor(spec):
-    if spec not in layers:
-        layers[spec] = netlister.make_layer(layout.layer(*spec), f"layer_{spec[0]}")
-        netlister.connect(layers[spec])
-    return layers[spec]
-for chain in (STACK, [(36, 0), (129, 0), (126, 0)]):
-    for lower, upper in zip(chain, chain[1:]):
-        netlister.connect(conductor(lower), conductor(upper))
-for number in (8, 10, 30, 50, 67, 126, 134):
-    netlister.connect(conductor((number, 0)), netlister.make_text_layer(layout.layer(number, 25), f"text_{number}"))
+netlister, conductor = connectivity(layout, cell)
 netlister.extract_netlist()
 dbu = layout.dbu
 wiring = pya.Region()
@@ -360,7 +350,7 @@ def core_sizing(tmp_path, base, units, plate):
 def read_core(tmp_path, gds):
     reader = tmp_path / "core.py"
     reader.write_text(READ_CORE)
-    result = klayout(reader, gds=gds)
+    result = klayout(reader, gds=gds, rules=ROOT / "rules")
     assert result.returncode == 0, result.stderr
     units = []
     for line in result.stdout.splitlines():
