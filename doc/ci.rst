@@ -3,9 +3,55 @@ CI timing
 
 ``.ci/run`` makes a virtual environment, installs the package with its test extra, and runs
 ``make test``. That builds the netlists, the benches and the signoff configurations of every
-block, stage4's layout and its LEF, runs the tests, the guard-ring, latch-up and wide-metal
-checks, the gate-net quality and the hand model's comparison (``make model-check``), runs
-``signoff run`` on stage4 and then on stage16, and prints ``signoff/pending``.
+block, the layouts and LEF of stage4 and stage16, runs the tests, the guard-ring, latch-up and
+wide-metal checks and the gate-net quality on both layouts, the hand model's comparison (``make
+model-check``) and the Verilog-A check, runs ``signoff run`` on stage4 and then on stage16, and
+prints ``signoff/pending``.
+
+Current figures
+---------------
+
+Two runs of ``CI=true bash .ci/run`` on fresh clones of dba8d9f with an empty HOME, one after the
+other on this machine, both ended with exit code 0, stage4 SIGNOFF OPEN on its listed tail fault
+(faults 7 of 8) and stage16 SIGNOFF PASS after extraction. The commit of this note changes no
+other file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores (s)
+     - 2 cores, ``taskset -c 0,1`` (s)
+   * - whole run
+     - 1348
+     - 2725
+   * - install (virtual environment and packages)
+     - 24
+     - 22
+   * - ``make test``, from the build to the pending list
+     - 1324
+     - 2703
+   * - tests (pytest, 874 passed and one expected failure)
+     - 249
+     - 269
+   * - stage4 spec check
+     - 252
+     - 898
+   * - stage4 faults check (8 planted faults)
+     - 537
+     - 542
+   * - stage16 spec check, on its extracted layout
+     - 245
+     - 952
+
+On two cores CI takes 45.4 minutes, inside the 60 minutes with 14.6 minutes to spare, against
+the 48 minutes the plan targets. stage16's spec check on its extracted layout is the step this
+issue added, 952 s on two cores against 204 s on its schematic at c12830a, because its transient
+benches now run on the extracted netlist. The rest of ``make test`` (build, own checks, model and
+Verilog-A checks, DRC, LVS and extraction) took 42 s on two cores.
+
+Earlier runs
+------------
 
 The figures below come from one run of ``CI=true bash .ci/run`` on a fresh clone of 25b7ee2
 with an empty HOME, on two cores of this machine (``taskset -c 0,1``). It ended with exit code
