@@ -269,7 +269,6 @@ class Channel:
         for net, upper in self.under.items():
             if net in spans and upper in spans:
                 above[net].add(upper)
-        spaced = {(net, upper) for net, upper in self.under.items()}
         rank = {}
 
         def depth(net, trail=()):
@@ -285,7 +284,7 @@ class Channel:
         tracks, placed = [], {}
         for net in names:
             low, high = spans[net]
-            first = 1 + max((placed[other] + (self.under_gap if (net, other) in spaced else 0) for other in above[net]),
+            first = 1 + max((placed[other] + (self.under_gap if self.under.get(net) == other else 0) for other in above[net]),
                             default=-1)
             if net in self.order:
                 first = max(first, len(tracks))

@@ -42,7 +42,8 @@ STRAP_VIAS = (-2.0, 0.0, 2.0)    # TopVia2 cuts of a strap on a unit, about the 
 # A strap runs this far past the outer cut of its last unit, so that TopMetal2 encloses the 0.9 um
 # cut by 0.5 um (TV2.d). The kit's deck checks TV2.d only where a TopMetal2 edge crosses the cut,
 # and passed the cuts that an earlier strap left wholly outside TopMetal2.
-STRAP_REACH = 2.0 + 0.45 + 0.5
+CUT_REACH = 0.45 + 0.5
+STRAP_REACH = STRAP_VIAS[-1] + CUT_REACH
 BOTTOM_STRAP = 2.0           # Metal4 bottom plate straps
 TOP_GATE_LANE = 5.6          # least offset of a gate strap from its row's centre, clear of the dummy ties
 BOTTOM_LANE = 8.0            # offset of the in and fb lanes under a row, at most BOTTOM_LANE_INSET inside the unit
@@ -928,11 +929,10 @@ def draw_top_drives(plan):
                 landing = [y_low_row + height for height in LANDING]
                 for y in landing:
                     canvas.centred("TopVia2", x, y, 0.9)
-                canvas.box("TopMetal2", x - strap / 2, min(landing) - STRAP_REACH + 2.0, x + strap / 2, max(ys) + STRAP_REACH - 2.0)
+                canvas.box("TopMetal2", x - strap / 2, min(landing) - CUT_REACH, x + strap / 2, max(ys) + CUT_REACH)
                 continue
             header = headers[way]
-            canvas.box("TopMetal2", x - strap / 2, min(ys + [header]) - STRAP_REACH + 2.0,
-                       x + strap / 2, max(ys + [header]) + STRAP_REACH - 2.0)
+            canvas.box("TopMetal2", x - strap / 2, min(ys + [header]) - CUT_REACH, x + strap / 2, max(ys + [header]) + CUT_REACH)
             reach.setdefault((net, way), []).append(x)
 
     # headers and the ways out

@@ -101,8 +101,8 @@ class Quality:
     fb_to_gn: float          # beside the feedback unit
     gain: float              # with these parasitics and an ideal amplifier
     ideal_gain: float
-    gp_to_bias: float = 0.0  # to the inner nets of gp's own gate-bias element
-    gn_to_bias: float = 0.0  # of gn's, which carry about half of out
+    gp_to_bias: float        # to the inner nets of gp's own gate-bias element
+    gn_to_bias: float        # of gn's, which carry about half of out
 
     @property
     def gate_difference(self):
@@ -147,13 +147,8 @@ def quality(wiring, design):
 
 
 def bias_nets(side):
-    """Inner nets of the gate-bias element of side p or n: those of its devices but the ports, the gates and vfeed."""
-    shared = set(netlist.PORTS) | {"vfeed", _gate("xpair_p"), _gate("xpair_n")}
-    nets = set()
-    for name, _, *terminals in netlist.TRANSISTORS:
-        if name.endswith((f"_{side}", f"_{side}a", f"_{side}b")) and not name.startswith("xpair_"):
-            nets.update(terminals)
-    return sorted(nets - shared)
+    """Inner nets of the gate-bias element of side p or n, which the netlist names for their side."""
+    return sorted({net for _, _, *terminals in netlist.TRANSISTORS for net in terminals if net.endswith(f"_{side}")})
 
 
 def _gate(instance):

@@ -273,3 +273,42 @@ def test_a_sample_without_a_gain_fails(tmp_path):
 ])
 def test_a_draw_takes_a_missed_row_but_not_a_broken_run(code, text, expected):
     assert draw.finished(code, text) is expected
+
+
+# OPERATING POINTS OF THE EXTRACTED STAGE16
+solver = script("count", "runs/stage16/solver/count.py")
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+@pytest.mark.parametrize("log, kind", [
+    ("supply_current = 283.5\n", "newton"),
+    (GMIN + "supply_current = 283.5\n", "dynamic gmin"),
+    (GMIN.replace("Dynamic gmin stepping completed", "Dynamic gmin stepping failed")
+     + "Note: Starting true gmin stepping\nNote: True gmin stepping completed\ngain = 15.8\n", "true gmin"),
+    ("Warning: gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\ngain = 15.8\n",
+     "source"),
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+     "supply_current = 283.5\n", "transient"),
+    ("Warning: Dynamic gmin stepping failed\nsupply_current = 283.5\n", "failed"),
+    ("Error: no such vector gain\n", "failed"),
+    ("", "failed"),
+    (GMIN, "failed"),
+])
+def test_each_run_is_sorted_by_how_its_operating_point_was_found(log, kind):
+    assert solver.kind_of(log) == kind
+
+
+# CAPACITORS LEFT OUT OF AN EXTRACTION
+remove = script("remove", "runs/stage16/gate_tracks/remove.py")
+
+
+def test_a_capacitor_is_known_by_the_nets_of_its_nodes():
+    assert remove.nets_of("Cw152 gn__label1xt10 buf_n__w_37876_8168t0 2.5e-16") == {"gn", "buf_n"}
+    assert remove.nets_of("C7 gp vss 1f") == {"gp", "vss"}
+
+
+def test_a_left_out_run_that_prints_no_gain_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("no gain here\n.control\necho nothing\n.endc\n.end\n")
+    (tmp_path / "cells.spice").write_text("C1 gp vss 1f\n")
+    with pytest.raises(SystemExit, match="none: the run printed no gain"):
+        remove.main(tmp_path)

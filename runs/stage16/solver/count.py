@@ -1,9 +1,9 @@
 """How ngspice reached the operating point in every mismatch sample of the op and ac benches.
 
 Runs signoff sim with 40 samples at each corner, on the extracted netlist unless --schematic is
-given, and sorts each run by its log: dynamic gmin stepping, true gmin stepping, source stepping,
-the transient fallback, or failed, where Newton alone did not (no figures, or an ngspice error). Prints a table and the runs
-that took more than gmin stepping.
+given, and sorts each run by its log: Newton alone, dynamic gmin stepping, true gmin stepping,
+source stepping, the transient fallback, or failed (no figure printed, an ngspice error, or a
+stepping that never completed). Prints a table and the runs that took more than gmin stepping.
 
 Usage: python runs/stage16/solver/count.py [--schematic] [--block stage16] > OUT.txt
 """
@@ -23,7 +23,7 @@ KINDS = ("newton", "dynamic gmin", "true gmin", "source", "transient", "failed")
 def kind_of(log):
     if not log or re.search(r"^\s*Error", log, re.M) or "supply_current" not in log and "gain =" not in log:
         return "failed"
-    if "Transient op" in log or "optran" in log.lower() and "finished" in log.lower():
+    if "Transient op" in log:
         return "transient"
     if "Source stepping completed" in log or "source stepping completed" in log:
         return "source"
