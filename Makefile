@@ -138,11 +138,13 @@ BENCH ?= ac
 CORNER ?= tt
 NETLIST ?= schematic
 SAMPLES ?= 0
+# A chain's benches take the gain setting, as AT=sel=4.
+AT ?=
 sim: build
 	$(if $(filter schematic extracted,$(NETLIST)),,$(error NETLIST must be schematic or extracted, not $(NETLIST)))
 	$(if $(filter $(BLOCK),$(BLOCKS)),,$(error BLOCK must be one of $(BLOCKS), not $(BLOCK)))
 	signoff sim signoff/$(BLOCK).toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES) \
-		$(if $(filter schematic,$(NETLIST)),--schematic)
+		$(if $(filter schematic,$(NETLIST)),--schematic) $(if $(AT),--at $(AT))
 
 # RECORDS OF THE SIGN-OFF RUNS
 # record runs signoff on one block in a clone of HEAD and commits nothing; corners formats the

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crisp import benches, blocks, compare, config, datasheet, fits, margins, netlist, optimise, parasitics, records, simulate, sizing, symbol, veriloga
+from crisp import benches, blocks, chain, chain_benches, compare, config, datasheet, fits, margins, netlist, optimise, parasitics, records, simulate, sizing, symbol, veriloga
 
 
 def main(argv=None):
@@ -143,6 +143,8 @@ def main(argv=None):
                              args.csv or f"runs/optimise/{block}.csv", args.build or f"build/optimise/{block}",
                              args.best, args.start, args.trials, args.corners, args.workers, args.stop_at_feasible)
 
+    if chain.is_chain(args.design):
+        return _chain_main(args)
     try:
         design = sizing.load(args.design)
     except sizing.SizingError as error:
@@ -179,6 +181,44 @@ def main(argv=None):
     else:
         print(f"{args.design}: {design.block} on {design.kit}, {len(design.devices)} devices, "
               f"{design.capacitor.units} units of {design.capacitor.unit_pf:.3f} pF")
+    return 0
+
+
+def _chain_main(args):
+    """netlist, benches, symbol, config and check of a chain's sizing; nothing else takes one."""
+    try:
+        design = chain.load(args.design)
+    except chain.ChainError as error:
+        print(f"crisp: {error}", file=sys.stderr)
+        return 2
+    if args.command == "netlist":
+        path = chain.write(design, args.out or Path("netlist") / f"{design.block}.spice")
+        print(f"wrote {path}")
+    elif args.command == "benches":
+        for path in chain_benches.write(design, args.out or Path("benches") / design.block):
+            print(f"wrote {path}")
+    elif args.command == "symbol":
+        path = symbol.write(design, args.out or Path("xschem") / f"{design.block}.sym", chain.PORTS, chain.PORTS)
+        print(f"wrote {path}")
+    elif args.command == "config":
+        try:
+            block = blocks.find(design.block, args.blocks)
+            if block.layout:
+                raise config.ConfigError(f"{args.blocks}: [{design.block}] is marked laid out, and a chain has no "
+                                         f"layout yet")
+            path = config.write_chain(design, args.out or Path("signoff") / f"{design.block}.toml",
+                                      args.limits or f"signoff/{design.block}.limits.toml", block.includes,
+                                      args.design)
+        except (blocks.BlockError, config.ConfigError) as error:
+            print(f"crisp: {error}", file=sys.stderr)
+            return 2
+        print(f"wrote {path}")
+    elif args.command == "check":
+        print(f"{args.design}: {design.block} on {design.kit}, {chain.STAGES} cells of {design.stage.block}, "
+              f"{len(design.devices)} device roles of its own")
+    else:
+        print(f"crisp {args.command}: {args.design} is a chain; this command takes a stage's sizing", file=sys.stderr)
+        return 2
     return 0
 
 

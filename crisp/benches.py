@@ -34,6 +34,23 @@ CONTROL = (
     "optran 1 1 1 1m 2 0",
 )
 
+# SOLVER OPTIONS
+# Every deck of a stage, and of a chain of stages, takes these.
+SOLVER = (
+    "* The gate nodes sit behind pseudo-resistors of many gigaohms. The default gmin of",
+    "* 1e-12 S is as large as their conductance at the cold corners and stalls the",
+    "* operating point there, so gmin is cut and the iteration count raised.",
+    "* A 1e14 ohm shunt on every node lets gmin stepping converge in more mismatch",
+    "* samples. It draws about 6 fA from each gate and enlarges the gate drops by 0.6 mV",
+    "* to 1.2 mV at ff_hot over 40 mismatch samples, and the offset by under 0.5 mV.",
+    "* Magic numbers the nodes of an extraction differently from run to run, and with some",
+    "* orders the default pivoting left the operating point at NaN in a few mismatch",
+    "* samples at ss_cold. The matrix holds the 18 S of the MIM model's plate resistors",
+    "* beside the picosiemens of the gate nodes, and a pivot must now be at least 1e-2 of",
+    "* its column rather than 1e-3 (runs/solver/).",
+    ".option gmin=1e-15 itl1=1000 rshunt=1e14 pivrel=1e-2",
+)
+
 # GATE DROPS
 GATE_DROPS = (
     "let gp_drop = (v(xdut.gp) - v(vref)) * 1e3",
@@ -66,18 +83,7 @@ def _fixture(sizing, generator, title, input_source, supply="{vdd}", feedback="o
         f"xdut vdd 0 in out {feedback} vref ibias {block}",
         f"cload out 0 {LOAD_PF}p",
         "",
-        "* The gate nodes sit behind pseudo-resistors of many gigaohms. The default gmin of",
-        "* 1e-12 S is as large as their conductance at the cold corners and stalls the",
-        "* operating point there, so gmin is cut and the iteration count raised.",
-        "* A 1e14 ohm shunt on every node lets gmin stepping converge in more mismatch",
-        "* samples. It draws about 6 fA from each gate and enlarges the gate drops by 0.6 mV",
-        "* to 1.2 mV at ff_hot over 40 mismatch samples, and the offset by under 0.5 mV.",
-        "* Magic numbers the nodes of an extraction differently from run to run, and with some",
-        "* orders the default pivoting left the operating point at NaN in a few mismatch",
-        "* samples at ss_cold. The matrix holds the 18 S of the MIM model's plate resistors",
-        "* beside the picosiemens of the gate nodes, and a pivot must now be at least 1e-2 of",
-        "* its column rather than 1e-3 (runs/solver/).",
-        ".option gmin=1e-15 itl1=1000 rshunt=1e14 pivrel=1e-2",
+        *SOLVER,
     ]
 
 

@@ -63,9 +63,10 @@ def header(corner="tt", vdd=1.2, seed=None):
 
 
 def trouble(log):
-    """The first line of an ngspice LOG that voids its run, or None."""
+    """The first line of an ngspice LOG that voids its run, or None. A printed figure is not
+    trouble, though its name hold one of the words (gain_error)."""
     for line in log.splitlines():
-        if TROUBLE.search(line):
+        if TROUBLE.search(line) and not FIGURE.match(line):
             return line.strip()
     return None
 

@@ -533,3 +533,12 @@ def test_a_run_without_fallback_is_kept():
                                   "Warning: no convergence in op"])
 def test_other_trouble_voids_its_run(line):
     assert simulate.trouble("offset = 1.5\n" + line + "\n") == line
+
+
+@pytest.mark.parametrize("log, first", [
+    ("gain_error = -0.5\ngain = 3.98\n", None),
+    ("gain_error = -0.5\nError: no such vector gain\n", "Error: no such vector gain"),
+    ("gain_error = nan\n", "gain_error = nan"),
+])
+def test_a_figure_whose_name_holds_error_is_no_trouble(log, first):
+    assert simulate.trouble(log) == first

@@ -19,7 +19,8 @@ def table(tmp_path, text):
 # THE COMMITTED TABLE
 def test_both_stages_are_laid_out_and_stage4_has_its_faults():
     table = blocks.load(ROOT / "blocks.toml")
-    assert list(table) == ["stage4", "stage16"]
+    assert list(table) == ["stage4", "stage16", "pga"]
+    assert table["pga"] == blocks.Block("pga", False, ())
     assert table["stage4"] == blocks.Block("stage4", True, ("signoff/stage4.faults.toml",))
     assert table["stage16"] == blocks.Block("stage16", True, (), 2)
 
@@ -75,7 +76,7 @@ def listed(*words, cwd=ROOT):
 
 
 def test_the_command_lists_blocks_laid_out_blocks_and_includes():
-    assert listed("names").stdout == "stage4 stage16\n"
+    assert listed("names").stdout == "stage4 stage16 pga\n"
     assert listed("laid-out").stdout == "stage4 stage16\n"
     assert listed("includes", "stage4").stdout == "signoff/stage4.faults.toml\n"
     assert listed("includes", "stage16").stdout == "\n"

@@ -93,7 +93,7 @@ def clean_copy(tmp_path_factory):
 
 def test_the_readme_gives_the_emit_commands_of_every_block():
     lines = readme_emit_commands()
-    for block in ("stage4", "stage16"):
+    for block in ("stage4", "stage16", "pga"):
         for command in ("netlist", "benches", "symbol", "config"):
             assert f"python -m crisp {command} designs/{block}.toml" in lines
     assert "make update" in lines

@@ -33,6 +33,10 @@ python -m crisp netlist designs/stage16.toml
 python -m crisp benches designs/stage16.toml
 python -m crisp symbol designs/stage16.toml
 python -m crisp config designs/stage16.toml
+python -m crisp netlist designs/pga.toml         # the chain: the stage's subcircuit and the chain's
+python -m crisp benches designs/pga.toml
+python -m crisp symbol designs/pga.toml
+python -m crisp config designs/pga.toml
 make update                                      # all of these from build/, with the LEF of each laid-out block
 ```
 
@@ -43,6 +47,7 @@ Run them with the venv's Python (`.venv/bin/python -m crisp ...`) or with the ve
 ```
 make sim BLOCK=stage4 BENCH=ac CORNER=tt                      # on the schematic
 make sim BLOCK=stage4 BENCH=ac CORNER=ff_hot NETLIST=extracted  # on the extracted layout
+make sim BLOCK=pga BENCH=ac CORNER=tt AT=sel=4                  # the chain at a gain of 256
 ```
 
 This runs `signoff sim` on one bench at one corner, without mismatch samples unless `SAMPLES=N` is given. It prints every figure that the deck prints and, for each row of the specification that the bench feeds, the figure with its unit and limit. The decks under `benches/` cannot run in ngspice alone, because signoff supplies the corner's model library, the temperature and `{vdd}`. `doc/benches.rst` lists every figure of every bench with its unit.
