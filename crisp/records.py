@@ -24,7 +24,7 @@ VERDICT = re.compile(r"^SIGNOFF (PASS|OPEN|FAIL|PARTIAL|ERROR)\b")
 NETLISTS = {"layout": "extracted netlist", "schematic": "schematic"}
 
 # Decimals of each unit in the tables. A unit not listed stops the script.
-DECIMALS = {"nA": 1, "V/V": 3, "kHz": 2, "deg": 1, "%": 3, "mV": 3, "uV": 1, "dB": 1, "um2": 0}
+DECIMALS = {"nA": 1, "V/V": 3, "kHz": 2, "deg": 1, "%": 3, "mV": 3, "uV": 1, "dB": 1, "um2": 0, "us": 0}
 
 
 class RecordError(ValueError):
@@ -273,23 +273,39 @@ def worst_efficiency(found):
 
 # KEEPING A RUN
 ECHO = re.compile(r"^(\w+) = (\S+)$")
+# A run at one value of a row's at = {...}, such as tt_sel_1, and not a mismatch sample.
+AT_RUN = re.compile(r"^(?!.*sample)([a-z][a-z0-9]*)_(-?\d+(?:\.\d+)?)$")
+
+
+def _runs(bench, corner):
+    """(label, run folder) of BENCH's runs at CORNER: the plain one as BENCH, and one for each
+    parameter value as 'BENCH NAME=VALUE', in the order of the value."""
+    runs = [(bench.name, bench / corner)] if (bench / corner).is_dir() else []
+    at = []
+    for folder in bench.glob(f"{corner}_*"):
+        match = AT_RUN.match(folder.name[len(corner) + 1:])
+        if match and folder.is_dir():
+            at.append((match.group(1), float(match.group(2)), f"{bench.name} {match.group(1)}={match.group(2)}", folder))
+    return runs + [(label, folder) for _, _, label, folder in sorted(at)]
 
 
 def bench_figures(spec_folder):
     """[(bench, corner, figure, value)] of every figure that the decks printed at the corners,
-    without the mismatch samples, from signoff's run logs under SPEC_FOLDER."""
+    without the mismatch samples, from signoff's run logs under SPEC_FOLDER. A bench run at each
+    value of a parameter is named with it (ac sel=4)."""
     spec_folder = Path(spec_folder)
     figures = []
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
         for corner in CORNERS:
-            log = bench / corner / "run.log"
-            if not log.is_file():
-                continue
-            for number, line in enumerate(_read(log).splitlines(), 1):
-                match = ECHO.match(line)
-                if match:
-                    value = _number(match.group(2), f"{log}:{number}")
-                    figures.append((bench.name, corner, match.group(1), value))
+            for label, folder in _runs(bench, corner):
+                log = folder / "run.log"
+                if not log.is_file():
+                    continue
+                for number, line in enumerate(_read(log).splitlines(), 1):
+                    match = ECHO.match(line)
+                    if match:
+                        value = _number(match.group(2), f"{log}:{number}")
+                        figures.append((label, corner, match.group(1), value))
     if not figures:
         raise RecordError(f"{spec_folder}: no bench printed a figure")
     return figures

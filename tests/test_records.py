@@ -228,6 +228,17 @@ def test_a_bad_build_is_not_kept(build, tmp_path, name, old, new, words):
     assert not (tmp_path / "kept").exists()
 
 
+def test_runs_at_each_setting_are_kept_under_their_setting_in_its_order(build, tmp_path):
+    for corner, text in (("tt_sel_4", "gain_error = -1.5\n"), ("tt_sel_1", "gain_error = -0.2\n"),
+                         ("tt_sel_4_sample_3", "gain_error = 9\n"), ("tt_sample_2", "gain_error = 8\n")):
+        (build / "spec" / "ac" / corner).mkdir(parents=True)
+        (build / "spec" / "ac" / corner / "run.log").write_text(text)
+    records.keep(build, tmp_path / "kept")
+    rows = (tmp_path / "kept" / "figures.csv").read_text().splitlines()
+    assert [row for row in rows if row.startswith("ac")] == ["ac sel=1,tt,gain_error,-0.2", "ac sel=4,tt,gain_error,-1.5"]
+    assert records.read_figures(tmp_path / "kept" / "figures.csv")[("ac sel=4", "tt", "gain_error")] == -1.5
+
+
 def test_a_build_without_figures_or_a_report_is_not_kept(build, tmp_path):
     shutil.rmtree(build / "spec" / "op")
     shutil.rmtree(build / "spec" / "loop")
