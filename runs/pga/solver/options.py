@@ -2,7 +2,10 @@
 option variants: how many samples each variant leaves unsolved. A study of the solver options;
 signoff's own draw is counted apart (count.py).
 
-    .venv/bin/python runs/pga/solver/options.py --corner tt --sel 2 --seeds 24 > results_tt.txt
+    .venv/bin/python runs/pga/solver/options.py --corner tt --sel 2 --seeds 12 > runs/pga/solver/options.txt
+
+A run that leaves a figure but warned of a failed stepping on its way, as one rescued by the
+transient fallback does, is counted as solved here, because signoff keeps it.
 """
 
 import argparse
@@ -18,15 +21,9 @@ FALLBACK = "optran 1 1 1 1m 2 0"
 VARIANTS = {
     "bench": (BASE, FALLBACK),
     "pivrel_1e-3": (BASE.replace("pivrel=1e-2", "pivrel=1e-3"), FALLBACK),
-    "transient_only": (BASE, "optran 0 0 0 1m 2 0"),
-    "transient_10u": (BASE, "optran 1 1 1 10u 2 0"),
+    "klu": (BASE + "\n.option klu", FALLBACK),
     "gminsteps_100": (BASE + "\n.option gminsteps=100", FALLBACK),
-    "klu": (BASE + "\n.option klu", "optran 1 1 1 1m 0 0"),
-    "no_fallback": (BASE, "optran 1 1 1 1m 0 0"),
-    "transient_1u": (BASE, "optran 1 1 1 1u 2 0"),
-    "transient_100n": (BASE, "optran 1 1 1 100n 2 0"),
-    "transient_1u_0.2s": (BASE, "optran 1 1 1 1u 0.2 0"),
-    "transient_10u_nosrc": (BASE, "optran 1 1 0 10u 2 0"),
+    "transient_10u": (BASE, "optran 1 1 1 10u 2 0"),
 }
 
 
@@ -38,7 +35,14 @@ def one(deck, variant, corner, seed, build):
         figures = simulate.run(text, folder, corner, cells=[ROOT / "build/netlist/pga.spice"], seed=seed,
                                expect=["offset"])
         return variant, seed, figures["offset"]
-    except simulate.SimulationError as error:
+    except simulate.SimulationError:
+        log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
+        for line in log.splitlines():
+            if line.startswith("offset = "):
+                try:
+                    return variant, seed, float(line.split("=")[1])
+                except ValueError:
+                    break
         return variant, seed, None
 
 
@@ -68,6 +72,13 @@ def main():
         rows = sorted(results[variant])
         failed = [seed for seed, offset in rows if offset is None]
         print(f"{variant}: {len(failed)} of {len(rows)} unsolved {failed}")
+    print("offset (mV) of each seed")
+    seeds = sorted({seed for rows in results.values() for seed, _ in rows})
+    print("variant         " + " ".join(f"{seed:>8}" for seed in seeds))
+    for variant in args.variants:
+        found = dict(results[variant])
+        print(f"{variant:<15} " + " ".join(f"{found[seed]:>8.2f}" if found[seed] is not None else f"{'-':>8}"
+                                          for seed in seeds))
     return 0
 
 
