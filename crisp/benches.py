@@ -192,12 +192,10 @@ def tran_deck(sizing, generator):
     return _deck(lines)
 
 
-def noise_deck(sizing, generator):
+def noise_control():
+    """The control lines of a noise bench, after CONTROL."""
     low, high = NOISE_BAND_HZ
-    lines = _fixture(sizing, generator, "input-referred noise", f"dc {VREF} ac 1")
-    lines += [
-        "",
-        *CONTROL,
+    return [
         f"noise v(out) vin dec 20 {low:g} {high:g}",
         "setplot noise2",
         "let input_noise = inoise_total * 1e6",
@@ -206,15 +204,11 @@ def noise_deck(sizing, generator):
         ".endc",
         ".end",
     ]
-    return _deck(lines)
 
 
-def psrr_deck(sizing, generator):
-    lines = _fixture(sizing, generator, "supply rejection", f"dc {VREF} ac 1",
-                     supply="dc {vdd} ac 0")
-    lines += [
-        "",
-        *CONTROL,
+def psrr_control():
+    """The control lines of a supply rejection bench, after CONTROL."""
+    return [
         f"ac lin 1 {PSRR_HZ:g} {PSRR_HZ:g}",
         "let signal_gain = vm(out)",
         *_echo("signal_gain"),
@@ -228,7 +222,17 @@ def psrr_deck(sizing, generator):
         ".endc",
         ".end",
     ]
-    return _deck(lines)
+
+
+def noise_deck(sizing, generator):
+    lines = _fixture(sizing, generator, "input-referred noise", f"dc {VREF} ac 1")
+    return _deck(lines + ["", *CONTROL, *noise_control()])
+
+
+def psrr_deck(sizing, generator):
+    lines = _fixture(sizing, generator, "supply rejection", f"dc {VREF} ac 1",
+                     supply="dc {vdd} ac 0")
+    return _deck(lines + ["", *CONTROL, *psrr_control()])
 
 
 def gate_bias_deck(sizing, generator):

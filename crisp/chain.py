@@ -82,16 +82,10 @@ def parse(text, source="<text>", root="."):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ChainError(f"{source}: not TOML ({error})") from None
-    block = data.get("block")
-    if block is None or block == "":
-        raise ChainError("block: missing")
-    if not isinstance(block, str) or not blocks.NAME.fullmatch(block):
-        raise ChainError(f"block: {block!r} is not a plain name (a letter, then letters, digits and underscores)")
-    kit = data.get("kit")
-    if kit is None:
-        raise ChainError("kit: missing")
-    if kit not in sizing.KITS:
-        raise ChainError(f"kit: unknown kit {kit!r}; the known kits are {', '.join(sorted(sizing.KITS))}")
+    try:
+        block, kit = sizing.block_and_kit(data)
+    except sizing.SizingError as error:
+        raise ChainError(str(error)) from None
 
     name = data.get("stage")
     if not isinstance(name, str) or not name:

@@ -7,8 +7,8 @@ options are the stage's (crisp.benches).
 
 from pathlib import Path
 
-from crisp import chain as chains
-from crisp.benches import CONTROL, FIGURE_HZ, LOAD_PF, NOISE_BAND_HZ, OUTPUT_VPP, PSRR_HZ, SOLVER, VREF, _deck, _echo
+from crisp.benches import (CONTROL, FIGURE_HZ, LOAD_PF, OUTPUT_VPP, SOLVER, VREF, _deck, _echo, noise_control,
+                            psrr_control)
 
 STAGE_GAIN = 4
 
@@ -207,41 +207,13 @@ def switch_deck(chain, generator):
 
 
 def noise_deck(chain, generator):
-    low, high = NOISE_BAND_HZ
     lines = _fixture(chain, generator, "input-referred noise", f"dc {VREF} ac 1")
-    lines += [
-        "",
-        *CONTROL,
-        f"noise v(out) vin dec 20 {low:g} {high:g}",
-        "setplot noise2",
-        "let input_noise = inoise_total * 1e6",
-        "let output_noise = onoise_total * 1e6",
-        *_echo("input_noise", "output_noise"),
-        ".endc",
-        ".end",
-    ]
-    return _deck(lines)
+    return _deck(lines + ["", *CONTROL, *noise_control()])
 
 
 def psrr_deck(chain, generator):
     lines = _fixture(chain, generator, "supply rejection", f"dc {VREF} ac 1", supply="dc {vdd} ac 0")
-    lines += [
-        "",
-        *CONTROL,
-        f"ac lin 1 {PSRR_HZ:g} {PSRR_HZ:g}",
-        "let signal_gain = vm(out)",
-        *_echo("signal_gain"),
-        'set signal_gain = "$&signal_gain"',
-        "alter vin ac = 0",
-        "alter vdd ac = 1",
-        f"ac lin 1 {PSRR_HZ:g} {PSRR_HZ:g}",
-        "let supply_gain = vm(out)",
-        "let psrr = 20 * log10($signal_gain / supply_gain)",
-        *_echo("supply_gain", "psrr"),
-        ".endc",
-        ".end",
-    ]
-    return _deck(lines)
+    return _deck(lines + ["", *CONTROL, *psrr_control()])
 
 
 DECKS = {

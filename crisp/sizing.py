@@ -174,12 +174,8 @@ def _reference(table):
     return value
 
 
-def parse(text, source="<text>"):
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{source}: not TOML ({error})") from None
-
+def block_and_kit(data):
+    """The block's name and its kit from the sizing DATA, each held to what the tool takes."""
     block = data.get("block")
     if block is None or block == "":
         raise SizingError("block: missing")
@@ -190,7 +186,16 @@ def parse(text, source="<text>"):
         raise SizingError("kit: missing")
     if kit not in KITS:
         raise SizingError(f"kit: unknown kit {kit!r}; the known kits are {', '.join(sorted(KITS))}")
+    return block, kit
 
+
+def parse(text, source="<text>"):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{source}: not TOML ({error})") from None
+
+    block, kit = block_and_kit(data)
     capacitor = _capacitor(data.get("capacitor"))
     reference_na = _reference(data.get("bias"))
     tables = data.get("device")

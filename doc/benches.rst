@@ -1,8 +1,8 @@
 Benches
 =======
 
-Every block has seven decks under ``benches/BLOCK/``, emitted by ``python -m crisp benches``
-from its sizing. Each is a plain ngspice deck that places the block as ``xdut``, ties ``fb`` to
+Every stage block has seven decks under ``benches/BLOCK/``, emitted by ``python -m crisp benches``
+from its sizing. The chain ``pga`` has six of its own, listed at the end. Each is a plain ngspice deck that places the block as ``xdut``, ties ``fb`` to
 ``out`` in the instance line (the loop bench puts its probe between them), feeds ``ibias`` with
 the sizing's reference current from ``vdd`` and holds ``vref`` at 0.6 V. The load is 1 pF.
 
@@ -156,3 +156,55 @@ are in hertz or in the deck's own vector units.
    * - ``psrr``
      - dB
      - their ratio
+
+The chain's decks
+-----------------
+
+``benches/pga/`` holds op, ac, tran, switch, noise and psrr. Each places the chain as ``xdut``
+with the stage's supply, references, load and solver options, and every deck but switch takes
+the gain setting ``sel`` from signoff (``make sim BLOCK=pga BENCH=ac CORNER=tt AT=sel=4``) and
+drives ``sel0`` and ``sel1`` from it.
+
+.. list-table:: The chain's figures
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Unit
+     - Meaning
+   * - op
+     - ``supply_current``
+     - nA
+     - current from ``vdd``, plus any current drawn out of ``vref``, ``sel0`` and ``sel1``
+   * - op
+     - ``vdd_current``, ``vref_current``, ``sel0_current``, ``sel1_current``
+     - nA
+     - each source's current, positive when drawn from it
+   * - op
+     - ``offset``
+     - mV
+     - ``out`` against ``vref``
+   * - ac
+     - ``gain``, ``gain_error``
+     - V/V, %
+     - gain at 200 Hz, and its error against 4 to the power ``sel``
+   * - ac
+     - ``bandwidth``
+     - kHz
+     - upper -3 dB frequency from ``in`` to ``out``
+   * - tran
+     - ``small_signal_gain``, ``input_amplitude``, ``output_vpp``, ``thd``
+     - V/V, mV, V, %
+     - drive for 0.7 Vpp at ``out``; THD over the last of 20 periods
+   * - switch
+     - ``settling_A_B``, ``settling``
+     - us
+     - settling after the change from setting A to B, and the worst of the six changes
+   * - noise
+     - ``input_noise``, ``output_noise``
+     - uVrms
+     - 1 Hz to 10 kHz
+   * - psrr
+     - ``signal_gain``, ``supply_gain``, ``psrr``
+     - V/V, V/V, dB
+     - at 1 kHz

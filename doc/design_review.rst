@@ -524,3 +524,72 @@ Found in laying out stage16
      - Not mended. The row is met as specified. The tail is listed in the stage16 note for a
        sizing study, and its cause is not traced.
      - ``runs/stage16/draw/seed30.txt``.
+
+Found in building pga on its schematic
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The short transient (20 periods) against the same bench run for 240 periods, at ss_cold
+       and ff_hot and settings 1 and 4. At setting 4 they differ by 0.0148% (ss_cold) and
+       0.0016% (ff_hot), within the 0.02% asked. At setting 1 neither length gives a figure.
+     - The short run is kept. The THD row stands unmeasured at settings 1 and 2 in
+       ``signoff/pending``.
+     - ``runs/pga/thd_length/results.txt``; the THD row of the chain's sign-off run in CI.
+   * - 2
+     - The gain error at 256, line by line: the four stages' loop-gain error is 0.87% to 1.37%
+       nominal against the 1.0% budget, each stage 0.19% to 0.35% low against 0.25%; the
+       gate-bias loss reaches 0.49% in one stage of a mismatch sample at ff_cold, and the chain
+       -2.17% there (seed 2022 of our own draw); the multiplexer 0.002%; coupling is zero on the
+       schematic.
+     - Not mended here. The chain's stage is to be sized for the chain, with more loop gain at
+       200 Hz and a gate-bias corner that stays low over mismatch.
+     - ``runs/pga/budget/gain_budget.txt``; the row ``pga:spec:gain_error_mismatch`` in
+       ``signoff/pending``.
+   * - 3
+     - The multiplexer's on resistance and leakage. The first sizing, thin-oxide switches of
+       1 um and 2 um by 0.5 um and a thin decoder, leaked 8.9 nA through an off switch at
+       ff_hot with 0.6 V across it, and the decoder drew 55 nA there. In that sizing's sign-off
+       run, the change from setting 3 to 4 took 374 us at ff_hot, and 320 us to 430 us in three
+       mismatch samples of our own.
+     - The switch's nMOS and the whole decoder are thick-oxide: off leakage 5.5 pA (0.6 V to
+       0 V) and 42.5 pA (to 1.2 V) at ff_hot, 0.06 pA at ss_cold; on resistance 35 kohm to
+       570 kohm (ss_cold, mid-rail) against 1 Mohm; decoder 0.06 nA at ff_hot. The same
+       change now settles in 16 us at most.
+     - ``runs/pga/budget/mux.txt`` and ``currents.txt``; ``runs/pga/switch_check/``; the
+       switch and supply rows of the chain's sign-off run in CI.
+   * - 4
+     - The later stages' clipped outputs reaching ``out`` through the off switches at setting 1.
+       On the schematic an off switch couples under 0.1 aF side to side and leaks at most
+       42.5 pA from a clipped stage, so three of them inject 0.13 nA into ``out``. The effect on
+       THD was not measured, because the tran bench stops at setting 1.
+     - None yet. The 0.2 fF of the plan is a layout quantity, for the extraction.
+     - The THD row at setting 1, unmeasured and in ``signoff/pending``.
+   * - 5
+     - What the overload does to the stages' gate nodes. A 100 mV burst at 256 drives the
+       ``gp`` nodes of stages 3 and 4 from the supply to 18 mV below ground at ff_hot, their
+       pseudo-resistors' junctions conduct, and ``out`` takes 55 ms to 105 ms to return within
+       10 mV, stage 4's gates 57 ms to 139 ms, after an overshoot of up to 86 mV.
+     - Characterised only, outside CI; no row judges recovery.
+     - ``runs/pga/overload/``.
+   * - 6
+     - 61 of signoff's 240 op samples and 17 of its 80 ac samples find no operating point. With
+       four stage4 cells in one matrix, the top plates on the gate nodes leave each gate's pivot
+       at the level of round-off. Bench options did not cure it in samples of our own; the
+       bottom plates on the gates, as in stage16, solved every sample tried.
+     - Not mended in this chain, whose cells are stage4's. Both mismatch rows stand
+       unmeasured in ``signoff/pending``.
+     - ``runs/pga/solver/count.txt`` and ``options.txt``.
+   * - 7
+     - ``crisp.simulate`` voided any run whose log held the word "error", and the ac bench
+       prints ``gain_error``.
+     - A printed figure is not trouble, whatever its name.
+     - ``tests/test_benches.py`` (a figure named with the word, an error line after it, and a
+       figure of nan).

@@ -179,7 +179,7 @@ def test_the_command_fails_on_a_bad_record_and_writes_nothing(record, tmp_path):
 
 
 # THE COMMITTED TABLES
-@pytest.mark.parametrize("block", ["stage4", "stage16"])
+@pytest.mark.parametrize("block", ["stage4", "stage16", "pga"])
 def test_each_blocks_corner_tables_are_generated_from_its_record(block):
     folder = f"runs/{block}/signoff/"
     text = records.tables(records.read(ROOT / folder), folder)

@@ -50,7 +50,10 @@ def main():
         results = {key: (figures, seconds) for key, figures, seconds in pool.map(one, jobs)}
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    print(f"# pga tran bench, schematic, no mismatch, at {commit}: python runs/pga/thd_length/run.py")
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "crisp", "designs", "blocks.toml", "benches"],
+                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    print(f"# pga tran bench, schematic, no mismatch, at {commit}" + (" with uncommitted changes" if changed else "")
+          + ": python runs/pga/thd_length/run.py")
     print(f"# the bench's length is {chain_benches.TRAN_PERIODS} periods; tight is that length with reltol=1e-4")
     print("corner   sel  periods  input_mV  output_Vpp   thd_%   seconds")
     worst = 0.0

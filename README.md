@@ -1,6 +1,6 @@
 # CRISP
 
-CRISP (Capacitive-Ratio Integrated Sizing Program) sizes nanowatt subthreshold amplifiers on IHP SG13G2 and emits what a chip team needs to sign one off: the netlist, the testbenches and the layout. Its first block is `stage4`, a gain-of-4 capacitive-feedback folded-cascode stage for a 1.2 V supply; the second is `stage16`, the same topology at a gain of 16. Both are laid out. stage16 is signed off, and stage4 is open only on a planted fault that `signoff/pending` lists.
+CRISP (Capacitive-Ratio Integrated Sizing Program) sizes nanowatt subthreshold amplifiers on IHP SG13G2 and emits what a chip team needs to sign one off: the netlist, the testbenches and the layout. Its first block is `stage4`, a gain-of-4 capacitive-feedback folded-cascode stage for a 1.2 V supply; the second is `stage16`, the same topology at a gain of 16. Both are laid out. stage16 is signed off, and stage4 is open only on a planted fault that `signoff/pending` lists. The third, `pga`, chains four stage4 cells with a 4:1 multiplexer for gains of 4, 16, 64 and 256. It has no layout yet and is judged on its schematic. Every row of the chain stands in `signoff/pending`, with its figure on the schematic or the reason it has none, so `signoff run signoff/pga.toml` ends SIGNOFF OPEN.
 
 ## Setting up and running
 
@@ -50,7 +50,7 @@ make sim BLOCK=stage4 BENCH=ac CORNER=ff_hot NETLIST=extracted  # on the extract
 make sim BLOCK=pga BENCH=ac CORNER=tt AT=sel=4                  # the chain at a gain of 256
 ```
 
-This runs `signoff sim` on one bench at one corner, without mismatch samples unless `SAMPLES=N` is given. It prints every figure that the deck prints and, for each row of the specification that the bench feeds, the figure with its unit and limit. The decks under `benches/` cannot run in ngspice alone, because signoff supplies the corner's model library, the temperature and `{vdd}`. `doc/benches.rst` lists every figure of every bench with its unit.
+This runs `signoff sim` on one bench at one corner, without mismatch samples unless `SAMPLES=N` is given, and for the chain at the gain setting of `AT`. It prints every figure that the deck prints and, for each row of the specification that the bench feeds, the figure with its unit and limit. The decks under `benches/` cannot run in ngspice alone, because signoff supplies the corner's model library, the temperature and `{vdd}`. `doc/benches.rst` lists every figure of every bench with its unit.
 
 ## Layout of the repository
 
@@ -65,7 +65,7 @@ This runs `signoff sim` on one bench at one corner, without mismatch samples unl
 | `xschem/` | each block's symbol, emitted by `python -m crisp symbol` and committed, and stage4's ac testbench schematic, which places the symbol |
 | `rules/` | own layout checks in KLayout Python (`make guard-ring`, `make latchup`, `make wide-metal`), which read their GDS through `rules/check_input.py` |
 | `signoff/` | configurations, emitted by `python -m crisp config` and committed; the locked limits; stage4's planted faults, which its configuration includes; `pending` |
-| `doc/` | design notes and datasheets: stage4, its layout, its gate-bias study, stage16 and its layout, the benches, the hand model, the optimiser, the design review table, CI timing |
+| `doc/` | design notes and datasheets: stage4, its layout, its gate-bias study, stage16 and its layout, the pga chain, the benches, the hand model, the optimiser, the design review table, CI timing |
 | `runs/` | small records of runs outside CI, each with the script that made it: the sign-off runs of each block, the gate-bias study, mismatch draws, the crossing study, the review probes, the bench mutation study, the hand model's comparison, the optimiser's studies (`make optimise`) |
 | `tests/` | tests, with `tests/cases/` for inputs written here and `tests/faults/` for the planted faults |
 
