@@ -16,9 +16,14 @@ STAGE_GAIN = 4
 # THD is taken over the last of TRAN_PERIODS periods, far fewer than the stage's 240 because the
 # chain's transient costs some twenty times the stage's; the length was chosen against a run of
 # 240 periods (runs/pga/thd_length/). The step is held to TRAN_MAX_STEP_US, because with 20 us the
-# transient stopped on a timestep too small at ff_hot within a few milliseconds.
+# transient stopped on a timestep too small at ff_hot within a few milliseconds. At the settings
+# up to FINE_SETTING, where stages 3 and 4 are overdriven from rail to rail, ngspice stopped so at
+# every corner with 10 us, 5 us and 2 us, and it is held to FINE_STEP_US there
+# (runs/pga/thd_fine_step/).
 TRAN_STEP_US = 20
 TRAN_MAX_STEP_US = 10
+FINE_SETTING = 2
+FINE_STEP_US = 1
 TRAN_PERIODS = 20
 
 # SETTLING AFTER A CHANGE OF SEL
@@ -115,6 +120,7 @@ def tran_deck(chain, generator, periods=TRAN_PERIODS, title="THD at 0.7 Vpp outp
     last = periods * period_points
     lines = _fixture(chain, generator, title, f"dc {VREF} ac 1 sin({VREF} 0 {FIGURE_HZ})")
     lines += [
+        f".csparam max_step = {{sel <= {FINE_SETTING} ? {FINE_STEP_US}e-6 : {TRAN_MAX_STEP_US}e-6}}",
         "",
         *CONTROL,
         "",
@@ -129,7 +135,7 @@ def tran_deck(chain, generator, periods=TRAN_PERIODS, title="THD at 0.7 Vpp outp
         f"alter @vin[sin] [ {VREF} $&amplitude {FIGURE_HZ} ]",
         "",
         "* RUN FROM THE OPERATING POINT",
-        f"tran {TRAN_STEP_US}u {periods / FIGURE_HZ:g} 0 {TRAN_MAX_STEP_US}u",
+        f"tran {TRAN_STEP_US}u {periods / FIGURE_HZ:g} 0 $&max_step",
         "linearize out",
         f"let final = {last - period_points}",
         f"let span = {period_points - 1}",

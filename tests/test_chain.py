@@ -324,3 +324,47 @@ def test_the_op_bench_counts_current_drawn_from_every_input(tmp_path):
     assert figures["vref_current"] == pytest.approx(10, rel=1e-3)
     assert figures["supply_current"] == pytest.approx(140 + 10 + 2.2, rel=1e-3)
     assert figures["offset"] == pytest.approx(-600, rel=1e-3)
+
+
+# JUST PAST EACH LIMIT
+def test_a_supply_just_over_its_row_is_printed_over_it(tmp_path):
+    # 1.2 V into 952.381 kohm and the stand-in's 10 Mohm is 1380 nA, and the 20 nA reference
+    # makes 1400 nA, before the 1.4 nA of the select input at setting 2 (1.2 V into the stand-in's
+    # 1 Gohm and into 6 Gohm)
+    cell = stand_in(tmp_path, ["rload vdd vss 952.381k", "rsel_load0 sel0 vss 6g", "rout out vss 1g"])
+    figures = simulate.run(with_sel(chain_benches.op_deck(DESIGN, "test"), 2), tmp_path / "run", cells=[cell],
+                           expect=["supply_current"])
+    assert figures["supply_current"] == pytest.approx(1401.4, abs=0.05)
+    assert figures["supply_current"] > 1400
+
+
+@pytest.mark.parametrize("offset_mv", [20.01, -20.01])
+def test_an_offset_just_past_its_row_is_printed_past_it(tmp_path, offset_mv):
+    cell = stand_in(tmp_path, [f"vout out vref dc {offset_mv / 1000}"])
+    figures = simulate.run(with_sel(chain_benches.op_deck(DESIGN, "test"), 4), tmp_path / "run", cells=[cell],
+                           expect=["offset"])
+    assert figures["offset"] == pytest.approx(offset_mv, abs=1e-4)
+
+
+def test_a_bandwidth_just_under_its_row_is_printed_under_it(tmp_path):
+    # 15.93 Mohm into the 1 pF load: 9.99 kHz
+    body = linear(0)[:-1] + ["rout drive out 15.93meg"]
+    cell = stand_in(tmp_path, body)
+    figures = simulate.run(with_sel(chain_benches.ac_deck(DESIGN, "test"), 3), tmp_path / "run", cells=[cell],
+                           expect=["bandwidth"])
+    assert figures["bandwidth"] == pytest.approx(9.991, abs=0.01)
+    assert figures["bandwidth"] < 10
+
+
+def test_a_thd_just_over_its_row_is_printed_over_it(tmp_path):
+    # HD2 = a A / 2 with A = 0.35 V: a = 0.05772 gives 1.0101%
+    gain, a = 64, 0.05772
+    body = [
+        f"bout drive 0 v = v(vref) + {gain} * (v(in) - v(vref)) + {a} * pow({gain} * (v(in) - v(vref)), 2)",
+        "rout drive out 1k",
+    ]
+    cell = stand_in(tmp_path, body)
+    figures = simulate.run(with_sel(chain_benches.tran_deck(DESIGN, "test"), 3), tmp_path / "run", cells=[cell],
+                           expect=["thd"])
+    assert figures["thd"] == pytest.approx(1.0101, abs=0.005)
+    assert figures["thd"] > 1
