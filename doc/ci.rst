@@ -3,55 +3,71 @@ CI timing
 
 ``.ci/run`` makes a virtual environment, installs the package with its test extra, and runs
 ``make test``. That builds the netlists, the benches and the signoff configurations of every
-block, the layouts and LEF of stage4 and stage16, runs the tests, the guard-ring, latch-up and
-wide-metal checks and the gate-net quality on both layouts, the hand model's comparison (``make
-model-check``) and the Verilog-A check, runs ``signoff run`` on stage4 and then on stage16, and
-prints ``signoff/pending``.
+block (stage4, stage16 and the chain pga), the layouts and LEF of stage4 and stage16, runs the
+tests, the guard-ring, latch-up and wide-metal checks and the gate-net quality on both layouts,
+the hand model's comparison (``make model-check``) and the Verilog-A check, runs ``signoff run``
+on stage4, stage16 and pga in turn, and prints ``signoff/pending``.
 
 Current figures
 ---------------
 
-Two runs of ``CI=true bash .ci/run`` on fresh clones of dba8d9f with an empty HOME, one after the
-other on this machine, both ended with exit code 0, stage4 SIGNOFF OPEN on its listed tail fault
-(faults 7 of 8) and stage16 SIGNOFF PASS after extraction. The commit of this note changes no
-other file.
+Two runs of ``CI=true bash .ci/run`` on fresh clones of 3ec558e with an empty HOME, side by side
+on this machine, one on two cores (``taskset -c 0,1``) and one on the six others
+(``taskset -c 2-7``), both ended with exit code 0: stage4 SIGNOFF OPEN on its listed tail fault
+(faults 7 of 8), stage16 SIGNOFF PASS after extraction, and pga SIGNOFF OPEN on its listed rows.
+The six-core run ended after 37 minutes. For the rest of the two-core run, other sign-off and
+THD runs of the project used cores 2 to 7. No run was made on all eight cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 8 cores (s)
+     - 6 cores, ``taskset -c 2-7`` (s)
      - 2 cores, ``taskset -c 0,1`` (s)
    * - whole run
-     - 1348
-     - 2725
-   * - install (virtual environment and packages)
-     - 24
-     - 22
+     - 2223
+     - 4568
    * - ``make test``, from the build to the pending list
-     - 1324
-     - 2703
-   * - tests (pytest, 874 passed and one expected failure)
-     - 249
-     - 269
+     - 2200
+     - 4541
+   * - tests (pytest, 932 passed and one expected failure)
+     - 262
+     - 287
    * - stage4 spec check
-     - 252
-     - 898
+     - 360
+     - 905
    * - stage4 faults check (8 planted faults)
-     - 537
-     - 542
+     - 545
+     - 625
    * - stage16 spec check, on its extracted layout
-     - 245
-     - 952
+     - 401
+     - 1044
+   * - pga spec check, on its schematic
+     - 588
+     - 1633
 
-On two cores CI takes 45.4 minutes, inside the 60 minutes with 14.6 minutes to spare, against
-the 48 minutes the plan targets. stage16's spec check on its extracted layout is the step this
-issue added, 952 s on two cores against 204 s on its schematic at c12830a, because its transient
-benches now run on the extracted netlist. The rest of ``make test`` (build, own checks, model and
-Verilog-A checks, DRC, LVS and extraction) took 42 s on two cores.
+On two cores CI took 76.1 minutes at 3ec558e, 16.1 minutes over the 60 minutes. The step over
+budget is pga's spec check, 1633 s (27 minutes), which the plan estimated at 18 minutes. Most of
+it is the 78 mismatch samples of the op and ac benches that find no operating point, about 30 s
+each against some 3 s for a sample that solves (pga note, Solver count). Those samples are
+asked for by the offset and gain-over-mismatch rows, so they are not cut.
+
+After 3ec558e the chain's tran bench holds its step to 1 us at settings 1 and 2, so that those
+14 runs finish (pga note, THD and the short transient). Each then takes some 190 s on one core,
+which adds an estimated 22 minutes on two cores, to some 98 minutes. That figure is an estimate
+from the runs' own times and was not measured in a CI run.
+
+On two cores stage4's and stage16's checks took 1% to 15% longer than at dba8d9f (below), with
+the six-core run beside them.
 
 Earlier runs
 ------------
+
+Two runs of ``CI=true bash .ci/run`` on fresh clones of dba8d9f with an empty HOME, one after the
+other on this machine, both ended with exit code 0, stage4 SIGNOFF OPEN on its listed tail fault
+and stage16 SIGNOFF PASS. They took 1348 s on eight cores and 2725 s on two cores: tests 249 s and
+269 s, stage4's spec check 252 s and 898 s, its faults check 537 s and 542 s, and stage16's spec
+check on its extracted layout 245 s and 952 s.
 
 The figures below come from one run of ``CI=true bash .ci/run`` on a fresh clone of 25b7ee2
 with an empty HOME, on two cores of this machine (``taskset -c 0,1``). It ended with exit code

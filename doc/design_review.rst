@@ -539,10 +539,14 @@ Found in building pga on its schematic
    * - 1
      - The short transient (20 periods) against the same bench run for 240 periods, at ss_cold
        and ff_hot and settings 1 and 4. At setting 4 they differ by 0.0148% (ss_cold) and
-       0.0016% (ff_hot), within the 0.02% asked. At setting 1 neither length gives a figure.
-     - The short run is kept. The THD row stands unmeasured at settings 1 and 2 in
-       ``signoff/pending``.
-     - ``runs/pga/thd_length/results.txt``; the THD row of the chain's sign-off run in CI.
+       0.0016% (ff_hot), within the 0.02% asked. At setting 1 neither length gave a figure with
+       a 10 us step, because ngspice stopped on a timestep too small once stages 3 and 4 were
+       overdriven.
+     - The short run is kept at setting 4. The bench holds its step to 1 us at settings 1 and
+       2, where every run then finishes. The comparison at setting 1 with 240 periods at that
+       step is still open.
+     - ``runs/pga/thd_length/results.txt``, ``runs/pga/thd_fine_step/``; the THD row of the
+       chain's sign-off run in CI.
    * - 2
      - The gain error at 256, line by line: the four stages' loop-gain error is 0.87% to 1.37%
        nominal against the 1.0% budget, each stage 0.19% to 0.35% low against 0.25%; the
@@ -568,10 +572,12 @@ Found in building pga on its schematic
    * - 4
      - The later stages' clipped outputs reaching ``out`` through the off switches at setting 1.
        On the schematic an off switch couples under 0.1 aF side to side and leaks at most
-       42.5 pA from a clipped stage, so three of them inject 0.13 nA into ``out``. The effect on
-       THD was not measured, because the tran bench stops at setting 1.
-     - None yet. The 0.2 fF of the plan is a layout quantity, for the extraction.
-     - The THD row at setting 1, unmeasured and in ``signoff/pending``.
+       42.5 pA from a clipped stage, so three of them inject 0.13 nA into ``out``. THD at
+       setting 1 is 0.108% to 0.252% over the corners, against 0.171% to 0.317% at setting 4,
+       where no stage clips.
+     - None needed on the schematic. The 0.2 fF of the plan is a layout quantity, for the
+       extraction.
+     - The THD row at setting 1 in the chain's sign-off run in CI.
    * - 5
      - What the overload does to the stages' gate nodes. A 100 mV burst at 256 drives the
        ``gp`` nodes of stages 3 and 4 from the supply to 18 mV below ground at ff_hot, their

@@ -3,7 +3,9 @@
 mismatch.
 
     .venv/bin/python runs/pga/thd_length/run.py > runs/pga/thd_length/results.txt
+    .venv/bin/python runs/pga/thd_length/run.py --settings 1 --lengths 20 240 > setting1.txt
 """
+import argparse
 import concurrent.futures
 import subprocess
 import sys
@@ -43,10 +45,18 @@ def one(job):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settings", type=int, nargs="+", default=list(SETTINGS))
+    parser.add_argument("--lengths", type=int, nargs="+", default=LENGTHS,
+                        help=f"periods; {chain_benches.TRAN_PERIODS} and {LONG_PERIODS} must be among them")
+    args = parser.parse_args()
+    if chain_benches.TRAN_PERIODS not in args.lengths or LONG_PERIODS not in args.lengths:
+        parser.error(f"--lengths must hold {chain_benches.TRAN_PERIODS} and {LONG_PERIODS}")
+    lengths = sorted(set(args.lengths))
     design = chain.load(ROOT / "designs/pga.toml", ROOT)
-    jobs = [(design, corner, sel, periods) for corner in CORNERS for sel in SETTINGS for periods in LENGTHS]
-    jobs += [(design, corner, 4, "tight") for corner in CORNERS]
-    with concurrent.futures.ProcessPoolExecutor(6) as pool:
+    jobs = [(design, corner, sel, periods) for corner in CORNERS for sel in args.settings for periods in lengths]
+    jobs += [(design, corner, 4, "tight") for corner in CORNERS if 4 in args.settings]
+    with concurrent.futures.ProcessPoolExecutor(min(6, len(jobs))) as pool:
         results = {key: (figures, seconds) for key, figures, seconds in pool.map(one, jobs)}
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
@@ -54,13 +64,14 @@ def main():
                              cwd=ROOT, capture_output=True, text=True).stdout.strip()
     print(f"# pga tran bench, schematic, no mismatch, at {commit}" + (" with uncommitted changes" if changed else "")
           + ": python runs/pga/thd_length/run.py")
-    print(f"# the bench's length is {chain_benches.TRAN_PERIODS} periods; tight is that length with reltol=1e-4")
+    print(f"# the bench's length is {chain_benches.TRAN_PERIODS} periods; tight is that length with reltol=1e-4; "
+          f"settings {' '.join(map(str, args.settings))}, lengths {' '.join(map(str, lengths))}")
     print("corner   sel  periods  input_mV  output_Vpp   thd_%   seconds")
     worst = 0.0
     undecided = []
     for corner in CORNERS:
-        for sel in SETTINGS:
-            for kind in (*LENGTHS, "tight"):
+        for sel in args.settings:
+            for kind in (*lengths, "tight"):
                 if (corner, sel, kind) not in results:
                     continue
                 figures, seconds = results[(corner, sel, kind)]
@@ -70,7 +81,7 @@ def main():
                 print(f"{corner:<8} {sel:>3}  {kind!s:<7} {figures['input_amplitude']:>9.4f} {figures['output_vpp']:>10.4f}"
                       f" {figures['thd']:>8.4f} {seconds:>8.0f}")
             long = results[(corner, sel, LONG_PERIODS)][0]
-            for periods in LENGTHS[:-1]:
+            for periods in lengths[:-1]:
                 short = results[(corner, sel, periods)][0]
                 if "thd" not in long or "thd" not in short:
                     print(f"{corner:<8} {sel:>3}  {periods} periods - {LONG_PERIODS}: not compared, a run gave no figure")
