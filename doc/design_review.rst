@@ -542,11 +542,11 @@ Found in building pga on its schematic
        0.0016% (ff_hot), within the 0.02% asked. At setting 1 neither length gave a figure with
        a 10 us step, because ngspice stopped on a timestep too small once stages 3 and 4 were
        overdriven.
-     - The short run is kept at setting 4. The bench holds its step to 1 us at settings 1 and
-       2, where every run then finishes. The comparison at setting 1 with 240 periods at that
-       step is still open.
-     - ``runs/pga/thd_length/results.txt``, ``runs/pga/thd_fine_step/``; the THD row of the
-       chain's sign-off run in CI.
+     - The short run is kept. The bench holds its step to 1 us at settings 1 and 2, where every
+       run then finishes. At that step the two lengths differ by 0.0172% (ss_cold) and 0.0048%
+       (ff_hot) at setting 1.
+     - ``runs/pga/thd_length/results.txt`` and ``setting1.txt``, ``runs/pga/thd_fine_step/``;
+       the THD row of the chain's sign-off run in CI.
    * - 2
      - The gain error at 256, line by line: the four stages' loop-gain error is 0.87% to 1.37%
        nominal against the 1.0% budget, each stage 0.19% to 0.35% low against 0.25%; the

@@ -3,7 +3,7 @@
 mismatch.
 
     .venv/bin/python runs/pga/thd_length/run.py > runs/pga/thd_length/results.txt
-    .venv/bin/python runs/pga/thd_length/run.py --settings 1 --lengths 20 240 > setting1.txt
+    .venv/bin/python runs/pga/thd_length/run.py --settings 1 --lengths 20 240 > runs/pga/thd_length/setting1.txt
 """
 import argparse
 import concurrent.futures
