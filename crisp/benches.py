@@ -35,6 +35,7 @@ CONTROL = (
 )
 
 # SOLVER OPTIONS
+SHUNT_OHM = "1e14"                     # from every node to ground, as ngspice writes it
 # Every deck of a stage, and of a chain of stages, takes these.
 SOLVER = (
     "* The gate nodes sit behind pseudo-resistors of many gigaohms. The default gmin of",
@@ -48,7 +49,7 @@ SOLVER = (
     "* samples at ss_cold. The matrix holds the 18 S of the MIM model's plate resistors",
     "* beside the picosiemens of the gate nodes, and a pivot must now be at least 1e-2 of",
     "* its column rather than 1e-3 (runs/solver/).",
-    ".option gmin=1e-15 itl1=1000 rshunt=1e14 pivrel=1e-2",
+    f".option gmin=1e-15 itl1=1000 rshunt={SHUNT_OHM} pivrel=1e-2",
 )
 
 # GATE DROPS

@@ -40,8 +40,20 @@ PINS = {
     "in": ("input", "signal input, drives the {units} non-inverting units"),
     "out": ("output", "amplifier output, drives a {load:g} pF load"),
     "fb": ("input", "feedback node, tied to ``out`` by the level above"),
-    "vref": ("input", "gate reference, {vref:g} V nominal"),
+    "vref": ("input", "gate reference, {vref:g} V. The rows hold at {vref:g} V, and other values are not "
+                      "characterised."),
     "ibias": ("input", "reference current, {reference:g} nA sunk to ``vss``"),
+}
+
+# WHAT ONE BLOCK'S FIGURES DEPEND ON
+# Words a block's datasheet adds where a reader looks: after the function of a pin, and beside the
+# THD figures, under the specification tables and in the distortion section.
+DEPENDS = {
+    "stage16": {
+        "pins": {"vref": "With ``vref`` 5% low, stage16 misses its THD row at fs_hot."},
+        "thd": ("The THD figures are taken with the benches' {shunt} ohm shunt on every node. stage16's THD "
+                "depends on that shunt and is higher without it, though within the row at the seven corners."),
+    },
 }
 
 DESCRIPTION = (
@@ -96,7 +108,23 @@ def pins(design):
         raise DatasheetError(f"the pin table does not match the ports {', '.join(netlist.PORTS)}")
     values = {"supply": SUPPLY_V, "units": design.capacitor.units, "load": benches.LOAD_PF, "vref": benches.VREF,
               "reference": design.reference_na}
-    return [(pin, PINS[pin][0], PINS[pin][1].format(**values)) for pin in netlist.PORTS]
+    added = DEPENDS.get(design.block, {}).get("pins", {})
+    if any(pin not in netlist.PORTS for pin in added):
+        raise DatasheetError(f"the words added to the pins of {design.block} name a pin that is not a port")
+    rows = []
+    for pin in netlist.PORTS:
+        kind, function = PINS[pin]
+        function = function.format(**values)
+        if pin in added:
+            function += " " + added[pin]
+        rows.append((pin, kind, function))
+    return rows
+
+
+def thd_words(block):
+    """The paragraph on what BLOCK's THD figures depend on, or [] where the block has none."""
+    words = DEPENDS.get(block, {}).get("thd")
+    return _paragraph(words.format(shunt=benches.SHUNT_OHM)) if words else []
 
 
 def unmet(record):
@@ -443,6 +471,7 @@ def document(record, source, spec, design, read, record_figures, extracted, reco
                         "the figures at every corner.")
     tables = records.tables(record, source)
     lines += [tables[tables.index(".. list-table::"):].rstrip("\n"), ""]
+    lines += thd_words(record.block)
     listed = unmet(record)
     if listed:
         lines += _paragraph("The rows below have a status other than met, given in signoff's words.")
@@ -479,6 +508,7 @@ def document(record, source, spec, design, read, record_figures, extracted, reco
                         f"and runs {benches.PERIODS} periods from the operating point. We ran it at {CORNER} on the "
                         "same netlist and took a DFT of ``out`` over the last period. THD is taken over harmonics "
                         f"2 to {HARMONICS}.")
+    lines += thd_words(record.block)
     lines += [f".. figure:: {named.plots['spectrum']}", f"   :alt: harmonics of out in dBc at {CORNER}", ""]
     lines += _paragraph(f"Harmonics of ``out`` relative to the fundamental at {CORNER}, tran bench on "
                         f"``{extracted}``.", "   ")

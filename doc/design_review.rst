@@ -599,3 +599,20 @@ Found in building pga on its schematic
      - A printed figure is not trouble, whatever its name.
      - ``tests/test_benches.py`` (a figure named with the word, an error line after it, and a
        figure of nan).
+
+Found in what the figures hold under
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - stage16's THD, ``vref`` and the chain's switch settling were given without their
+       conditions: the benches' node shunt, 0.6 V, both select lines switched together.
+     - Named beside the figures in the datasheets, both notes and ``signoff/pending``.
+     - ``tests/test_datasheet.py``.

@@ -289,7 +289,9 @@ Misses and open points
   layout note, Area).
 - The output window of the 4 UT rule of ``python -m crisp margins`` is short at tt, ss_hot, ff_hot
   and fs_hot, worst 0.307 V to 0.950 V at ss_hot (``runs/margins/stage16.txt``). THD meets its
-  row after extraction, 0.096% to 0.194%.
+  row after extraction, 0.096% to 0.194%, taken with the benches' 1e14 ohm shunt on every node.
+  stage16's THD depends on that shunt and is higher without it, though within the row at the seven
+  corners.
 - Gain over mismatch: three of 300 samples of an own draw at ff_cold miss the gain row, least
   15.602 V/V (`Mismatch draw`_), while signoff's 40 samples hold it. The locked pending list has
   no row for it, so it is listed here, for a sizing study of stage16.
