@@ -35,13 +35,13 @@ CONTROL = (
 )
 
 # SOLVER OPTIONS
-SHUNT_OHM = "1e14"                     # from every node to ground, as ngspice writes it
 # Every deck of a stage, and of a chain of stages, takes these.
+SHUNT_OHM = "1e14"                     # from every node to ground
 SOLVER = (
     "* The gate nodes sit behind pseudo-resistors of many gigaohms. The default gmin of",
     "* 1e-12 S is as large as their conductance at the cold corners and stalls the",
     "* operating point there, so gmin is cut and the iteration count raised.",
-    "* A 1e14 ohm shunt on every node lets gmin stepping converge in more mismatch",
+    f"* A {SHUNT_OHM} ohm shunt on every node lets gmin stepping converge in more mismatch",
     "* samples. It draws about 6 fA from each gate and enlarges the gate drops by 0.6 mV",
     "* to 1.2 mV at ff_hot over 40 mismatch samples, and the offset by under 0.5 mV.",
     "* Magic numbers the nodes of an extraction differently from run to run, and with some",

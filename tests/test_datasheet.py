@@ -339,11 +339,13 @@ def test_the_committed_datasheet_renders():
 
 
 def test_the_committed_datasheets_carry_the_generators_words_on_vref_and_thd():
+    texts = {}
     for block, design in (("stage4", DESIGN), ("stage16", sizing.load(STAGE16))):
-        text = " ".join((ROOT / datasheet.files(block).out).read_text().split())
-        assert f"- {dict((pin, words) for pin, _, words in datasheet.pins(design))['vref']} " in text, block
+        texts[block] = " ".join((ROOT / datasheet.files(block).out).read_text().split())
+        vref = dict((pin, words) for pin, _, words in datasheet.pins(design))["vref"]
+        assert f"- {vref} " in texts[block], block
     shunt = " ".join(" ".join(datasheet.thd_words("stage16")).split())
-    assert text.count(shunt) == 2 and "shunt" not in (ROOT / STAGE4_FILES.out).read_text()
+    assert texts["stage16"].count(shunt) == 2 and "shunt" not in texts["stage4"]
 
 
 # ONE SHORT NGSPICE RUN
